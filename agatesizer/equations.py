@@ -1,0 +1,329 @@
+"""Closed-form equations of the two-stage Miller op-amp, in SI units."""
+
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+# crossover search, 100 points a decade
+FREQUENCY_RANGE_HZ = (1.0, 1.0e12)
+POINTS_PER_DECADE = 100
+BISECTIONS = 100
+
+
+# input checks
+
+def _number(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if math.isnan(number):
+        raise ValueError(f"{name} must be a number, got NaN")
+    return number
+
+
+def _finite(name, value):
+    number = _number(name, value)
+    if math.isinf(number):
+        raise ValueError(f"{name} must be finite, got {number!r}")
+    return number
+
+
+def _positive(name, value):
+    number = _finite(name, value)
+    if number <= 0:
+        raise ValueError(f"{name} must be positive, got {number!r}")
+    return number
+
+
+def _not_negative(name, value):
+    number = _finite(name, value)
+    if number < 0:
+        raise ValueError(f"{name} must not be negative, got {number!r}")
+    return number
+
+
+# gain, bandwidth and compensation
+
+def dc_gain(gm1, gds1, gds3, gm11, gds11, gds12):
+    """Open-loop DC gain A0 in V/V.
+
+    "Integrated Circuit Operational Amplifiers", "Two stage opamp" table:
+    A0 = gm1 gm11 / ((gds1 + gds3)(gds11 + gds12)).
+    """
+    gm1, gds1, gds3 = _positive("gm1", gm1), _positive("gds1", gds1), _positive("gds3", gds3)
+    gm11, gds11, gds12 = _positive("gm11", gm11), _positive("gds11", gds11), _positive("gds12", gds12)
+    return gm1 / (gds1 + gds3) * gm11 / (gds11 + gds12)
+
+
+def unity_gain_frequency(gm1, cc):
+    """Unity-gain frequency wu = gm1/Cc in rad/s.
+
+    "Integrated Circuit Operational Amplifiers", "Two stage opamp" table.
+    """
+    return _positive("gm1", gm1) / _positive("cc", cc)
+
+
+def nulling_resistor(gm11):
+    """Nulling resistor Rc = 1/gm11 in ohm, which moves z1 to infinity.
+
+    "Integrated Circuit Operational Amplifiers", "Common source amplifier: Frequency response".
+    """
+    return 1.0 / _positive("gm11", gm11)
+
+
+def _denominator(g1, gl, c1, cl, cc, rc, gm11):
+    # G1 GL (a3 s^3 + a2 s^2 + a1 s + 1), highest power first
+    return [
+        rc * c1 * cl * cc,
+        c1 * cc + cc * cl + cl * c1 + rc * cc * (g1 * cl + c1 * gl),
+        cc * (gm11 + g1 + gl + g1 * gl * rc) + c1 * gl + g1 * cl,
+        g1 * gl,
+    ]
+
+
+def poles_and_zero(gm11, g1, gl, c1, cl, cc, rc):
+    """Poles p1, p2, p3 (magnitudes) and zero z1 of the compensated second stage, in rad/s.
+
+    "Integrated Circuit Operational Amplifiers", "Common source amplifier: Poles and zeros".
+    The poles are the widely spaced approximations p1 = 1/a1, p2 = a1/a2 and p3 = a2/a3, with
+    a1 to a3 of "Common source amplifier: Frequency response". Two terms of the p1 and p2
+    expressions as printed disagree with those coefficients (C1 G1/GL in p1, where a1 gives
+    CL G1/GL, and the Rc term of p2 divided by Cc + CL, where a2 gives C1 + Cc), and we follow
+    the coefficients. z1 = 1/((1/gm11 - Rc) Cc) is signed, positive in the right half-plane.
+    Rc = 0 (shorted) gives p3 = inf, and Rc = 1/gm11 gives z1 = inf.
+    """
+    gm11, g1, gl = _positive("gm11", gm11), _positive("g1", g1), _positive("gl", gl)
+    c1, cl, cc = _positive("c1", c1), _positive("cl", cl), _positive("cc", cc)
+    rc = _not_negative("rc", rc)
+
+    a3, a2, a1, _ = (term / (g1 * gl) for term in _denominator(g1, gl, c1, cl, cc, rc, gm11))
+    offset = 1.0 / gm11 - rc
+    return {
+        "p1": 1.0 / a1,
+        "p2": a1 / a2,
+        "p3": a2 / a3 if a3 > 0 else math.inf,
+        "z1": 1.0 / (offset * cc) if offset != 0 else math.inf,
+    }
+
+
+def compensation_ratio(gm11_over_gm1, c1_over_cl, phase_margin_deg):
+    """Cc/CL for a phase margin from the two-pole model, ignoring p3 and z1.
+
+    "Integrated Circuit Operational Amplifiers", "Compensation cap sizing":
+    (gm11/gm1) x^2 = x (1 + C1/CL) tan(PM) + (C1/CL) tan(PM), with x = Cc/CL.
+    We return the root with the + sign, the physical branch, which is the only positive root
+    for C1/CL >= 0 (C1/CL = 0 is the small-C1 limit of the text). For C1/CL between -1 and 0
+    both roots can be positive, but a negative capacitance ratio has no meaning here, so it
+    is refused with ValueError rather than answered from either root.
+    """
+    ratio = _positive("gm11_over_gm1", gm11_over_gm1)
+    load = _not_negative("c1_over_cl", c1_over_cl)
+    margin = _finite("phase_margin_deg", phase_margin_deg)
+    if not 0 < margin < 90:
+        raise ValueError(f"phase_margin_deg must lie between 0 and 90 degrees, got {margin!r}")
+
+    tangent = math.tan(math.radians(margin))
+    linear = (1 + load) * tangent
+    return (linear + math.sqrt(linear**2 + 4 * ratio * load * tangent)) / (2 * ratio)
+
+
+def mirror_pole(gm3, cgs3, cgs4, cd1, cd3):
+    """Mirror pole gm3/(Cgs3 + Cgs4 + Cd1 + Cd3) in rad/s, positive; its zero is at twice this.
+
+    "Integrated Circuit Operational Amplifiers", "Differential pair opamp" table,
+    p2 = -gm3/(Cdb1 + Cdb3 + 2 Cgs3) and z1 = 2 p2, which the "Two stage opamp" table refers to.
+    Cgs3 and Cgs4 are given apart so that unequal halves can be entered.
+    """
+    gm3 = _positive("gm3", gm3)
+    capacitances = {"cgs3": cgs3, "cgs4": cgs4, "cd1": cd1, "cd3": cd3}
+    total = sum(_not_negative(name, value) for name, value in capacitances.items())
+    if total <= 0:
+        raise ValueError("cgs3, cgs4, cd1 and cd3 must not all be zero")
+    return gm3 / total
+
+
+# loop gain and crossover
+
+def _loop_values(gm1, g1, gm11, gl, c1, cl, cc, rc, mirror_pole):
+    values = {
+        "gm1": _positive("gm1", gm1), "g1": _positive("g1", g1), "gm11": _positive("gm11", gm11),
+        "gl": _positive("gl", gl), "c1": _positive("c1", c1), "cl": _positive("cl", cl),
+        "cc": _positive("cc", cc), "rc": _not_negative("rc", rc),
+    }
+    pole = _number("mirror_pole", mirror_pole)
+    if pole <= 0:
+        raise ValueError(f"mirror_pole must be positive, got {pole!r}")
+    values["mirror_pole"] = pole
+    return values
+
+
+def _polynomials(values):
+    gm1, gm11, cc, rc = values["gm1"], values["gm11"], values["cc"], values["rc"]
+    numerator = [gm1 * cc * (gm11 * rc - 1), gm1 * gm11]
+    denominator = _denominator(values["g1"], values["gl"], values["c1"], values["cl"], cc, rc, gm11)
+    return numerator, denominator
+
+
+def _gain(omega, values):
+    numerator, denominator = _polynomials(values)
+    s = 1j * omega
+    gain = np.polyval(numerator, s) / np.polyval(denominator, s)
+    pole = values["mirror_pole"]
+    if math.isinf(pole):
+        return gain
+    return gain * (1 + s / (2 * pole)) / (1 + s / pole)
+
+
+def loop_gain(frequency_hz, gm1, g1, gm11, gl, c1, cl, cc, rc, mirror_pole):
+    """Loop gain of the op-amp in unity feedback at frequency_hz (scalar or numpy array).
+
+    "Integrated Circuit Operational Amplifiers", "Common source amplifier: Frequency response":
+    (gm1 gm11/(G1 GL)) (s Cc (Rc - 1/gm11) + 1)/(a3 s^3 + a2 s^2 + a1 s + 1), times the mirror
+    doublet (1 + s/(2 pm))/(1 + s/pm) with pm = mirror_pole in rad/s. It is positive at DC.
+    mirror_pole = inf leaves the doublet out. Rc = 0 is a shorted nulling resistor.
+    """
+    values = _loop_values(gm1, g1, gm11, gl, c1, cl, cc, rc, mirror_pole)
+    try:
+        frequency = np.asarray(frequency_hz, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"frequency_hz must be a number or an array of numbers, got {frequency_hz!r}") from None
+    if not np.all(np.isfinite(frequency)) or np.any(frequency < 0):
+        raise ValueError("frequency_hz must be finite and not negative")
+
+    gain = _gain(2 * np.pi * frequency, values)
+    return complex(gain) if gain.ndim == 0 else gain
+
+
+def _phase_deg(omega, values):
+    # Sum the phase of each factor (1 - s/root) so that the phase runs on past -180 degrees
+    # without unwrapping. The roots are found with s scaled by gm1/Cc to keep them well
+    # conditioned.
+    numerator, denominator = _polynomials(values)
+    scale = values["gm1"] / values["cc"]
+    zeros = np.roots([term * scale**power for power, term in enumerate(reversed(numerator))][::-1]) * scale
+    poles = np.roots([term * scale**power for power, term in enumerate(reversed(denominator))][::-1]) * scale
+
+    s = 1j * omega
+    phase = sum(np.angle(1 - s / zero) for zero in zeros) - sum(np.angle(1 - s / pole) for pole in poles)
+    mirror = values["mirror_pole"]
+    if not math.isinf(mirror):
+        phase += np.angle(1 + s / (2 * mirror)) - np.angle(1 + s / mirror)
+    return math.degrees(phase)
+
+
+def crossover(gm1, g1, gm11, gl, c1, cl, cc, rc, mirror_pole):
+    """Unity-gain frequency in Hz and phase margin in degrees of loop_gain.
+
+    The magnitude is sampled from 1 Hz to 1 THz (FREQUENCY_RANGE_HZ) at 100 points a decade,
+    and the crossing of |L| = 1 is bisected. The margin is 180 degrees plus the phase of L,
+    which starts at 0 at DC and is not wrapped, so an unstable loop gives a negative margin.
+    ValueError is raised when |L| does not fall through 1 inside that range, and also when it
+    crosses 1 more than once, because a single margin would then be ambiguous.
+    """
+    values = _loop_values(gm1, g1, gm11, gl, c1, cl, cc, rc, mirror_pole)
+    low, high = FREQUENCY_RANGE_HZ
+    decades = math.log10(high / low)
+    frequencies = np.logspace(math.log10(low), math.log10(high), int(round(decades * POINTS_PER_DECADE)) + 1)
+    above = np.abs(_gain(2 * np.pi * frequencies, values)) >= 1
+
+    if not above[0]:
+        raise ValueError(f"|loop gain| is below 1 already at {low:g} Hz, so no crossover lies in "
+                         f"{low:g} to {high:g} Hz")
+    if above[-1]:
+        raise ValueError(f"|loop gain| is still above 1 at {high:g} Hz, so no crossover lies in "
+                         f"{low:g} to {high:g} Hz")
+    changes = np.flatnonzero(above[:-1] != above[1:])
+    if len(changes) != 1:
+        crossings = ", ".join(f"{frequencies[index]:.3g}" for index in changes)
+        raise ValueError(f"|loop gain| crosses 1 more than once (near {crossings} Hz), "
+                         "so the phase margin is ambiguous")
+
+    lower, upper = frequencies[changes[0]], frequencies[changes[0] + 1]
+    for _ in range(BISECTIONS):
+        middle = math.sqrt(lower * upper)
+        if abs(_gain(2 * math.pi * middle, values)) >= 1:
+            lower = middle
+        else:
+            upper = middle
+    frequency = math.sqrt(lower * upper)
+    return frequency, 180.0 + _phase_deg(2 * math.pi * frequency, values)
+
+
+# noise and offset
+
+def input_noise_density(gm1, gm3, temperature_k, flicker1=0.0, flicker3=0.0):
+    """Input-referred noise voltage density in V^2/Hz.
+
+    Thermal part from "Integrated Circuit Operational Amplifiers", "Two stage opamp" table,
+    S_vi = 16kT/(3 gm1) (1 + gm3/gm1). The flicker part is 2 (S_f1 + S_f3)/gm1^2, where
+    flicker1 and flicker3 are the drain flicker current densities of one pair device and one
+    load device in A^2/Hz, at the frequency of interest.
+    """
+    gm1, gm3 = _positive("gm1", gm1), _positive("gm3", gm3)
+    temperature = _positive("temperature_k", temperature_k)
+    flicker1, flicker3 = _not_negative("flicker1", flicker1), _not_negative("flicker3", flicker3)
+
+    thermal = 16 * BOLTZMANN * temperature / (3 * gm1) * (1 + gm3 / gm1)
+    return thermal + 2 * (flicker1 + flicker3) / gm1**2
+
+
+def pair_vt_sigma(avt, width_um, length_um):
+    """Standard deviation in V of the VT difference of a matched pair, sqrt(2) AVT/sqrt(W L).
+
+    avt is the one-device Pelgrom coefficient in V um, as the kit gives it.
+    """
+    avt = _positive("avt", avt)
+    area = _positive("width_um", width_um) * _positive("length_um", length_um)
+    return math.sqrt(2) * avt / math.sqrt(area)
+
+
+def offset_sigma(sigma_vt1, sigma_vt3, gm1, gm3):
+    """Standard deviation of the input offset voltage in V.
+
+    "Integrated Circuit Operational Amplifiers", "Two stage opamp" table,
+    sigma_Vos^2 = sigma_VT1^2 + (gm3/gm1)^2 sigma_VT3^2, with sigma_VT1 and sigma_VT3 the
+    pair-difference values from pair_vt_sigma.
+    """
+    sigma_vt1, sigma_vt3 = _not_negative("sigma_vt1", sigma_vt1), _not_negative("sigma_vt3", sigma_vt3)
+    gm1, gm3 = _positive("gm1", gm1), _positive("gm3", gm3)
+    return math.hypot(sigma_vt1, gm3 / gm1 * sigma_vt3)
+
+
+def systematic_offset(delta_current, gm1):
+    """Input offset V(INP) - V(INN) in V that lets the pair carry a forced imbalance.
+
+    delta_current = I2 - I1 is the difference between the drain currents of m2 (INP, driving
+    N1) and m1 (INN) that the load needs for the first stage to balance. A pMOS carries less
+    current when its gate is raised, so I2 - I1 = -gm1 (V(INP) - V(INN)), and the offset is
+    -delta_current/gm1. A positive delta_current therefore needs INP below INN.
+    """
+    return -_finite("delta_current", delta_current) / _positive("gm1", gm1)
+
+
+# slew
+
+def slew_nmos_input(i0, i1, cc, cl):
+    """(SR+, SR-) in V/s for Krishnapura's nMOS-input two-stage op-amp.
+
+    "Integrated Circuit Operational Amplifiers", "Two stage opamp" table:
+    SR+ = I0/Cc and SR- = min{I0/Cc, I1/(CL + Cc)}.
+    """
+    i0, i1 = _positive("i0", i0), _positive("i1", i1)
+    cc, cl = _positive("cc", cc), _positive("cl", cl)
+    return i0 / cc, min(i0 / cc, i1 / (cl + cc))
+
+
+def slew_rates(i0, i1, cc, cl):
+    """Rising and falling slew rates in V/s of our pMOS-input op-amp.
+
+    Our circuit is the mirror image of the nMOS-input one, so the edges of slew_nmos_input
+    swap: m5 sources I1, which limits the rising edge to min{I0/Cc, I1/(CL + Cc)}, and m2
+    feeds I0 through Cc on the falling edge, I0/Cc. "3. Multi-Stage OpAmps", "Design
+    Equations" puts the same edge as the slow one but writes it (I_inv - I_diff)/(Cc + CL).
+    A transistor-level simulation at CL = 20 pF came closer to I1/(CL + Cc), which we use.
+    """
+    falling, rising = slew_nmos_input(i0, i1, cc, cl)
+    return {"rise": rising, "fall": falling}
