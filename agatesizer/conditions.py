@@ -43,12 +43,22 @@ def _specification(path):
         temperatures.update(_values(at, "temp"))
     if not supplies or not temperatures:
         raise ConditionsError(f"{path}: no binding row gives its supply and temperature points")
-    return loads.pop(), (min(supplies), max(supplies)), (min(temperatures), max(temperatures))
+
+    corners = {}
+    for entry in table.get("corner", []):
+        try:
+            corners[entry["name"]] = (entry["process"], entry.get("res", "nom"), entry.get("cap", "nom"),
+                                      float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise ConditionsError(f"{path}: a [[corner]] lacks its name, process, vdd or temp") from None
+    if not corners:
+        raise ConditionsError(f"{path}: no [[corner]] is given")
+    return loads.pop(), (min(supplies), max(supplies)), (min(temperatures), max(temperatures)), corners
 
 
 def check(design, limits_path):
     """Return the differences between the design file and the specification; empty when they agree."""
-    load, supply, temperature = _specification(limits_path)
+    load, supply, temperature, corners = _specification(limits_path)
     problems = []
     if abs(design.load - load) > 1e-6 * load:
         problems.append(f"load: the design is for {design.load * 1e12:g} pF, the specification for {load * 1e12:g} pF")
@@ -58,4 +68,19 @@ def check(design, limits_path):
     if any(abs(a - b) > TEMPERATURE_TOLERANCE for a, b in zip(design.temperature, temperature)):
         problems.append(f"temperature: the design covers {design.temperature[0]:g} to {design.temperature[1]:g} C, "
                         f"the specification {temperature[0]:g} to {temperature[1]:g} C")
+
+    own = {corner.name: corner for corner in design.corners}
+    for name in sorted(set(corners) - set(own)):
+        problems.append(f"corner.{name}: the specification has this corner and the design does not")
+    for name in sorted(set(own) - set(corners)):
+        problems.append(f"corner.{name}: the design has this corner and the specification does not")
+    for name in sorted(set(own) & set(corners)):
+        process, res, cap, vdd, temp = corners[name]
+        corner = own[name]
+        if (corner.process, corner.res, corner.cap) != (process, res, cap):
+            problems.append(f"corner.{name}: the design has {corner.process} with res {corner.res} and cap "
+                            f"{corner.cap}, the specification {process} with res {res} and cap {cap}")
+        if abs(corner.vdd - vdd) > SUPPLY_TOLERANCE or abs(corner.temp - temp) > TEMPERATURE_TOLERANCE:
+            problems.append(f"corner.{name}: the design takes it at {corner.vdd:g} V and {corner.temp:g} C, "
+                            f"the specification at {vdd:g} V and {temp:g} C")
     return problems

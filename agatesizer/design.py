@@ -1,5 +1,6 @@
 """Design file reader: the load, supply and targets a user changes every week."""
 
+import math
 import re
 import tomllib
 from dataclasses import dataclass
@@ -8,6 +9,10 @@ from pathlib import Path
 
 class DesignError(Exception):
     pass
+
+
+# the bias bank's unit current, which Ibias must be a whole even number of
+BANK_UNIT_CURRENT = 5e-6
 
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}
@@ -32,16 +37,20 @@ def parse_quantity(key, text, unit):
         raise DesignError(f"{key}: {text!r} is a {UNITS[symbol]}, expected a {UNITS[unit]} in {unit}")
     if symbol in ("C", "deg", "dB") and prefix:
         raise DesignError(f"{key}: {text!r} takes no prefix")
-    return float(number) * PREFIXES[prefix]
+    value = float(number) * PREFIXES[prefix]
+    if not math.isfinite(value):
+        raise DesignError(f"{key}: {text!r} is not a finite value")
+    return value
 
 
 @dataclass(frozen=True)
-class FirstCut:
-    m_diff: int
-    m_inv: int
-    bank_unit_current: float
-    bank_finger_width: float
-    bank_length: float
+class Corner:
+    name: str
+    process: str
+    res: str
+    cap: str
+    vdd: float
+    temp: float
 
 
 @dataclass(frozen=True)
@@ -53,11 +62,20 @@ class Design:
     temperature: tuple
     ibias: float
     targets: dict
-    first_cut: FirstCut
+    corners: tuple
+
+    @property
+    def temperatures(self):
+        """Every temperature the tables must hold for this design."""
+        return tuple(sorted(set(self.temperature) | {corner.temp for corner in self.corners}))
 
 
 TARGETS = {"gbw": "Hz", "phase_margin": "deg", "dc_gain": "dB", "swing": "V",
-           "quiescent_current": "A", "offset_sigma": "V"}
+           "quiescent_current": "A", "offset_sigma": "V", "offset_systematic": "V"}
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVE_CORNERS = ("low", "nom", "high")
+CORNER_KEYS = {"name", "process", "res", "cap", "vdd", "temp"}
 
 
 def _require(table, key, where):
@@ -74,13 +92,6 @@ def _range(table, key, unit):
     if low > high:
         raise DesignError(f"{key}: {value[0]} is above {value[1]}, lowest first")
     return (low, high)
-
-
-def _count(table, key):
-    value = _require(table, key, "first_cut.")
-    if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-        raise DesignError(f"first_cut.{key}: expected a whole number of units of at least 1, got {value!r}")
-    return value
 
 
 def load(path):
@@ -105,16 +116,9 @@ def load(path):
     if unknown:
         raise DesignError(f"targets.{unknown[0]}: unknown key")
 
-    cut = _require(table, "first_cut", "")
-    first_cut = FirstCut(
-        m_diff=_count(cut, "m_diff"),
-        m_inv=_count(cut, "m_inv"),
-        bank_unit_current=parse_quantity("first_cut.bank_unit_current",
-                                         _require(cut, "bank_unit_current", "first_cut."), "A"),
-        bank_finger_width=parse_quantity("first_cut.bank_finger_width",
-                                         _require(cut, "bank_finger_width", "first_cut."), "m"),
-        bank_length=parse_quantity("first_cut.bank_length", _require(cut, "bank_length", "first_cut."), "m"),
-    )
+    unknown = sorted(set(table) - {"name", "load", "supply", "temperature", "ibias", "targets", "corner"})
+    if unknown:
+        raise DesignError(f"{unknown[0]}: unknown key")
 
     design = Design(
         name=name,
@@ -124,19 +128,62 @@ def load(path):
         temperature=_range(table, "temperature", "C"),
         ibias=parse_quantity("ibias", _require(table, "ibias", ""), "A"),
         targets=targets,
-        first_cut=first_cut,
+        corners=_corners(table),
     )
 
     for key, value in (("load", design.load), ("ibias", design.ibias)):
         if value <= 0:
             raise DesignError(f"{key}: must be positive")
-    ratio = design.ibias / first_cut.bank_unit_current
-    if abs(ratio - round(ratio)) > 1e-9 or round(ratio) < 1:
-        raise DesignError(f"first_cut.bank_unit_current: ibias is not a whole number of bank units "
-                          f"({design.ibias * 1e6:g} uA over {first_cut.bank_unit_current * 1e6:g} uA)")
+    for key, value in design.targets.items():
+        if value <= 0:
+            raise DesignError(f"targets.{key}: must be positive")
+    if design.targets["phase_margin"] >= 90:
+        raise DesignError("targets.phase_margin: must lie below 90 deg")
+    if design.targets["swing"] >= design.supply[0]:
+        raise DesignError("targets.swing: must lie below the lower supply")
+    for corner in design.corners:
+        if not design.supply[0] <= corner.vdd <= design.supply[1]:
+            raise DesignError(f"corner.{corner.name}.vdd: {corner.vdd:g} V lies outside the supply range")
+        if not design.temperature[0] <= corner.temp <= design.temperature[1]:
+            raise DesignError(f"corner.{corner.name}.temp: {corner.temp:g} C lies outside the temperature range")
 
-    # m8 takes ibias / unit current units, and m7 and m5 multiples of that
-    if round(ratio) % 2:
-        raise DesignError(f"ibias: {design.ibias * 1e6:g} uA is {round(ratio)} bank units for the m8 diode, "
+    # the bank draws Ibias as whole units, and m8 takes an even count of them
+    units = design.ibias / BANK_UNIT_CURRENT
+    if abs(units - round(units)) > 1e-9 or round(units) < 1:
+        raise DesignError(f"ibias: {design.ibias * 1e6:g} uA is not a whole number of "
+                          f"{BANK_UNIT_CURRENT * 1e6:g} uA bank units")
+    if round(units) % 2:
+        raise DesignError(f"ibias: {design.ibias * 1e6:g} uA is {round(units)} bank units for the m8 diode, "
                           "an odd count that cannot be centred in the array")
     return design
+
+
+def _corners(table):
+    entries = _require(table, "corner", "")
+    if not isinstance(entries, list) or not entries or not all(isinstance(entry, dict) for entry in entries):
+        raise DesignError("corner: expected one or more [[corner]] tables")
+    corners, names = [], set()
+    for index, entry in enumerate(entries):
+        where = f"corner.{entry.get('name', index)}."
+        unknown = sorted(set(entry) - CORNER_KEYS)
+        if unknown:
+            raise DesignError(f"{where}{unknown[0]}: unknown key")
+        name = _require(entry, "name", where)
+        if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            raise DesignError(f"{where}name: expected a lower-case identifier, got {name!r}")
+        if name in names:
+            raise DesignError(f"{where}name: {name} appears twice")
+        names.add(name)
+        process = _require(entry, "process", where)
+        if process not in PROCESSES:
+            raise DesignError(f"{where}process: {process!r} is not one of {', '.join(PROCESSES)}")
+        passives = {}
+        for key in ("res", "cap"):
+            value = entry.get(key, "nom")
+            if value not in PASSIVE_CORNERS:
+                raise DesignError(f"{where}{key}: {value!r} is not one of {', '.join(PASSIVE_CORNERS)}")
+            passives[key] = value
+        corners.append(Corner(name, process, passives["res"], passives["cap"],
+                              parse_quantity(f"{where}vdd", _require(entry, "vdd", where), "V"),
+                              parse_quantity(f"{where}temp", _require(entry, "temp", where), "C")))
+    return tuple(corners)

@@ -65,3 +65,57 @@ def test_command_stops_sign_off():
                              "tests/cases/design_load_20pf.toml", LIMITS], capture_output=True, text=True)
     assert result.returncode == 1
     assert "20 pF" in result.stderr
+
+
+# corners against the specification's [[corner]] table
+
+def _edited(tmp_path, old, new, source="designs/miller.toml", name="miller.toml"):
+    text = open(source).read()
+    assert old in text
+    path = tmp_path / name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_corner_missing_from_the_design(tmp_path):
+    path = _edited(tmp_path, '[[corner]]\nname = "fs"\nprocess = "fs"\nvdd = "2.97 V"\ntemp = "125 C"\n', "")
+    assert [problem.split(":")[0] for problem in _problems(path)] == ["corner.fs"]
+
+
+def test_corner_the_specification_lacks(tmp_path):
+    path = _edited(tmp_path, 'name = "fs"', 'name = "fs_hot"')
+    assert sorted(problem.split(":")[0] for problem in _problems(path)) == ["corner.fs", "corner.fs_hot"]
+
+
+@pytest.mark.parametrize("old, new", [
+    ('name = "ss"\nprocess = "ss"\nres = "high"', 'name = "ss"\nprocess = "ss"\nres = "low"'),
+    ('name = "ss"\nprocess = "ss"', 'name = "ss"\nprocess = "sf"'),
+])
+def test_corner_with_other_devices(tmp_path, old, new):
+    assert [problem.split(":")[0] for problem in _problems(_edited(tmp_path, old, new))] == ["corner.ss"]
+
+
+@pytest.mark.parametrize("vdd, temp, refused", [
+    ('"3.3005 V"', '"27 C"', []),
+    ('"3.3015 V"', '"27 C"', ["corner.tt"]),
+    ('"3.3 V"', '"27.05 C"', []),
+    ('"3.3 V"', '"27.15 C"', ["corner.tt"]),
+])
+def test_corner_point_tolerance(tmp_path, vdd, temp, refused):
+    path = _edited(tmp_path, 'name = "tt"\nprocess = "tt"\nvdd = "3.3 V"\ntemp = "27 C"',
+                   f'name = "tt"\nprocess = "tt"\nvdd = {vdd}\ntemp = {temp}')
+    assert [problem.split(":")[0] for problem in _problems(path)] == refused
+
+
+def test_specification_corner_without_process_fails(tmp_path):
+    limits = _edited(tmp_path, 'name = "sf"\nprocess = "sf"\n', 'name = "sf"\n', source=LIMITS, name="limits.toml")
+    with pytest.raises(conditions.ConditionsError, match="corner"):
+        _problems("designs/miller.toml", limits)
+
+
+def test_specification_without_corners_fails(tmp_path):
+    text = open(LIMITS).read().replace("[[corner]]", "[[unused]]")
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(conditions.ConditionsError, match="no \\[\\[corner\\]\\]"):
+        _problems("designs/miller.toml", limits)

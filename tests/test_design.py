@@ -10,18 +10,23 @@ CASES = [
     ("design_load_in_amps", "load"),
     ("design_supply_in_amps", "supply"),
     ("design_load_no_unit", "load"),
+    ("design_load_infinite", "load"),
     ("design_garbled", "design_garbled.toml"),
     ("design_unknown_target", "targets.bandwidth"),
+    ("design_offset_systematic_missing", "targets.offset_systematic"),
+    ("design_phase_margin_90", "targets.phase_margin"),
+    ("design_swing_above_supply", "targets.swing"),
     ("design_ibias_not_whole", "ibias"),
     ("design_supply_reversed", "supply"),
     ("design_ibias_odd_units", "ibias"),
+    ("design_corner_process_nokit", "corner.tt.process"),
+    ("design_corner_vdd_outside", "corner.tt.vdd"),
+    ("design_corner_twice", "corner.sf.name"),
 ]
 
-# these load, but the bank they ask for cannot be drawn
-UNDRAWABLE = [
-    ("design_finger_past_lu3", "bank_finger_width"),
-    ("design_finger_narrow", "bank_finger_width"),
-    ("design_length_short", "bank_length"),
+# these load, but no sizing can reach them; refused before any table is swept
+IMPOSSIBLE = [
+    ("design_gbw_impossible", "targets.gbw"),
 ]
 
 
@@ -32,6 +37,8 @@ def test_default_design_loads():
     assert spec.load == pytest.approx(5e-12)
     assert spec.supply == pytest.approx((2.97, 3.63))
     assert spec.ibias == pytest.approx(10e-6)
+    assert [corner.name for corner in spec.corners] == ["tt", "ss", "ff", "sf", "fs", "ss_rc_low", "ff_rc_high"]
+    assert spec.temperatures == (-40, 27, 125)
 
 
 @pytest.mark.parametrize("case, key", CASES)
@@ -45,26 +52,25 @@ def test_missing_file_named(tmp_path):
         design.load(tmp_path / "absent.toml")
 
 
-def _build(path, out):
-    return subprocess.run([sys.executable, "-m", "agatesizer.cli", "build", str(path), "--out", str(out)],
-                          capture_output=True, text=True)
+def _size(path, out):
+    return subprocess.run([sys.executable, "-m", "agatesizer.cli", "size", str(path), "--out", str(out / "build"),
+                           "--tables", str(out / "tables")], capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("case, key", CASES + UNDRAWABLE)
+@pytest.mark.parametrize("case, key", CASES + IMPOSSIBLE)
 def test_command_refuses_bad_design(tmp_path, case, key):
-    out = tmp_path / "out"
     path = f"tests/cases/{case}.toml"
-    result = _build(path, out)
+    result = _size(path, tmp_path)
 
     assert result.returncode == 2, result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
     assert key in result.stderr.removeprefix(f"agatesizer: {path}: ")
-    assert not out.exists() or not any(out.iterdir())
+    assert not any(tmp_path.iterdir())
 
 
 def test_command_refuses_missing_file(tmp_path):
-    out = tmp_path / "out"
-    result = _build(tmp_path / "absent.toml", out)
+    result = _size(tmp_path / "absent.toml", tmp_path / "out")
 
     assert result.returncode == 2
     assert "absent.toml" in result.stderr
-    assert not out.exists() or not any(out.iterdir())
+    assert not (tmp_path / "out").exists()

@@ -11,10 +11,56 @@ dc_gain = "66 dB"
 swing = "2.6 V"
 quiescent_current = "200 uA"
 offset_sigma = "2 mV"
+offset_systematic = "1 mV"
 
-[first_cut]
-m_diff = 3
-m_inv = 8
-bank_unit_current = "5 uA"
-bank_finger_width = "20 um"
-bank_length = "0.5 um"
+# Every corner is sized at both supply and both temperature extremes. Its own
+# vdd and temp are where mismatch and the single-point figures are predicted.
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = "3.3 V"
+temp = "27 C"
+
+[[corner]]
+name = "ss"
+process = "ss"
+res = "high"
+cap = "high"
+vdd = "2.97 V"
+temp = "125 C"
+
+[[corner]]
+name = "ff"
+process = "ff"
+res = "low"
+cap = "low"
+vdd = "3.63 V"
+temp = "-40 C"
+
+[[corner]]
+name = "sf"
+process = "sf"
+vdd = "2.97 V"
+temp = "-40 C"
+
+[[corner]]
+name = "fs"
+process = "fs"
+vdd = "2.97 V"
+temp = "125 C"
+
+[[corner]]
+name = "ss_rc_low"
+process = "ss"
+res = "low"
+cap = "low"
+vdd = "2.97 V"
+temp = "125 C"
+
+[[corner]]
+name = "ff_rc_high"
+process = "ff"
+res = "high"
+cap = "high"
+vdd = "3.63 V"
+temp = "-40 C"
