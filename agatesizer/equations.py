@@ -327,3 +327,107 @@ def slew_rates(i0, i1, cc, cl):
     """
     falling, rising = slew_nmos_input(i0, i1, cc, cl)
     return {"rise": rising, "fall": falling}
+
+
+# follower loop at transistor detail
+
+FOLLOWER_TERMS = (
+    "gm1", "gm2", "g1", "c1", "gm11", "gl", "cl", "cc", "rc",
+    "gm3", "mirror_cap", "feed1", "feed4", "feed6",
+    "tail_gate", "tail_cap", "tail_g", "tail_feed",
+    "cgd5", "gm5", "feed5", "bank_g", "bank_cap", "gate_load",
+)
+
+
+def _follower_values(terms):
+    if not isinstance(terms, dict):
+        raise ValueError(f"terms must be a dict of {', '.join(FOLLOWER_TERMS)}, got {terms!r}")
+    missing = [name for name in FOLLOWER_TERMS if name not in terms]
+    if missing:
+        raise ValueError(f"{missing[0]} is missing from the follower terms")
+    # feedforward and tail terms are differences of capacitances and may take either sign
+    signed = ("feed1", "feed4", "feed5", "feed6", "tail_feed")
+    return {name: _finite(name, terms[name]) if name in signed
+            else _not_negative(name, terms[name]) if name in ("rc", "cgd5", "tail_gate", "gate_load")
+            else _positive(name, terms[name]) for name in FOLLOWER_TERMS}
+
+
+def _follower_gain(omega, values):
+    s = 1j * np.asarray(omega, dtype=float)
+    v = values
+
+    # first stage: the tail solved, the mirror with its node and m4's feedforward, and m1's own feedforward
+    tail = (v["gm1"] + s * v["tail_gate"]) / (v["tail_g"] + s * v["tail_cap"])
+    mirror = (v["gm3"] - s * v["feed4"]) / (v["gm3"] + s * v["mirror_cap"])
+    current = tail * (v["gm2"] - s * v["tail_feed"]) \
+        + mirror * ((v["gm1"] - s * v["feed1"]) - tail * (v["gm1"] - s * v["tail_feed"]))
+
+    # second stage: N1 and OUT, Cc in series with Rc, the bank's gate node seen from OUT through m5
+    series = 1 / (v["rc"] + 1 / (s * v["cc"]))
+    bank = s * v["cgd5"] * (v["gm5"] - s * v["feed5"]) / (v["bank_g"] + s * v["bank_cap"])
+    y11 = v["g1"] + s * v["c1"] + series
+    y12 = -series
+    y21 = v["gm11"] - series - s * v["feed6"]
+    y22 = v["gl"] + s * (v["cl"] + v["gate_load"]) + series + bank
+    return y21 * current / (y11 * y22 - y12 * y21)
+
+
+def follower_loop_gain(frequency_hz, terms):
+    """Loop gain of the unity-gain follower (feedback into INN, INP held) at frequency_hz.
+
+    A nodal solution of the circuit in two stages. The second stage is the two-node network
+    of "Integrated Circuit Operational Amplifiers", "Common source amplifier: Frequency
+    response" (N1 and OUT, Cc in series with Rc), whose denominator it reproduces when the
+    extra terms are zero. Beside it, the first stage carries the mirror pole of the
+    "Differential pair opamp" table with its node written out (mirror_cap), and the
+    gate-to-drain feedforward of m1 (feed1) and m4 (feed4), the tail node (tail_g,
+    tail_cap, tail_gate, tail_feed), m6's feedforward (feed6), the admittance that m5's
+    gate-drain capacitance adds at OUT through the bank's gate node (cgd5, gm5, feed5,
+    bank_g, bank_cap), and the m1 gate that a closed follower hangs on OUT (gate_load).
+    These terms came from a transistor-level comparison at two points, where the
+    Krishnapura form alone read the margin 5 to 6 deg high.
+    """
+    values = _follower_values(terms)
+    try:
+        frequency = np.asarray(frequency_hz, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"frequency_hz must be a number or an array of numbers, got {frequency_hz!r}") from None
+    if not np.all(np.isfinite(frequency)) or np.any(frequency < 0):
+        raise ValueError("frequency_hz must be finite and not negative")
+    gain = _follower_gain(2 * np.pi * frequency, values)
+    return complex(gain) if gain.ndim == 0 else gain
+
+
+def follower_crossover(terms):
+    """Unity-gain frequency in Hz and phase margin in degrees of follower_loop_gain.
+
+    The phase is unwrapped from DC over the same grid as crossover, and |L| must fall
+    through 1 exactly once in FREQUENCY_RANGE_HZ, or ValueError is raised.
+    """
+    values = _follower_values(terms)
+    low, high = FREQUENCY_RANGE_HZ
+    decades = math.log10(high / low)
+    frequencies = np.logspace(math.log10(low), math.log10(high), int(round(decades * POINTS_PER_DECADE)) + 1)
+    gains = _follower_gain(2 * np.pi * frequencies, values)
+    above = np.abs(gains) >= 1
+    if not above[0]:
+        raise ValueError(f"|loop gain| is below 1 already at {low:g} Hz")
+    if above[-1]:
+        raise ValueError(f"|loop gain| is still above 1 at {high:g} Hz")
+    changes = np.flatnonzero(above[:-1] != above[1:])
+    if len(changes) != 1:
+        crossings = ", ".join(f"{frequencies[index]:.3g}" for index in changes)
+        raise ValueError(f"|loop gain| crosses 1 more than once (near {crossings} Hz), "
+                         "so the phase margin is ambiguous")
+
+    index = changes[0]
+    lower, upper = frequencies[index], frequencies[index + 1]
+    for _ in range(BISECTIONS):
+        middle = math.sqrt(lower * upper)
+        if abs(_follower_gain(2 * math.pi * middle, values)) >= 1:
+            lower = middle
+        else:
+            upper = middle
+    frequency = math.sqrt(lower * upper)
+    phases = np.unwrap(np.angle(np.append(gains[:index + 1], _follower_gain(2 * math.pi * frequency, values))))
+    return frequency, 180.0 + math.degrees(phases[-1])

@@ -438,3 +438,50 @@ def test_loop_gain_refuses_bad_frequency(frequency):
 def test_mirror_pole_needs_some_capacitance():
     with pytest.raises(ValueError, match="cgs3"):
         equations.mirror_pole(2e-4, 0, 0, 0, 0)
+
+
+# follower loop
+
+def _follower_reduced(**changes):
+    """Follower terms that leave only the two-node stage, the pair split evenly and the mirror doublet."""
+    gm1 = FIRST_CUT["gm1"]
+    gm3 = 200e-6
+    terms = {name: FIRST_CUT[name] for name in ("gm1", "g1", "c1", "gm11", "gl", "cl", "cc", "rc")}
+    terms.update(gm2=gm1, gm3=gm3, mirror_cap=gm3 / FIRST_CUT["mirror_pole"], feed1=0.0, feed4=0.0, feed6=0.0,
+                 tail_gate=0.0, tail_cap=1e-30, tail_g=2 * gm1, tail_feed=0.0, cgd5=0.0, gm5=1e-3, feed5=0.0,
+                 bank_g=1e-3, bank_cap=1e-30, gate_load=0.0)
+    terms.update(changes)
+    return terms
+
+
+def test_follower_reduces_to_the_two_node_loop():
+    frequencies = np.array([1.0, 1e5, 9.5e6, 60e6])
+    expected = equations.loop_gain(frequencies, **FIRST_CUT)
+
+    assert np.allclose(equations.follower_loop_gain(frequencies, _follower_reduced()), expected, rtol=1e-6, atol=0)
+    assert equations.follower_crossover(_follower_reduced()) == pytest.approx(equations.crossover(**FIRST_CUT),
+                                                                              rel=1e-4)
+
+
+def test_follower_feedforward_costs_margin():
+    # m1's gate-drain feedforward puts a right-half-plane zero at gm1/feed1 into the whole first-stage current
+    _, plain = equations.follower_crossover(_follower_reduced())
+    _, fed = equations.follower_crossover(_follower_reduced(feed1=0.5e-12))
+    zero_hz = FIRST_CUT["gm1"] / 0.5e-12 / (2 * math.pi)
+    ugf_hz, _ = equations.follower_crossover(_follower_reduced())
+
+    assert plain - fed == pytest.approx(math.degrees(math.atan(ugf_hz / zero_hz)), rel=0.1)
+    assert fed < plain
+
+
+@pytest.mark.parametrize("name, value", [("gm1", 0.0), ("tail_cap", -1e-15), ("feed1", math.nan), ("rc", -1.0)])
+def test_follower_refuses_bad_terms(name, value):
+    with pytest.raises(ValueError, match=name):
+        equations.follower_loop_gain(1e6, _follower_reduced(**{name: value}))
+
+
+def test_follower_refuses_missing_term():
+    terms = _follower_reduced()
+    del terms["bank_cap"]
+    with pytest.raises(ValueError, match="bank_cap"):
+        equations.follower_crossover(terms)
