@@ -1,12 +1,15 @@
-# AgateSizer: build the default design and sign it off
+# AgateSizer: size the default design, build it and sign it off
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 DESIGN ?= designs/miller.toml
-BUILD := build/miller
+NAME := $(basename $(notdir $(DESIGN)))
+BUILD := build/$(NAME)
+TABLES := build/tables
 SOURCES := $(shell find agatesizer -name '*.py') pyproject.toml
+SIZING := $(addprefix agatesizer/,design.py equations.py sizing.py tables.py cli.py) pyproject.toml
 
-.PHONY: all install build conditions signoff test clean
+.PHONY: all install size build conditions signoff test clean
 
 all: signoff
 
@@ -17,9 +20,14 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
+size: $(BUILD)/sized.json
+
+$(BUILD)/sized.json: $(VENV)/installed $(DESIGN) $(SIZING)
+	$(PY) -m agatesizer.cli size $(DESIGN) --tables $(TABLES)
+
 build: $(BUILD)/bias_bank.gds
 
-$(BUILD)/bias_bank.gds: $(VENV)/installed $(DESIGN) $(SOURCES)
+$(BUILD)/bias_bank.gds: $(BUILD)/sized.json $(SOURCES)
 	$(PY) -m agatesizer.cli build $(DESIGN)
 
 conditions: $(VENV)/installed

@@ -40,20 +40,17 @@ class Cell:
     arrays: tuple = field(default_factory=tuple)
 
 
-def bias_bank(design):
-    """m8 diode, m7 tail source and m5 output-stage source, each a whole number of bank units."""
-    cut = design.first_cut
-    reference = round(design.ibias / cut.bank_unit_current)
-    groups = (
-        Group("m8", reference, drain="IBIAS", gate="IBIAS"),
-        Group("m7", reference * cut.m_diff, drain="ITAIL", gate="IBIAS"),
-        Group("m5", reference * cut.m_inv, drain="IINV", gate="IBIAS"),
-    )
+def bias_bank(sized):
+    """m8 diode, m7 tail source and m5 output-stage source, from a checked sized.json."""
+    drains = {"m8": "IBIAS", "m7": "ITAIL", "m5": "IINV"}
+    groups = tuple(Group(name, sized["groups"][name]["units"], drain=drain, gate="IBIAS")
+                   for name, drain in drains.items())
+    reference = sized["groups"]["m8"]
     bank = Array(
         name="bank",
-        device="pfet_g5v0d10v5",
-        finger_width=round(cut.bank_finger_width * 1e6, 3),
-        length=round(cut.bank_length * 1e6, 3),
+        device=reference["device"],
+        finger_width=round(reference["finger_width_um"], 3),
+        length=round(reference["length_um"], 3),
         source="VDD",
         body="VDD",
         groups=groups,

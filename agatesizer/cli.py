@@ -1,42 +1,74 @@
-"""Command line: agatesizer build DESIGN."""
+"""Command line: agatesizer size, build and conditions."""
 
 import argparse
+import json
+import os
 import sys
 from pathlib import Path
 
-from . import block, conditions, design, layout, netlist
-from .layout.array import LatchUpError
+from . import block, conditions, design, layout, netlist, sizing, tables
+from .layout.array import LatchUpError, PatternError
 from .layout.cells.pfet_g5v0d10v5 import UnitSizeError
 
 
-def build(design_path, out_root):
+def _write_atomic(path, text):
+    temporary = path.with_name(path.name + ".part")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
+def size(design_path, out_root, tables_folder, jobs=None, report=print):
+    spec = design.load(design_path)
+    sizing.precheck(spec)
+    library = tables.ensure(spec.temperatures, folder=tables_folder, jobs=jobs)
+    result = sizing.size(spec, library)
+    out = Path(out_root) / spec.name
+    out.mkdir(parents=True, exist_ok=True)
+    _write_atomic(out / "sized.json", json.dumps(result, indent=1) + "\n")
+    for line in sizing.report(result):
+        report(line)
+    return out / "sized.json", result
+
+
+def build(design_path, out_root, sized_path=None):
     spec = design.load(design_path)
     out = Path(out_root) / spec.name
-    bank = block.bias_bank(spec)
+    sized_path = Path(sized_path) if sized_path else out / "sized.json"
+    sized = sizing.load_sized(sized_path)
+    bank = block.bias_bank(sized)
 
     # draw first, so that a pattern that cannot be drawn stops before anything is written
     try:
         drawn, record = layout.draw(bank)
     except LatchUpError as error:
-        raise design.DesignError(f"first_cut.bank_finger_width: {error}") from None
+        raise sizing.SizedError(f"groups.m8.finger_width_um: {error}") from None
     except UnitSizeError as error:
-        key = "bank_finger_width" if error.dimension == "finger" else "bank_length"
-        raise design.DesignError(f"first_cut.{key}: {error}") from None
+        key = "finger_width_um" if error.dimension == "finger" else "length_um"
+        raise sizing.SizedError(f"groups.m8.{key}: {error}") from None
+    except PatternError as error:
+        raise sizing.SizedError(f"groups: {error}") from None
     out.mkdir(parents=True, exist_ok=True)
     layout.write(drawn, record, out / f"{bank.name}.gds", out / "placement.json")
-    netlist.write(bank, out / f"{bank.name}.spice", design_path)
-    netlist.write_bank_parameters(spec, out / f"{bank.name}.params", design_path)
+    netlist.write(bank, out / f"{bank.name}.spice", sized_path)
+    netlist.write_bank_parameters(sized, out / f"{bank.name}.params", sized_path)
     return out
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="agatesizer")
     commands = parser.add_subparsers(dest="command", required=True)
-    build_parser = commands.add_parser("build", help="write netlists, layouts and placement for a design file")
+    size_parser = commands.add_parser("size", help="size a design file from the device tables into sized.json")
+    size_parser.add_argument("design")
+    size_parser.add_argument("--out", default="build")
+    size_parser.add_argument("--tables", default="build/tables")
+    size_parser.add_argument("--jobs", type=int, default=None)
+    build_parser = commands.add_parser("build", help="write netlists, layouts and placement from sized.json")
     build_parser.add_argument("design")
     build_parser.add_argument("--out", default="build")
+    build_parser.add_argument("--sized", default=None, help="sized.json to build from (default OUT/NAME/sized.json)")
     conditions_parser = commands.add_parser(
-        "conditions", help="check that a design file asks for the load, supply and temperatures of a specification")
+        "conditions", help="check that a design file asks for the load, supply, temperatures and corners of a "
+                           "specification")
     conditions_parser.add_argument("design")
     conditions_parser.add_argument("limits")
     args = parser.parse_args(argv)
@@ -50,8 +82,13 @@ def main(argv=None):
                 return 1
             print(f"agatesizer: {args.design} asks for the conditions of {args.limits}")
             return 0
-        out = build(args.design, args.out)
-    except (design.DesignError, conditions.ConditionsError) as error:
+        if args.command == "size":
+            path, _ = size(args.design, args.out, args.tables, args.jobs)
+            print(f"agatesizer: wrote {path}")
+            return 0
+        out = build(args.design, args.out, args.sized)
+    except (design.DesignError, conditions.ConditionsError, sizing.SizingError, sizing.SizedError,
+            tables.TableError) as error:
         print(f"agatesizer: {args.design}: {error}", file=sys.stderr)
         return 2
     print(f"agatesizer: wrote {out}")

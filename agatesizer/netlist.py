@@ -25,9 +25,8 @@ def write(block_cell, path, source):
     path.write_text("\n".join(cell_lines(block_cell, source)) + "\n")
 
 
-def write_bank_parameters(design, path, source):
+def write_bank_parameters(sized, path, source):
     """Ratios the mirror bench holds the bank to."""
-    cut = design.first_cut
-    values = f"i_ref={design.ibias:.6g} m_diff={cut.m_diff} m_inv={cut.m_inv}"
+    values = f"i_ref={sized['conditions']['ibias_a']:.6g} m_diff={sized['m_diff']} m_inv={sized['m_inv']}"
     path.write_text(f"* bias bank ratios, written by agatesizer.netlist from {source}\n"
                     f".param {values}\n.csparam {values}\n")

@@ -1,21 +1,48 @@
 import subprocess
 import sys
 
+import pytest
 
-def _build(design, out):
-    return subprocess.run([sys.executable, "-m", "agatesizer.cli", "build", design, "--out", str(out)],
-                          capture_output=True, text=True)
+from agatesizer import sizing
 
 
-def test_default_design_builds(tmp_path):
-    result = _build("designs/miller.toml", tmp_path)
+def _build(sized, out):
+    return subprocess.run([sys.executable, "-m", "agatesizer.cli", "build", "designs/miller.toml", "--out", str(out),
+                           "--sized", sized], capture_output=True, text=True)
+
+
+def test_bank_builds_from_sized_design(tmp_path):
+    result = _build("tests/cases/sized_bank.json", tmp_path)
     assert result.returncode == 0, result.stderr
     names = sorted(path.name for path in (tmp_path / "miller").iterdir())
     assert names == ["bias_bank.gds", "bias_bank.params", "bias_bank.spice", "placement.json"]
 
 
-def test_finger_past_latch_up_limit_writes_nothing(tmp_path):
-    result = _build("tests/cases/design_finger_past_lu3.toml", tmp_path)
+@pytest.mark.parametrize("case, key", [
+    ("sized_finger_past_lu3", "LU.3"),
+    ("sized_finger_past_lu3", "groups.m8.finger_width_um"),
+    ("sized_finger_narrow", "groups.m8.finger_width_um"),
+    ("sized_length_short", "groups.m8.length_um"),
+    ("sized_m_inv_past_limit", "m_inv"),
+    ("sized_units_past_limit", "groups.m5.units"),
+    ("sized_ratio_broken", "groups.m5.units"),
+    ("sized_units_text", "groups.m7.units"),
+    ("sized_m8_odd", "groups"),
+    ("sized_garbled", "sized_garbled.json"),
+    ("sized_absent", "sized_absent.json"),
+])
+def test_bad_sized_design_writes_nothing(tmp_path, case, key):
+    result = _build(f"tests/cases/{case}.json", tmp_path)
+
     assert result.returncode == 2
-    assert "LU.3" in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert key in result.stderr
     assert not any(tmp_path.iterdir())
+
+
+def test_unit_limit_just_inside(tmp_path):
+    text = open("tests/cases/sized_units_past_limit.json").read().replace('"units": 98', '"units": 96')
+    path = tmp_path / "sized.json"
+    path.write_text(text)
+
+    assert sizing.load_sized(path)["groups"]["m5"]["units"] == sizing.BANK_UNITS_LIMIT

@@ -5,24 +5,24 @@ from collections import Counter
 import pytest
 from klayout import db
 
-from agatesizer import block, design, layout, netlist
+from agatesizer import block, layout, netlist, sizing
 from agatesizer.layout import array as compiler
 from agatesizer.layout.rules import LAYERS
 
-DESIGN = "designs/miller.toml"
+SIZED = "tests/cases/sized_bank.json"
 REACH = 15000  # LU.3, nm
 
 
 @pytest.fixture(scope="module")
 def bank_cell():
-    return block.bias_bank(design.load(DESIGN))
+    return block.bias_bank(sizing.load_sized(SIZED))
 
 
 @pytest.fixture(scope="module")
 def built(bank_cell, tmp_path_factory):
     out = tmp_path_factory.mktemp("bias_bank")
     layout.build(bank_cell, out / "bias_bank.gds", out / "placement.json")
-    netlist.write(bank_cell, out / "bias_bank.spice", DESIGN)
+    netlist.write(bank_cell, out / "bias_bank.spice", SIZED)
     return json.loads((out / "placement.json").read_text())["arrays"][0], out / "bias_bank.spice"
 
 

@@ -6,19 +6,19 @@ from pathlib import Path
 
 import pytest
 
-from agatesizer import block, design, netlist
+from agatesizer import block, netlist, sizing
 
 BENCH = Path("benches/mirror.sp")
 CASES = Path("tests/cases")
 PARAMS = ".param i_ref=1e-05 m_diff=3 m_inv=8\n.csparam i_ref=1e-05 m_diff=3 m_inv=8\n"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
 
-pytestmark = pytest.mark.skipif(not shutil.which("ngspice") or "PDK_ROOT" not in os.environ,
-                                reason="needs ngspice and PDK_ROOT")
-
-
 def _run(tmp_path, bank, params=PARAMS):
     """Run the bench against a bank netlist; returns the return code and the figures it printed."""
+    if not shutil.which("ngspice"):
+        pytest.fail("the mirror bench needs ngspice on PATH")
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("the mirror bench needs PDK_ROOT set to the kit's root")
     if params is not None:
         params_path = tmp_path / "build" / "miller" / "bias_bank.params"
         params_path.parent.mkdir(parents=True)
@@ -70,5 +70,6 @@ def test_missing_params_gives_no_figure(tmp_path):
 
 
 def test_clean_case_is_the_writer_output():
-    lines = netlist.cell_lines(block.bias_bank(design.load("designs/miller.toml")), "designs/miller.toml")
+    sized = "tests/cases/sized_bank.json"
+    lines = netlist.cell_lines(block.bias_bank(sizing.load_sized(sized)), "designs/miller.toml")
     assert (CASES / "mirror_bank_clean.spice").read_text().splitlines() == lines

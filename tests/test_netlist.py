@@ -1,25 +1,25 @@
+import json
 import re
-import tomllib
 from collections import Counter
 
 import pytest
 
-from agatesizer import block, design, netlist
+from agatesizer import block, netlist, sizing
 
-DESIGN = "designs/miller.toml"
+SIZED = "tests/cases/sized_bank.json"
 
 
 @pytest.fixture(scope="module")
 def spec():
-    return design.load(DESIGN)
+    return sizing.load_sized(SIZED)
 
 
 @pytest.fixture(scope="module")
 def written(spec, tmp_path_factory):
     out = tmp_path_factory.mktemp("netlist")
     bank = block.bias_bank(spec)
-    netlist.write(bank, out / "bias_bank.spice", DESIGN)
-    netlist.write_bank_parameters(spec, out / "bias_bank.params", DESIGN)
+    netlist.write(bank, out / "bias_bank.spice", SIZED)
+    netlist.write_bank_parameters(spec, out / "bias_bank.params", SIZED)
     return bank, (out / "bias_bank.spice").read_text().splitlines(), (out / "bias_bank.params").read_text()
 
 
@@ -45,13 +45,13 @@ def test_port_order(written):
     assert subckt.split()[2:] == ["VDD", "VSS", "IBIAS", "ITAIL", "IINV"]
 
 
-def test_params_match_design_file(written):
+def test_params_match_sized_design(written):
     _, _, params = written
-    with open(DESIGN, "rb") as handle:
-        table = tomllib.load(handle)
+    with open(SIZED) as handle:
+        sized = json.load(handle)
     param_line = next(line for line in params.splitlines() if line.startswith(".param "))
     values = dict(item.split("=") for item in param_line.split()[1:])
 
-    assert float(values["i_ref"]) == pytest.approx(design.parse_quantity("ibias", table["ibias"], "A"), rel=1e-9)
-    assert int(values["m_diff"]) == table["first_cut"]["m_diff"]
-    assert int(values["m_inv"]) == table["first_cut"]["m_inv"]
+    assert float(values["i_ref"]) == pytest.approx(sized["conditions"]["ibias_a"], rel=1e-9)
+    assert int(values["m_diff"]) == sized["m_diff"]
+    assert int(values["m_inv"]) == sized["m_inv"]

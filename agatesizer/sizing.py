@@ -1,0 +1,773 @@
+"""Sizing engine for the two-stage Miller op-amp.
+
+Every candidate is solved for its operating point from the device tables at
+every point of the design (corner, supply, temperature), with the bank's real
+currents at their own VSD, and its figures come from the closed-form equations.
+A coordinate search over whole units, lengths and ratios keeps the candidate
+whose worst row margins are largest, then the cheapest one.
+"""
+
+import math
+from dataclasses import asdict, dataclass, replace
+
+from . import equations, tables
+from .tables import TableError
+
+NFET = "nfet_g5v0d10v5"
+PFET = "pfet_g5v0d10v5"
+FINGER = tables.REFERENCE_WIDTH  # um, two fingers a unit
+UNIT_WIDTH = 2 * FINGER
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+# bank unit: 5 uA in 40 um at L = 0.5 um keeps m5 in weak inversion for the
+# swing. Any new unit must leave one m5 unit above 2 % of I_inv plus the clean
+# mirror error, or the minv_finger fault can no longer be caught.
+BANK_UNIT_CURRENT = 5e-6
+BANK_LENGTH = 0.5
+DRIVER_LENGTH = 0.5
+
+# Cc in square MIM units of about 0.13 pF, a few percent of Cc
+MIM_SIDE = 8.0
+RC_WIDTHS = tables.XHIGH_PO_WIDTHS
+RC_LENGTH_RANGE = (2.0, 100.0)  # um
+
+# counts the search may reach; a design past them is refused
+LIMITS = {
+    "m_diff": (1, 12),
+    "m_inv": (1, 32),
+    "pair_units": (2, 48),
+    "load_units": (2, 48),
+    "driver_units": (2, 96),
+    "cc_units": (1, 400),
+}
+SEARCH_PASSES = 40
+COMPENSATION_STEPS = 30
+
+# margins the engine keeps from each limit, for the error of its predictions
+# against transistor-level ngspice and for what extraction adds
+GUARD = {
+    "dc_gain": 1.0,              # dB, the first cut's gain agreed to 0.03 dB
+    "unity_gain_freq": 0.10,     # of the limit, for wiring capacitance on N1 and OUT
+    "phase_margin": 3.0,         # deg, the follower model read 0.2 to 0.9 deg high and junctions cost 0.7 deg
+    "output_swing": 0.03,        # V
+    "quiescent_current": 0.05,   # of the limit
+    "offset_sigma": 0.10,        # of the limit
+    "offset_systematic": 0.1,    # mV, the first cut agreed with the servo to 0.4 uV
+    "tail_headroom": 0.05,       # V
+}
+
+
+class SizingError(Exception):
+    """A design the tables or the limits cannot serve; the message names the key."""
+
+
+@dataclass(frozen=True)
+class Choice:
+    m_diff: int
+    m_inv: int
+    pair_length: float
+    pair_units: int
+    load_length: float
+    load_units: int
+    driver_units: int
+
+
+FIRST_CUT = Choice(m_diff=3, m_inv=8, pair_length=1.0, pair_units=8, load_length=2.0, load_units=2, driver_units=6)
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    process: str
+    res: str
+    cap: str
+    vdd: float
+    temp: float
+
+    @property
+    def label(self):
+        return f"{self.corner} {self.vdd:g} V {self.temp:g} C"
+
+
+def _binding_points(design):
+    return [Point(c.name, c.process, c.res, c.cap, vdd, temp)
+            for c in design.corners for vdd in design.supply for temp in design.temperature]
+
+
+def _own_points(design, names):
+    return [Point(c.name, c.process, c.res, c.cap, c.vdd, c.temp) for c in design.corners if c.name in names]
+
+
+# operating point
+
+class Operating:
+    """Bias and small-signal values of one candidate at one point."""
+
+    def __init__(self, choice, point, library, bank_reference, ibias):
+        self.choice, self.point = choice, point
+        self.n = library.device(NFET, point.process, point.temp)
+        self.p = library.device(PFET, point.process, point.temp)
+        vdd = point.vdd
+        self.vout = vdd / 2
+        vcm = vdd / 2
+        self.w1 = choice.pair_units * UNIT_WIDTH
+        self.w3 = choice.load_units * UNIT_WIDTH
+        self.w6 = choice.driver_units * UNIT_WIDTH
+        self.w5 = bank_reference * choice.m_inv * UNIT_WIDTH
+        self.w7 = bank_reference * choice.m_diff * UNIT_WIDTH
+        self.ibias = ibias
+
+        # bank diode
+        self.vsg8 = self.p.diode(BANK_LENGTH, ibias / (bank_reference * UNIT_WIDTH))
+
+        # tail node: m7 at its own VSD against the pair's VSG
+        self.tail = tables.solve(lambda tail: tail - vcm - self._pair_vsg(tail), vcm, vdd - tables.VDS_BOTTOM)
+        self.i7 = self._tail_current(self.tail)
+
+        # output stage at mid-supply
+        self.i5 = self.w5 * self.p.point(BANK_LENGTH, self.vsg8, vdd - self.vout).id_w
+        self.vgs6 = self.n.vgs_for_current(DRIVER_LENGTH, self.i5 / self.w6, self.vout)
+
+        # first stage with m4 held at VGS6 by the driver's gate
+        half = self.i7 / 2
+        self.vgs3 = self.n.diode(choice.load_length, half / self.w3)
+        ratio = (self.n.point(choice.load_length, self.vgs3, self.vgs6).id_w
+                 / self.n.point(choice.load_length, self.vgs3, self.vgs3).id_w)
+        self.i1 = self.i7 / (1 + ratio)
+        self.i2 = self.i7 - self.i1
+        self.vgs3 = self.n.diode(choice.load_length, self.i1 / self.w3)
+        vsd1 = self.tail - self.vgs3
+        vsd2 = self.tail - self.vgs6
+        self.vsg1 = self.p.vgs_for_current(choice.pair_length, self.i1 / self.w1, vsd1)
+        self.vsg2 = self.p.vgs_for_current(choice.pair_length, self.i2 / self.w1, vsd2)
+
+        m1 = self.p.point(choice.pair_length, self.vsg1, vsd1)
+        m2 = self.p.point(choice.pair_length, self.vsg2, vsd2)
+        m3 = self.n.point(choice.load_length, self.vgs3, self.vgs3)
+        m4 = self.n.point(choice.load_length, self.vgs3, self.vgs6)
+        m5 = self.p.point(BANK_LENGTH, self.vsg8, vdd - self.vout)
+        m6 = self.n.point(DRIVER_LENGTH, self.vgs6, self.vout)
+        self.devices = {"m1": m1, "m2": m2, "m3": m3, "m4": m4, "m5": m5, "m6": m6}
+
+        self.gm1 = 0.5 * (m1.gm_w + m2.gm_w) * self.w1
+        self.gds1 = m2.gds_w * self.w1
+        self.gm3 = m3.gm_w * self.w3
+        self.gds3 = m4.gds_w * self.w3
+        self.gm11 = m6.gm_w * self.w6
+        self.gds11 = m6.gds_w * self.w6
+        self.gds12 = m5.gds_w * self.w5
+        self.g1 = self.gds1 + self.gds3
+        self.gl = self.gds11 + self.gds12
+
+        # node capacitances; m6's gate-drain part bridges N1 and OUT beside Cc
+        self.cgd6 = abs(m6.cgd_w) * self.w6
+        self.c1 = m2.cdd_w * self.w1 + m4.cdd_w * self.w3 + m6.cgg_w * self.w6 - self.cgd6
+
+        self.cout = m6.cdd_w * self.w6 - self.cgd6 + m5.cdd_w * self.w5
+
+        self.mirror = equations.mirror_pole(self.gm3, m3.cgg_w * self.w3, m4.cgg_w * self.w3,
+                                            m1.cdd_w * self.w1, m3.cdd_w * self.w3)
+        self.follower = self._follower_terms(bank_reference)
+
+    def _follower_terms(self, bank_reference):
+        """Small-signal terms of the follower loop beside Cc, Rc and CL (equations.follower_loop_gain)."""
+        d = self.devices
+        m1, m2, m3, m4, m5, m6 = (d[name] for name in ("m1", "m2", "m3", "m4", "m5", "m6"))
+        w1, w3, w5, w6, w7 = self.w1, self.w3, self.w5, self.w6, self.w7
+        w8 = bank_reference * UNIT_WIDTH
+        m7 = self.p.point(BANK_LENGTH, self.vsg8, self.tail_headroom)
+        m8 = self.p.point(BANK_LENGTH, self.vsg8, self.vsg8)
+        tail_gate = w1 * (m1.cgg_w - m1.cdg_w)
+        return {
+            "gm1": m1.gm_w * w1, "gm2": m2.gm_w * w1, "g1": self.g1, "c1": self.c1,
+            "gm11": self.gm11, "gl": self.gl, "gm3": self.gm3,
+            "mirror_cap": w3 * (m3.cgg_w + m3.cdd_w - m3.cgd_w - m3.cdg_w) + w3 * m4.cgg_w + w1 * m1.cdd_w,
+            "feed1": w1 * m1.cdg_w, "feed4": w3 * m4.cdg_w, "feed6": w6 * m6.cdg_w - self.cgd6,
+            "tail_gate": tail_gate,
+            "tail_cap": 2 * tail_gate + 2 * w1 * (m1.cdd_w - m1.cgd_w) + w7 * m7.cdd_w,
+            "tail_g": w1 * (m1.gm_w + m2.gm_w + m1.gds_w + m2.gds_w) + w7 * m7.gds_w,
+            "tail_feed": w1 * (m1.cdg_w - m1.cdd_w),
+            "cgd5": w5 * m5.cgd_w, "gm5": w5 * m5.gm_w, "feed5": w5 * m5.cdg_w,
+            "bank_g": w8 * (m8.gm_w + m8.gds_w),
+            "bank_cap": w8 * (m8.cgg_w + m8.cdd_w - m8.cgd_w - m8.cdg_w) + w7 * m7.cgg_w + w5 * m5.cgg_w,
+            "gate_load": w1 * (0.5 * m1.cgg_w + m1.cgd_w * (0.5 + self.gm1 / (2 * self.gm3))),
+        }
+
+    def _tail_current(self, tail):
+        vsd7 = self.point.vdd - tail
+        return self.w7 * self.p.point(BANK_LENGTH, self.vsg8, vsd7).id_w
+
+    def _pair_vsg(self, tail):
+        half = self._tail_current(tail) / 2
+        vgs3 = self.n.diode(self.choice.load_length, half / self.w3)
+        return self.p.vgs_for_current(self.choice.pair_length, half / self.w1, max(tail - vgs3, tables.VDS_BOTTOM))
+
+    @property
+    def offset(self):
+        """V(INP) - V(INN) that brings OUT to mid-supply."""
+        return self.vsg1 - self.vsg2
+
+    @property
+    def tail_headroom(self):
+        return self.point.vdd - self.tail
+
+    @property
+    def quiescent_current(self):
+        # supply current plus the Ibias input, as the specification counts it
+        return self.ibias + self.i7 + self.i5 + self.ibias
+
+    def stage_gain(self, vout):
+        """First-stage times second-stage gain with OUT held at vout by the input."""
+        vdd = self.point.vdd
+        choice = self.choice
+        i5 = self.w5 * self.p.point(BANK_LENGTH, self.vsg8, vdd - vout).id_w
+        vgs6 = self.n.vgs_for_current(DRIVER_LENGTH, i5 / self.w6, vout)
+        m6 = self.n.point(DRIVER_LENGTH, vgs6, vout)
+        m5 = self.p.point(BANK_LENGTH, self.vsg8, vdd - vout)
+        m2 = self.p.point(choice.pair_length, self.vsg2, max(self.tail - vgs6, tables.VDS_BOTTOM))
+        m4 = self.n.point(choice.load_length, self.vgs3, vgs6)
+        first = 0.5 * (self.gm1 / self.w1 + m2.gm_w) * self.w1 / (m2.gds_w * self.w1 + m4.gds_w * self.w3)
+        second = m6.gm_w * self.w6 / (m6.gds_w * self.w6 + m5.gds_w * self.w5)
+        return first * second
+
+    def swing(self):
+        """Output range where the gain stays within 6 dB of its mid-swing value.
+
+        Steps of two table cells find the edge, one more lookup halves that step, and the edge is interpolated
+        in the gain inside the last table cell.
+        """
+        vdd = self.point.vdd
+        middle = self.stage_gain(self.vout)
+        step = 2 * tables.VDS_STEP
+        edges = []
+        for direction in (-1, 1):
+            inside, inside_gain = self.vout, middle
+            while True:
+                trial = inside + direction * step
+                if not tables.VDS_BOTTOM <= trial <= vdd - tables.VDS_BOTTOM:
+                    edges.append(inside)
+                    break
+                gain = self._gain_or_zero(trial)
+                if gain >= middle / 2:
+                    inside, inside_gain = trial, gain
+                    continue
+                half = inside + direction * step / 2
+                half_gain = self._gain_or_zero(half)
+                if half_gain >= middle / 2:
+                    inside, inside_gain = half, half_gain
+                else:
+                    gain = half_gain
+                fraction = (inside_gain - middle / 2) / (inside_gain - gain)
+                edges.append(inside + direction * step / 2 * fraction)
+                break
+        return edges[0], edges[1]
+
+    def _gain_or_zero(self, vout):
+        # past the table's range the gain counts as collapsed
+        try:
+            return self.stage_gain(vout)
+        except TableError:
+            return 0.0
+
+
+# passives
+
+def rc_geometry(resistance, passives_hot):
+    """Narrowest kit width whose length for this resistance lies in range."""
+    for width in RC_WIDTHS:
+        try:
+            length = passives_hot.xhigh_po_length(width, resistance, "low")
+        except TableError:
+            continue
+        if RC_LENGTH_RANGE[0] <= length <= RC_LENGTH_RANGE[1]:
+            return width, round(length, 2)
+    raise SizingError(f"rc: no res_xhigh_po width gives {resistance:.0f} ohm with a length of "
+                      f"{RC_LENGTH_RANGE[0]:g} to {RC_LENGTH_RANGE[1]:g} um")
+
+
+# one candidate at every point
+
+@dataclass
+class Compensation:
+    cc_units: int
+    rc_width: float
+    rc_length: float
+    target_deg: float
+
+
+class Candidate:
+    def __init__(self, design, library, choice):
+        self.design, self.library, self.choice = design, library, choice
+        self.reference = round(design.ibias / BANK_UNIT_CURRENT)
+        self.points = _binding_points(design)
+        self.own = _own_points(design, ("tt", "ss", "ff"))
+        self.operating = {}
+        for point in self.points + self.own:
+            self.operating[point] = Operating(choice, point, library, self.reference, design.ibias)
+        self.compensation = self._compensate()
+
+    def _cc(self, units, point):
+        return units * self.library.passives(point.temp).mim(MIM_SIDE, point.cap)
+
+    def _rc(self, point):
+        return self.library.passives(point.temp).xhigh_po(self.compensation.rc_width, self.compensation.rc_length,
+                                                           point.res)
+
+    def loop(self, point, compensation=None):
+        compensation = compensation or self.compensation
+        op = self.operating[point]
+        cc = self._cc(compensation.cc_units, point) + op.cgd6
+        rc = self.library.passives(point.temp).xhigh_po(compensation.rc_width, compensation.rc_length, point.res)
+        cl = self.design.load + op.cout
+        ugf, margin = equations.follower_crossover(dict(op.follower, cl=cl, cc=cc, rc=rc))
+        poles = equations.poles_and_zero(op.gm11, op.g1, op.gl, op.c1, cl, cc, rc)
+        return ugf, margin, poles, cc, rc
+
+    def margin_rc_shorted(self, point):
+        """The margin with Rc shorted, or None where the loop gain then crosses 1 more than once."""
+        op = self.operating[point]
+        cc = self._cc(self.compensation.cc_units, point) + op.cgd6
+        try:
+            return equations.follower_crossover(dict(op.follower, cl=self.design.load + op.cout, cc=cc, rc=0.0))[1]
+        except ValueError:
+            return None
+
+    def _compensate(self):
+        """Cc from the phase-margin quadratic at its worst point, Rc = 1/gm11 where gm11 is lowest and Rc smallest."""
+        hot = max(self.design.temperature)
+        gm11 = min(self.operating[point].gm11 for point in self.points if point.temp == hot)
+        width, length = rc_geometry(equations.nulling_resistor(gm11), self.library.passives(hot))
+        limit = self.design.targets["phase_margin"]
+        target = limit + GUARD["phase_margin"]
+        units = LIMITS["cc_units"][0]
+        for _ in range(COMPENSATION_STEPS):
+            units = LIMITS["cc_units"][0]
+            for point in self.points:
+                op = self.operating[point]
+                cl = self.design.load + op.cout
+                ratio = equations.compensation_ratio(op.gm11 / op.gm1, op.c1 / cl, min(target, 89.0))
+                needed = math.ceil(max(0.0, ratio * cl - op.cgd6) / self._cc(1, point))
+                units = max(units, needed)
+            if units > LIMITS["cc_units"][1]:
+                raise SizingError(f"targets.phase_margin: Cc needs {units} MIM units, more than the "
+                                  f"{LIMITS['cc_units'][1]} the array allows")
+            compensation = Compensation(units, width, length, target)
+            worst = min(self.loop(point, compensation)[1] for point in self.points)
+            if worst >= limit + GUARD["phase_margin"] or target >= 89.0:
+                return compensation
+            target += 2.0
+        return compensation
+
+
+# rows
+
+ROWS = {
+    # name: (target key or fixed limit, sense, unit)
+    "dc_gain": ("dc_gain", "min", "dB"),
+    "unity_gain_freq": ("gbw", "min", "MHz"),
+    "phase_margin": ("phase_margin", "min", "deg"),
+    "output_swing": ("swing", "min", "Vpp"),
+    "quiescent_current": ("quiescent_current", "max", "uA"),
+    "offset_systematic": ("offset_systematic", "both", "mV"),
+    "offset_sigma": ("offset_sigma", "max", "mV"),
+}
+
+SCALE = {"dc_gain": 1.0, "unity_gain_freq": 1e-6, "phase_margin": 1.0, "output_swing": 1.0,
+         "quiescent_current": 1e6, "offset_systematic": 1e3, "offset_sigma": 1e3}
+
+
+def _limit(design, row):
+    key, sense, _ = ROWS[row]
+    value = design.targets[key] * SCALE[row]
+    return value, sense
+
+
+def _guard(design, row):
+    limit, _ = _limit(design, row)
+    guard = GUARD[row]
+    return guard * limit if row in ("unity_gain_freq", "quiescent_current", "offset_sigma") else guard
+
+
+def figures(candidate):
+    """Every predicted figure at every point, as {row: [(point, value), ...]}."""
+    design = candidate.design
+    result = {row: [] for row in ROWS}
+    result.update(tail_headroom=[], tail_share=[], p2_mhz=[], rc_times_gm11=[])
+    for point in candidate.points:
+        op = candidate.operating[point]
+        ugf, margin, poles, cc, rc = candidate.loop(point)
+        gain = equations.dc_gain(op.gm1, op.gds1, op.gds3, op.gm11, op.gds11, op.gds12)
+        low, high = op.swing()
+        result["dc_gain"].append((point, 20 * math.log10(gain)))
+        result["unity_gain_freq"].append((point, ugf * 1e-6))
+        result["phase_margin"].append((point, margin))
+        result["output_swing"].append((point, high - low))
+        result["quiescent_current"].append((point, op.quiescent_current * 1e6))
+        result["offset_systematic"].append((point, op.offset * 1e3))
+        result["tail_headroom"].append((point, op.tail_headroom))
+        result["tail_share"].append((point, op.i7 / (candidate.choice.m_diff * design.ibias)))
+        result["p2_mhz"].append((point, poles["p2"] / (2 * math.pi) * 1e-6))
+        result["rc_times_gm11"].append((point, rc * op.gm11))
+    for point in candidate.own:
+        op = candidate.operating[point]
+        sigma1 = equations.pair_vt_sigma(op.p.avt, op.w1, candidate.choice.pair_length)
+        sigma3 = equations.pair_vt_sigma(op.n.avt, op.w3, candidate.choice.load_length)
+        result["offset_sigma"].append((point, equations.offset_sigma(sigma1, sigma3, op.gm1, op.gm3) * 1e3))
+    return result
+
+
+def _worst(values, sense):
+    if sense == "min":
+        return min(values, key=lambda item: item[1])
+    if sense == "max":
+        return max(values, key=lambda item: item[1])
+    return max(values, key=lambda item: abs(item[1]))
+
+
+def margins(design, table):
+    """Margin of every row at its worst point, in units of the row's guard band."""
+    result = {}
+    for row in ROWS:
+        limit, sense = _limit(design, row)
+        point, value = _worst(table[row], sense)
+        guard = _guard(design, row)
+        if sense == "min":
+            result[row] = (value - limit) / guard
+        elif sense == "max":
+            result[row] = (limit - value) / guard
+        else:
+            result[row] = (limit - abs(value)) / guard
+    headroom = min(value for _, value in table["tail_headroom"])
+    result["tail_headroom"] = (headroom - 4 * BOLTZMANN * (KELVIN + max(design.temperature)) / 1.602176634e-19) \
+        / GUARD["tail_headroom"]
+    return result
+
+
+def score(design, table, choice):
+    clipped = sorted(round(min(value, 1.0), 3) for value in margins(design, table).values())
+    iq = max(value for _, value in table["quiescent_current"])
+    area = (choice.pair_units * choice.pair_length + choice.load_units * choice.load_length) * 2 * UNIT_WIDTH \
+        + choice.driver_units * UNIT_WIDTH * DRIVER_LENGTH
+    return (tuple(clipped), -round(iq, 1), -round(area))
+
+
+# search
+
+def _neighbours(choice):
+    """Single steps of every choice, and the paired steps that keep VGS6 against VGS3 or trade width for length."""
+    lengths = tables.LENGTHS
+
+    def shifted_length(value, step):
+        index = lengths.index(value) + step
+        return lengths[index] if 0 <= index < len(lengths) else None
+
+    def within(candidate):
+        return all(LIMITS[name][0] <= getattr(candidate, name) <= LIMITS[name][1] for name in LIMITS if
+                   hasattr(candidate, name))
+
+    moves = []
+    for name, steps in (("m_diff", (-1, 1)), ("m_inv", (-1, 1)), ("pair_units", (-2, 2, -8, 8)),
+                        ("load_units", (-2, 2, -8, 8)), ("driver_units", (-2, 2, -8, 8))):
+        for step in steps:
+            moves.append(replace(choice, **{name: getattr(choice, name) + step}))
+    for first, second in (("load_units", "driver_units"), ("m_inv", "driver_units")):
+        scale = 1 if first == "m_inv" else 2
+        for one in (-1, 1):
+            for other in (-2, 2):
+                moves.append(replace(choice, **{first: getattr(choice, first) + scale * one,
+                                                second: getattr(choice, second) + other}))
+    for name, units in (("pair_length", "pair_units"), ("load_length", "load_units")):
+        for step in (-1, 1):
+            value = shifted_length(getattr(choice, name), step)
+            if value is None:
+                continue
+            for change in (0, -2, 2):
+                moves.append(replace(choice, **{name: value, units: getattr(choice, units) + change}))
+    return [move for move in moves if within(move)]
+
+
+def _evaluate(design, library, choice, cache):
+    if choice not in cache:
+        try:
+            candidate = Candidate(design, library, choice)
+            table = figures(candidate)
+            cache[choice] = (score(design, table, choice), candidate, table)
+        except (TableError, SizingError, ValueError):
+            cache[choice] = None
+    return cache[choice]
+
+
+def search(design, library, start=FIRST_CUT, progress=None):
+    """Coordinate search from the first cut; returns the best candidate, its figures and the count tried."""
+    cache = {}
+    best = _evaluate(design, library, start, cache)
+    if best is None:
+        raise SizingError("first cut: the tables cannot bias the first cut at every point of the design")
+    for _ in range(SEARCH_PASSES):
+        improved = False
+        for choice in _neighbours(best[1].choice):
+            result = _evaluate(design, library, choice, cache)
+            if result is not None and result[0] > best[0]:
+                best, improved = result, True
+        if progress:
+            progress(best[1].choice, best[0], len(cache))
+        if not improved:
+            break
+    return best[1], best[2], len(cache)
+
+
+# single-point figures: mismatch, noise, slew, rejection and what the predict bench checks
+
+def single_point_figures(candidate):
+    result = []
+    design = candidate.design
+    for point in candidate.own:
+        op = candidate.operating[point]
+        ugf, margin, poles, cc, rc = candidate.loop(point)
+        gain = equations.dc_gain(op.gm1, op.gds1, op.gds3, op.gm11, op.gds11, op.gds12)
+        sigma1 = equations.pair_vt_sigma(op.p.avt, op.w1, candidate.choice.pair_length)
+        sigma3 = equations.pair_vt_sigma(op.n.avt, op.w3, candidate.choice.load_length)
+        m1, m3 = op.devices["m2"], op.devices["m3"]
+        noise = equations.input_noise_density(op.gm1, op.gm3, point.temp + KELVIN,
+                                              m1.flicker_w * op.w1, m3.flicker_w * op.w3)
+        slew = equations.slew_rates(op.i7, op.i5, cc, design.load + op.cout)
+        tail = op.p.point(BANK_LENGTH, op.vsg8, op.tail_headroom)
+        gds0 = tail.gds_w * op.w7
+        common = gds0 * op.gm11 / (2 * op.gm3 * (op.gds11 + op.gds12))
+        result.append((point, {
+            "gain_db": 20 * math.log10(gain),
+            "ugf_mhz": ugf * 1e-6,
+            "pm_deg": margin,
+            "p2_mhz": poles["p2"] / (2 * math.pi) * 1e-6,
+            "offset_sigma_mv": equations.offset_sigma(sigma1, sigma3, op.gm1, op.gm3) * 1e3,
+            "vn_nv": math.sqrt(noise) * 1e9,
+            "sr_rise_vus": slew["rise"] * 1e-6,
+            "sr_fall_vus": slew["fall"] * 1e-6,
+            "cmrr_db": 20 * math.log10(gain / common),
+            "i_diff_ua": op.i7 * 1e6,
+            "i_inv_ua": op.i5 * 1e6,
+        }))
+    return result
+
+
+# sized.json
+
+GENERATED = "written by agatesizer.sizing; edit the design file and run `agatesizer size` instead"
+
+GROUP_NETS = {
+    # name: (array, gate, drain, source, body)
+    "m1": ("pair", "INN", "D1", "TAIL", "TAIL"),
+    "m2": ("pair", "INP", "N1", "TAIL", "TAIL"),
+    "m3": ("load", "D1", "D1", "VSS", "VSS"),
+    "m4": ("load", "D1", "N1", "VSS", "VSS"),
+    "m6": ("driver", "N1", "OUT", "VSS", "VSS"),
+    "m8": ("bank", "IBIAS", "IBIAS", "VDD", "VDD"),
+    "m7": ("bank", "IBIAS", "ITAIL", "VDD", "VDD"),
+    "m5": ("bank", "IBIAS", "IINV", "VDD", "VDD"),
+}
+
+
+def _point_record(point):
+    return {"corner": point.corner, "process": point.process, "res": point.res, "cap": point.cap,
+            "vdd": point.vdd, "temp": point.temp}
+
+
+def record(design, candidate, table, evaluated):
+    choice = candidate.choice
+    reference = candidate.reference
+    sizes = {
+        "m1": (PFET, choice.pair_length, choice.pair_units),
+        "m2": (PFET, choice.pair_length, choice.pair_units),
+        "m3": (NFET, choice.load_length, choice.load_units),
+        "m4": (NFET, choice.load_length, choice.load_units),
+        "m6": (NFET, DRIVER_LENGTH, choice.driver_units),
+        "m8": (PFET, BANK_LENGTH, reference),
+        "m7": (PFET, BANK_LENGTH, reference * choice.m_diff),
+        "m5": (PFET, BANK_LENGTH, reference * choice.m_inv),
+    }
+    groups = {}
+    for name, (device, length, units) in sizes.items():
+        array, gate, drain, source, body = GROUP_NETS[name]
+        groups[name] = {"device": device, "array": array, "length_um": length, "finger_width_um": FINGER,
+                        "units": units, "gate": gate, "drain": drain, "source": source, "body": body}
+
+    compensation = candidate.compensation
+    typical = candidate.library.passives(27.0) if 27.0 in design.temperatures else None
+    hot = max(design.temperature)
+    rows = {}
+    unmet = []
+    for row, (key, sense, unit) in ROWS.items():
+        limit, _ = _limit(design, row)
+        point, value = _worst(table[row], sense)
+        met = (value >= limit) if sense == "min" else (value <= limit) if sense == "max" else (abs(value) <= limit)
+        rows[row] = {"unit": unit, "sense": sense, "limit": limit, "worst": value,
+                     "at": _point_record(point), "met": met}
+        if not met:
+            unmet.append(row)
+
+    points = []
+    for index, point in enumerate(candidate.points):
+        entry = _point_record(point)
+        entry["figures"] = {name: values[index][1] for name, values in table.items() if name != "offset_sigma"}
+        op = candidate.operating[point]
+        entry["figures"].update(i_diff_ua=op.i7 * 1e6, i_inv_ua=op.i5 * 1e6, gm1_us=op.gm1 * 1e6,
+                                gm11_us=op.gm11 * 1e6, vgs6_v=op.vgs6, vgs3_v=op.vgs3,
+                                pm_rc_shorted_deg=candidate.margin_rc_shorted(point))
+        points.append(entry)
+
+    return {
+        "generated": GENERATED,
+        "design": str(design.path),
+        "name": design.name,
+        "conditions": {"load_f": design.load, "supply_v": list(design.supply),
+                       "temperature_c": list(design.temperature), "ibias_a": design.ibias},
+        "bank_unit_current_a": BANK_UNIT_CURRENT,
+        "m_diff": choice.m_diff,
+        "m_inv": choice.m_inv,
+        "groups": groups,
+        "cc": {"device": "cap_mim_m3_1", "unit_side_um": MIM_SIDE, "units": compensation.cc_units,
+               "top": "X", "bottom": "OUT",
+               "nominal_f": compensation.cc_units * typical.mim(MIM_SIDE, "nom") if typical else None,
+               "phase_margin_target_deg": compensation.target_deg},
+        "rc": {"device": "res_xhigh_po", "width_um": compensation.rc_width, "length_um": compensation.rc_length,
+               "ends": ["N1", "X"],
+               "nominal_ohm": typical.xhigh_po(compensation.rc_width, compensation.rc_length, "nom")
+               if typical else None,
+               "sized_at": {"res": "low", "temp": hot}},
+        "candidates": evaluated,
+        "rows": rows,
+        "unmet": unmet,
+        "points": points,
+        "single_points": [dict(_point_record(point), figures=values)
+                          for point, values in single_point_figures(candidate)],
+    }
+
+
+class SizedError(Exception):
+    """A sized.json that cannot be read or holds a value no drawing can take."""
+
+
+# unit counts a group of the bank may have; the bank is one row whose
+# length stays within the area row with room for the core
+BANK_UNITS_LIMIT = 96
+
+
+def _field(table, key, where, kind):
+    if not isinstance(table, dict) or key not in table:
+        raise SizedError(f"{where}{key}: missing")
+    value = table[key]
+    if kind is int and (not isinstance(value, int) or isinstance(value, bool)):
+        raise SizedError(f"{where}{key}: expected a whole number, got {value!r}")
+    if kind is float and (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)):
+        raise SizedError(f"{where}{key}: expected a finite number, got {value!r}")
+    if kind is str and not isinstance(value, str):
+        raise SizedError(f"{where}{key}: expected a name, got {value!r}")
+    return value
+
+
+def load_sized(path):
+    """Read sized.json and check what the netlist and layout writers take from it."""
+    import json
+    try:
+        with open(path) as handle:
+            sized = json.load(handle)
+    except OSError as error:
+        raise SizedError(f"{path}: cannot be read ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise SizedError(f"{path}: not a JSON file ({error.msg} at line {error.lineno})") from None
+
+    for key in ("m_diff", "m_inv"):
+        value = _field(sized, key, "", int)
+        low, high = LIMITS[key]
+        if not low <= value <= high:
+            raise SizedError(f"{key}: {value} lies outside {low} to {high}")
+    ibias = _field(_field(sized, "conditions", "", dict), "ibias_a", "conditions.", float)
+    if not ibias > 0:
+        raise SizedError(f"conditions.ibias_a: must be positive, got {ibias!r}")
+    groups = _field(sized, "groups", "", dict)
+    for name in ("m8", "m7", "m5"):
+        group = _field(groups, name, "groups.", dict)
+        where = f"groups.{name}."
+        device = _field(group, "device", where, str)
+        if device != PFET:
+            raise SizedError(f"{where}device: the bank is drawn from {PFET}, got {device!r}")
+        units = _field(group, "units", where, int)
+        if not 1 <= units <= BANK_UNITS_LIMIT:
+            raise SizedError(f"{where}units: {units} lies outside 1 to {BANK_UNITS_LIMIT}")
+        for key in ("length_um", "finger_width_um"):
+            value = _field(group, key, where, float)
+            if not 0 < value <= 100:
+                raise SizedError(f"{where}{key}: {value!r} lies outside 0 to 100 um")
+    reference = groups["m8"]["units"]
+    for name, ratio in (("m7", "m_diff"), ("m5", "m_inv")):
+        if groups[name]["units"] != reference * sized[ratio]:
+            raise SizedError(f"groups.{name}.units: {groups[name]['units']} is not {ratio} times the "
+                             f"{reference} units of m8")
+    return sized
+
+
+# whole flow
+
+def precheck(design):
+    """Refuse targets that no sizing can reach, before any table is swept.
+
+    A transistor's gm/ID cannot pass 1/UT, so gm11 stays below I_inv/UT, and
+    Cc must be at least CL tan(PM) gm1/gm11 even with C1 = 0 in the
+    compensation quadratic, so GBW stays below I_inv/(2 pi UT CL tan(PM)).
+    """
+    hot = max(design.temperature) + KELVIN
+    thermal = BOLTZMANN * hot / 1.602176634e-19
+    inverting = design.targets["quiescent_current"] - 2 * design.ibias - BANK_UNIT_CURRENT * 2
+    if inverting <= 0:
+        raise SizingError("targets.quiescent_current: leaves no current for the amplifier after the bias bank")
+    bound = inverting / (2 * math.pi * thermal * design.load * math.tan(math.radians(design.targets["phase_margin"])))
+    if design.targets["gbw"] > bound:
+        raise SizingError(f"targets.gbw: {design.targets['gbw'] * 1e-6:g} MHz needs more current than "
+                          f"targets.quiescent_current allows (at most {bound * 1e-6:.3g} MHz into "
+                          f"{design.load * 1e12:g} pF at {design.targets['phase_margin']:g} deg)")
+
+
+def size(design, library, progress=None):
+    candidate, table, evaluated = search(design, library, progress=progress)
+    return record(design, candidate, table, evaluated)
+
+
+def report(sized):
+    """Lines for the terminal: the sizes, every point, and every row with its worst point."""
+    groups = sized["groups"]
+    lines = [f"{sized['name']}: m_diff {sized['m_diff']}, m_inv {sized['m_inv']}, "
+             f"{sized['candidates']} candidates evaluated"]
+    for name in ("m1", "m3", "m6", "m7", "m5", "m8"):
+        group = groups[name]
+        width = group["units"] * 2 * group["finger_width_um"]
+        lines.append(f"  {name} {group['device']} {group['units']} units, W/L {width:g}/{group['length_um']:g} um")
+    cc, rc = sized["cc"], sized["rc"]
+    lines.append(f"  cc {cc['units']} MIM units of {cc['unit_side_um']:g} um, {cc['nominal_f'] * 1e12:.2f} pF nominal")
+    lines.append(f"  rc res_xhigh_po {rc['width_um']:g}/{rc['length_um']:g} um, {rc['nominal_ohm']:.0f} ohm nominal")
+
+    columns = ("dc_gain", "unity_gain_freq", "phase_margin", "output_swing", "quiescent_current", "offset_systematic")
+    worst = {row: (sized["rows"][row]["at"], sized["rows"][row]["worst"]) for row in columns}
+    lines.append("")
+    lines.append(f"  {'point':24s} {'gain dB':>9s} {'ugf MHz':>9s} {'pm deg':>9s} {'swing V':>9s} "
+                 f"{'iq uA':>9s} {'vos mV':>9s}")
+    for point in sized["points"]:
+        label = f"{point['corner']} {point['vdd']:g} V {point['temp']:g} C"
+        cells = []
+        for row in columns:
+            value = point["figures"][row]
+            at = worst[row][0]
+            mark = "*" if (at["corner"], at["vdd"], at["temp"]) == (point["corner"], point["vdd"], point["temp"]) \
+                else " "
+            cells.append(f"{value:8.2f}{mark}")
+        lines.append(f"  {label:24s} " + " ".join(cells))
+    lines.append("  * worst point of the row")
+    lines.append("")
+    for row, entry in sized["rows"].items():
+        at = entry["at"]
+        bound = {"min": f">= {entry['limit']:g}", "max": f"<= {entry['limit']:g}",
+                 "both": f"within +-{entry['limit']:g}"}[entry["sense"]]
+        verdict = "met" if entry["met"] else f"UNMET, best predicted {entry['worst']:.3g} {entry['unit']}"
+        lines.append(f"  {row:18s} {bound} {entry['unit']:4s} worst {entry['worst']:8.3f} at "
+                     f"{at['corner']} {at['vdd']:g} V {at['temp']:g} C  {verdict}")
+    return lines
