@@ -19,12 +19,12 @@ Review of the plan
      - Output swing. With m5 at 470/2 µm and m6 at 75/1 µm the 6 dB window at 2.97 V is only 2.17 Vpp at 125 °C, because gds rises long before the saturation knee. Tables swept at VDS = VDD/2 alone cannot see it.
      - blocks a binding row
      - Tables get a VDS axis. m5 and m6 get L = 0.5 µm in deep weak inversion, sized on the 6 dB criterion at 2.97 V and 125 °C, and the gain moves to the first stage.
-     - Not built yet: swing bench at the 14 points at 2.97 V (``plan:bench:swing``) and a table test at low VDS (``plan:engine:tables``).
+     - ``tests/test_tables.py`` (lookups against ngspice at low VDS, one pfet point a listed miss) and ``tests/test_sizing.py`` (the 6 dB edge search). The engine predicts 2.623 Vpp at ss, 2.97 V, 125 °C (``doc/sizing.md``). The swing bench is not built yet (``plan:bench:swing``).
    * - 2
      - Phase margin is worst at 125 °C with res and cap low. Rc falls to 0.68 of nominal while 1/gm11 rises, the zero moves into the right half-plane, and the first cut gives 50 to 52°.
      - blocks a binding row
      - Rc = 1/gm11 at 125 °C with res low. The margin model adds the mirror pole and zero and p3. Cc about 4.4 pF.
-     - Not built yet: loop bench at ss_rc_low and ff at 125 °C (``plan:bench:loop``), margin model test (``plan:engine:sizing``).
+     - ``tests/test_equations.py`` (the follower loop model against ngspice), ``tests/test_engine_simulation.py`` (the sized design's margin against an ngspice loop) and ``doc/engine_vs_ngspice.md`` (all 28 points, 60.3° predicted at ss_rc_low, 125 °C). The loop bench is not built yet (``plan:bench:loop``).
    * - 3
      - Dropping one m5 unit cannot fail output_swing, because less I_inv only relaxes m5 and m6.
      - blocks CI
@@ -34,7 +34,7 @@ Review of the plan
      - Slew edges swapped. The nMOS-input formulas give the I1-limited edge as falling, but in our circuit m5 sources I1, so it is the rising one. At 5 pF the edges nearly coincide.
      - wrong predictions
      - The engine maps the edges by polarity, and its test compares both edges at CL = 20 pF with a simulation.
-     - Not built yet (``plan:engine:sizing``, ``plan:design:miller_20pf``).
+     - ``tests/test_equations.py`` (both edges against a transient simulation at CL = 20 pF) and ``tests/test_sizing.py`` (the sized 20 pF design against hand values). The sized 20 pF design's edges differ by 1.17, not 2, which ``tests/misses.md`` lists.
    * - 5
      - A follower's 2 V step leaves the pMOS pair's input range at 2.97 V, so the slew run is void at every 2.97 V point.
      - stretch rows unmeasured
@@ -49,12 +49,12 @@ Review of the plan
      - The offset and noise budgets assumed gm3/gm1 of 0.3, where a 100 µm² load at L = 2 µm gives 0.75.
      - wasted work
      - Budgets use 0.75. The load is not lengthened.
-     - Not built yet (``plan:bench:offset``, ``plan:engine:sizing``).
+     - The engine takes gm3/gm1 from its tables (1.04 at tt for the sized design) in ``offset_sigma`` and the noise density, checked by hand in ``tests/test_equations.py``. The offset bench is not built yet (``plan:bench:offset``).
    * - 8
      - Headroom is tightest on sf at −40 °C, where m7 keeps only about 0.26 V.
      - risk to GBW and current rows
      - Every figure is evaluated at every corner and the worst is picked by value.
-     - Not built yet (``plan:engine:sizing``).
+     - ``tests/test_sizing.py`` (worst picks in both orders, every row at all 28 points) and ``tests/test_engine_simulation.py`` (I_diff at sf, −40 °C, 2.97 V against ngspice).
    * - 9
      - CI came to 46 to 60 minutes on 2 cores with every row at 28 points.
      - blocks CI
@@ -129,13 +129,13 @@ The changes above (the conditions guard, the 20 µm bank fingers and the LU.3 re
    * - C2
      - At L = 0.5 µm the tail source does not hold its current at its own VSD. With the pair at VDD/2 and its drains at 0.85 V, I_diff was 17.5 µA at sf, −40 °C, 2.97 V and 36.2 µA at fs, 125 °C, 3.63 V against 30 µA (simulated). A GBW predicted at 30 µA would then be 54 to 64 % high at −40 °C and 2.97 V. The mirror bench holds the outputs at the diode voltage and cannot see it.
      - wrong predictions
-     - The engine sizes I_diff at m7's own VSD from the VDS axis of its tables, and may give m7 its own length.
-     - Still open, listed in ``plan:engine:sizing``.
+     - The engine sizes I_diff at m7's own VSD from the VDS axis of its tables. m7 keeps the bank's length (see 11 below).
+     - ``tests/test_engine_simulation.py`` (I_diff and I_inv at sf, −40 °C, 2.97 V within 5 % of an ngspice operating point).
    * - C3
      - The 40 µm unit cuts the gate area of each unit to a third, so the random ratio error nearly doubles. Forty mismatch samples at tt and 27 °C gave σ of 3.66 % for I_inv and 4.29 % for I_diff with 40 µm units, against 2.08 % and 2.26 % with 125 µm units (simulated). The specification's mirror rows run without mismatch, so they cannot see it.
      - risk
      - The engine chooses the bank's unit for mismatch as well as LU.3.
-     - Still open, listed in ``plan:engine:sizing``.
+     - Still open, listed in ``plan:engine:bank_mismatch``. The bank's mismatch reaches the input offset only through VGS6/A1 (finding 12 of the channel-length review puts it near 10 µV), so the risk is to the current rows.
    * - C4
      - A guard that compares ranges by exact equality refuses a design whose supply is written as a rounded product (3.3 · 0.9 is 2.9699999999999998 in floating point), and it needs a plan row for the per-design configurations.
      - blocks CI
@@ -144,8 +144,8 @@ The changes above (the conditions guard, the 20 µm bank fingers and the LU.3 re
    * - C5
      - m_diff and m_inv are the engine's choice, so a parameter file written from the design file would hold the layout to a ratio the sizing did not choose once the engine lands.
      - blocks CI once the engine lands
-     - ``bias_bank.params`` is written from ``sized.json`` when the engine lands. Until then the design file's first cut is the only source of the ratios.
-     - Listed in ``plan:engine:sizing``.
+     - ``bias_bank.params`` is written from ``sized.json``.
+     - ``tests/test_netlist.py`` and ``tests/test_mirror_bench.py``.
    * - C6
      - A fault that swaps the routing of every A and B unit turns A B B A into B A A B, which is still centred, so the layout check could never catch it. Tracing to named nets also needs names on inner nets.
      - minor
@@ -158,3 +158,43 @@ The changes above (the conditions guard, the 20 µm bank fingers and the LU.3 re
      - Not built yet (``plan:view:verilog_a``).
 
 The reviewer also simulated the output stage with the narrower m5 (16 units against m6 of 1000/0.5 µm at 2.97 V). The 6 dB window stayed above 2.6 Vpp at every process corner at −40 and 125 °C, with 2.643 Vpp at ss and 125 °C against 2.659 Vpp for the 125 µm unit. The quiescent current came to 171.6 µA at most (ff, 125 °C, 3.63 V), which is under the 200 µA limit but above the plan's budget of 155 µA.
+
+Review of the bank's channel length
+-----------------------------------
+
+Building the bank showed that m7 at L = 0.5 µm loses much of the tail current at its own VSD. A long bank L was proposed and given, with the requirements and the plan, to one reviewer, who worked by reading and by schematic ngspice runs with the plan's first cut and ideal Cc and Rc. The proposal was withdrawn, and the bank keeps L = 0.5 µm. The figures in the first three rows are the reviewer's simulations, so the sized design differs from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - With 0.26 to 0.29 V across it (sf, −40 °C, 2.97 V, input common mode at VDD/2), m7 at L = 0.5 µm carries 0.56 of its mirrored share. The mirror rows hold the outputs at the diode's voltage and cannot see it.
+     - risk to GBW and current rows
+     - The engine sizes with what m7 and m5 carry at their own VSD, read from the tables' VDS axis.
+     - ``tests/test_engine_simulation.py`` (I_diff and I_inv at sf, −40 °C, 2.97 V within 5 % of an ngspice operating point of the sized op-amp). The loop and supply benches at sf, −40 °C are not built yet (``plan:bench:loop``, ``plan:bench:supply``).
+   * - 11
+     - A long bank L fails the output swing, because m5 shares it (2.55 Vpp at ss, 125 °C and 2.50 Vpp at sf, −40 °C with m5 at 2560/2 µm). A mirror that mixes lengths spreads by −25 to +41 %.
+     - blocks a binding row
+     - The bank keeps L = 0.5 µm. If a row misses because of the tail current, the fallback is a second long-L reference diode for m7, fed by a copy leg whose drain is held at its diode's voltage.
+     - The engine predicts 2.623 Vpp at ss, 2.97 V, 125 °C and the tail's headroom at every point (``doc/sizing.md``). The swing bench at the 14 points at 2.97 V is not built yet (``plan:bench:swing``).
+   * - 12
+     - The systematic offset depends on how far VGS6 lies from VGS3. A wide m6 put it at 1.3 to 2.1 mV at 125 °C, a narrow one left sf at 125 °C over ±1 mV and cut the swing at ss, 125 °C.
+     - blocks a binding row
+     - The engine predicts the offset as VSG1 − VSG2 with each device at its own bias at all 28 points, and its search moves m3 and m6 together. The sized design's worst is 0.51 mV at sf, 3.63 V, 125 °C.
+     - ``tests/test_engine_simulation.py`` (the predicted offset against an ngspice servo at the point of largest offset, within 5 % and of the same sign) and ``doc/engine_vs_ngspice.md`` (all 28 points within 0.22 µV). The offset bench is not built yet (``plan:bench:offset``).
+   * - 13
+     - With a long-L unit, m5 becomes 64 units and one dropped unit moves I_inv by −1.56 %, inside ±2 %, so the minv_finger fault would never be caught.
+     - blocks CI
+     - Moot at L = 0.5 µm with 5 µA units. The sized m5 is 14 units, so one unit is −7.1 %. The comment at ``BANK_UNIT_CURRENT`` in ``agatesizer/sizing.py`` asks for one m5 unit above 2 % of I_inv plus the clean error whenever the unit changes.
+     - ``[[fault]] minv_finger`` in every sign-off run.
+   * - 14
+     - A long-L bank is 12,545 µm² at L = 2 µm and 46,110 µm² at 4 µm, the second above the 40,000 µm² area row by itself.
+     - wrong prediction
+     - Moot at L = 0.5 µm.
+     - The area row once the top cell is drawn (``plan:spec:area``).

@@ -2,23 +2,26 @@
 
 AgateSizer sizes a two-stage Miller op-amp on SKY130 thick-oxide devices, draws it as common-centroid arrays of unit devices, and proves it in ngspice before and after extraction. A design file in `designs/` holds what changes from one week to the next (load, supply, temperature range, targets and the bias current), and `make` turns it into netlists, a GDS and a sign-off report.
 
-The first block through the flow is the bias bank, the pMOS mirror that turns the IBIAS input into the tail current I_diff and the output-stage current I_inv. The op-amp core, the sizing engine and the hand-over views follow; `signoff/pending` lists what is not built or not met yet.
+The sizing engine comes first. It sweeps its own gm/ID tables of the kit's thick-oxide devices in ngspice, sizes the op-amp from the closed-form Miller equations at every corner, supply and temperature point of the specification, and writes `build/miller/sized.json`. The first block drawn from it is the bias bank, the pMOS mirror that turns the IBIAS input into the tail current I_diff and the output-stage current I_inv. The op-amp core and the hand-over views follow, and `signoff/pending` lists what is not built or not met yet.
 
 ## Set-up and use
 
 Two commands do all of the set-up on a fresh machine:
 
 ```sh
-make        # installs the Python packages into .venv, builds designs/miller.toml and runs sign-off
-make test   # installs, builds and runs the tests
+make        # installs the Python packages into .venv, sizes and builds designs/miller.toml, runs sign-off
+make test   # installs, sizes, builds and runs the tests
 ```
 
-Both expect the EDA tools of the SKY130 machine image on `PATH` (ngspice, Magic, Netgen, KLayout) and the kit under `$PDK_ROOT`. The Python packages (klayout, numpy, sympy and pytest, pinned in `pyproject.toml`) come from PyPI, which serves every package the requirements name. `doc/bias_bank.md` describes the first block and `doc/design_review.rst` keeps the design review.
+`make size` alone runs `agatesizer size designs/miller.toml`, which prints the predicted figures at every point with the worst of each row marked, and names any row that the equations cannot meet with its best predicted figure. `DESIGN=designs/miller_20pf.toml make size` sizes another design into `build/miller_20pf/`. The first run sweeps the device tables into `build/tables/` (39 ngspice runs, about four minutes of CPU time), and later runs reuse them until the kit's model files change.
+
+Both expect the EDA tools of the SKY130 machine image on `PATH` (ngspice, Magic, Netgen, KLayout) and the kit under `$PDK_ROOT`. The Python packages (klayout, numpy, sympy and pytest, pinned in `pyproject.toml`) come from PyPI, which serves every package the requirements name. `doc/sizing.md` explains the sizing with the default design as its example, `doc/bias_bank.md` describes the first block and `doc/design_review.rst` keeps the design review. Test cases that fail and stay in are listed in `tests/misses.md`.
 
 Build output goes to `build/miller/`:
 
 | File | Contents |
 |---|---|
+| `sized.json` | the sized design and its predicted figures, written by `agatesizer size` |
 | `bias_bank.spice` | schematic netlist, one kit device line a finger |
 | `bias_bank.gds` | layout |
 | `bias_bank.params` | Ibias and the ratios m_diff and m_inv, read by the mirror bench |

@@ -10,15 +10,15 @@ The bias bank turns the IBIAS input current into the op-amp's two bias currents.
 | ITAIL | output | I_diff to the input pair's tail |
 | IINV | output | I_inv to the output node |
 
-Until the sizing engine lands, the numbers come from the first cut in `designs/miller.toml`:
+The numbers come from the sizing engine's `build/miller/sized.json` (see `doc/sizing.md`). For the default design:
 
 | Group | Role | Units | W/L |
 |---|---|---|---|
 | m8 | diode | 2 | 80/0.5 µm |
-| m7 | tail source, m_diff = 3 | 6 | 240/0.5 µm |
-| m5 | output-stage source, m_inv = 8 | 16 | 640/0.5 µm |
+| m7 | tail source, m_diff = 4 | 8 | 320/0.5 µm |
+| m5 | output-stage source, m_inv = 7 | 14 | 560/0.5 µm |
 
-A unit is two 20 µm fingers around a shared drain. The plan's first cut had 125 µm units for m5 (2000/0.5 µm), but a 62.5 µm finger inside a ring leaves the middle of the diffusion about 33 µm from the nearest n-tap, and the kit's latch-up rule LU.3 allows 15 µm. At 5 µA a unit (tt, 27 °C), a single-device ngspice operating point gave gm/ID of 18.0 /V for the 40 µm unit and 19.1 /V for the 125 µm one, so the bank stays close to weak inversion. The output-swing row depends on m5 and is rechecked when the op-amp is built.
+A unit is two 20 µm fingers around a shared drain. The plan's first cut had 125 µm units for m5 (2000/0.5 µm), but a 62.5 µm finger inside a ring leaves the middle of the diffusion about 33 µm from the nearest n-tap, and the kit's latch-up rule LU.3 allows 15 µm. At 5 µA a unit (tt, 27 °C), a single-device ngspice operating point gave gm/ID of 18.0 /V for the 40 µm unit and 19.1 /V for the 125 µm one, so the bank stays close to weak inversion. The output-swing row depends on m5, and the engine sizes it with m5 at this length.
 
 ## Layout
 
@@ -32,16 +32,16 @@ Every gate is on IBIAS, so one met2 track above the row collects the gate contac
 
 The mirror bench holds ITAIL and IINV at the m8 diode's voltage, so the error it reports is the ratio accuracy of the drawn bank, not the channel-length modulation of the op-amp's operating point. The bank is extracted with wire resistance, so the source strap and the tracks are included.
 
-The figures below come from `make signoff` (signoff 1.6c) on 2026-12-25, at commit dece08b.
+The figures below come from `make signoff` (signoff 1.6c) on 2026-12-25, at commit e5ad06f.
 
 | Item | Result |
 |---|---|
 | DRC (KLayout deck and Magic's full rules) | no violation |
 | LVS | 48 devices and 5 ports match |
 | Area | 1286.5 µm² |
-| Wiring capacitance | 332.1 fF |
-| mirror_diff, 28 points | 0.042 to 0.066 %, worst at ss, −40 °C, 2.97 V (limit ±2 %) |
-| mirror_inv, 28 points | 0.027 to 0.050 %, worst at ss, −40 °C, 2.97 V (limit ±2 %) |
-| minv_finger fault | caught by mirror_inv at −6.24 % |
+| Wiring capacitance | 332.2 fF |
+| mirror_diff, 28 points | 0.030 to 0.048 %, worst at ss, −40 °C, 2.97 V (limit ±2 %) |
+| mirror_inv, 28 points | 0.035 to 0.062 %, worst at ss, −40 °C, 2.97 V (limit ±2 %) |
+| minv_finger fault | caught by mirror_inv at −7.13 % |
 
 The 28 points are every process corner of the specification at 2.97 and 3.63 V and at −40 and 125 °C, so the bank's crossings of slow, fast, cold, hot and low supply are already among them.

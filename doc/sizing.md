@@ -1,0 +1,119 @@
+# Sizing
+
+`agatesizer size designs/miller.toml` (or `make size`) turns a design file into `build/miller/sized.json`, which holds every group's device, length, unit width and unit count, Cc as a count of MIM units, Rc as a res_xhigh_po width and length, the bias ratios m_diff and m_inv, and the predicted figure of every specification row at every point. The netlist and layout writers read only that file, so what is drawn is what was sized.
+
+The op-amp is the pMOS-input two-stage Miller amplifier of the plan. The input pair m1/m2 (pfet) loads into the nfet mirror m3/m4, the nfet m6 drives OUT against the bank's pfet source m5, and Cc in series with Rc closes the loop from N1 to OUT. The bias bank's diode m8 takes IBIAS, and m7 and m5 mirror it into I_diff = m_diff · Ibias and I_inv = m_inv · Ibias.
+
+## Device tables
+
+The engine never uses a square law. It reads every small-signal value from tables that it sweeps itself in ngspice from sky130_fd_pr__nfet_g5v0d10v5 and pfet_g5v0d10v5, with the kit's combined library.
+
+| Axis | Values |
+|---|---|
+| process | tt, ss, ff, sf, fs |
+| temperature | −40, 27 and 125 °C |
+| L | 0.5, 0.75, 1, 1.5, 2, 3 and 4 µm |
+| VGS | 0 to 4 V in 25 mV steps |
+| VDS | 0.05 to 4 V in 50 mV steps |
+| noise bias | VGS in 0.1 V steps, VDS at a few points, at 100 kHz |
+
+One run holds all seven lengths side by side at the reference width of 20 µm, so a table is a run per device, process and temperature (30 runs) plus one passive run per resistor and capacitor corner and temperature (9 runs) for res_xhigh_po and cap_mim_m3_1. The runs go in parallel, one ngspice thread each, and land in `build/tables/` under a key that hashes the deck and the model files, so a kit update sweeps them again. On this machine the 39 runs took 34 s with 7 workers (4 min 8 s of CPU).
+
+A table stores ID/W, gm/W, gds/W, VT, Cgg, Cgs, Cgd, Cdg and Cdd per width, and the thermal and flicker noise current densities. Two corrections turn the model's internal values into what the circuit sees at its terminals:
+
+- The kit's models hold a few ohms of source and drain resistance outside the intrinsic device, so gm and gds are divided by 1 + (gm + gmbs)·Rs + gds·Rd, with the drops taken from the internal VGS and VDS. ngspice reports the pfet's internal voltages as magnitudes.
+- The impact-ionisation current leaves through the drain, but BSIM4's gds leaves it out. Its slope along VDS is added to gds. For the nfet at L = 4 µm and VDS = 2.8 V it is a tenth of gds.
+
+Lookups interpolate log ID, log gm and log gds as cubic Hermite curves, with the stored gm/ID and gds/ID as the slopes of log ID, so that ID, gm and gds stay consistent. Against direct ngspice operating points at 80 random biases of 20 µm devices the largest gds error was 0.04 % for the nfet and 1.0 % for the pfet (at VDS = 0.06 V), and `tests/test_tables.py` holds four points of each device to 2 %. One of them misses (see the table's weak points below). A bias outside the swept range is an error, never an extrapolation.
+
+## Operating point
+
+Every candidate is solved at every point of the specification. The 7 corners of `designs/miller.toml` at 2.97 and 3.63 V and at −40 and 125 °C make 28 points. At each point:
+
+1. VSG8 comes from the m8 diode carrying Ibias.
+2. The input common mode and OUT sit at mid-supply, as the servo bench holds them. The tail voltage is solved so that m7, at its own VSD, carries what the pair draws at the VSG that tail leaves it. The tail headroom is checked at every point, which covers m7's saturation at sf, −40 °C, 2.97 V.
+3. I_inv is m5's current at VSG8 and its own VSD, and VGS6 is what m6 needs to sink it. m4's drain sits at VGS6 and m3's at VGS3, so the pair's currents split unevenly, and the systematic offset is VSG1 − VSG2.
+4. The small-signal values of every device come from the tables at its own bias.
+
+## Equations
+
+The closed forms live in `agatesizer/equations.py`, each with its source by title and section.
+
+| Figure | Equation |
+|---|---|
+| DC gain | A0 = gm1·gm11/((gds1 + gds3)(gds11 + gds12)) |
+| Unity-gain frequency | ωu = gm1/Cc, then refined on the full loop |
+| Output pole, zero, third pole | p2, z1 and p3 from "Common source amplifier: Poles and zeros" |
+| Nulling resistor | Rc = 1/gm11 |
+| Cc/CL | the phase-margin quadratic of "Compensation cap sizing", in closed form |
+| Input noise | S_vi ≈ 16kT/(3gm1)·(1 + gm3/gm1) plus the flicker term |
+| Random offset | σVos² ≈ σVT1² + (gm3/gm1)²σVT3², with AVT from the kit's mismatch parameters |
+| Slew rates | fall = I_diff/Cc, rise = min{I_diff/Cc, I_inv/(CL + Cc)} |
+
+The slew edges are those of the nMOS-input circuit mirrored. In ours m5 sources I_inv, so the current into CL + Cc limits the rising edge.
+
+The phase margin is read from the follower loop at transistor detail, which adds the mirror's pole and zero, p3, the tail's and the bank's own poles, and the feed-forward through every Cgd to the two-pole model. Cc is first set from the quadratic at the worst point, and the target margin is raised in 2° steps until the loop model meets the limit plus its guard at every point. Rc = 1/gm11 is sized where gm11 is lowest and the resistor is smallest (125 °C, res low), so the zero never crosses into the right half-plane. The margin with Rc shorted is also recorded at every point (`pm_rc_shorted_deg`), because the rc_short fault relies on it.
+
+## Output swing
+
+Swing is sized on the specification's own criterion. The gain with OUT held at a given voltage is A1·A2, with m5, m6, m2 and m4 looked up at the VDS that OUT gives them. From the gain at mid-supply the engine steps OUT outwards in 0.1 V steps until the gain has fallen by 6 dB, halves the last step and interpolates. The gds(VDS) axis of the tables is what makes this work.
+
+## Search
+
+The search varies m_diff, m_inv, the pair's and the load's length and unit count, and the driver's unit count. It starts from the first cut and moves one or two variables at a time (including the paired moves that keep VGS6 equal to VGS3), within the count limits in `sizing.LIMITS`. Each candidate is scored by its row margins in units of a guard band, taken as a sorted list and compared from the smallest up, each margin capped at one guard. Ties go to the lower supply current, then to the smaller gate area.
+
+| Row | Guard |
+|---|---|
+| dc_gain | 1 dB |
+| unity_gain_freq | 10 % of the limit |
+| phase_margin | 3° |
+| output_swing | 30 mV |
+| quiescent_current | 5 % of the limit |
+| offset_sigma | 10 % of the limit |
+| offset_systematic | 0.1 mV |
+| tail headroom | 4kT/q plus 50 mV |
+
+Unit counts of groups that share an array are even, so that each group's centroid lies on the array's centre, and the bank's counts are whole multiples of m8's. A design that needs more than the limits, or a target no sizing can reach (a GBW that needs more current than the quiescent limit leaves, for example), is refused with the key named.
+
+## The default design
+
+`make size` on 2026-12-25 at commit e5ad06f (tables of format 4) chose the following from 213 candidates.
+
+| Group | Device | Units | W/L |
+|---|---|---|---|
+| m1, m2 | pfet_g5v0d10v5 | 4 each | 160/1 µm |
+| m3, m4 | nfet_g5v0d10v5 | 8 each | 320/2 µm |
+| m6 | nfet_g5v0d10v5 | 6 | 240/0.5 µm |
+| m8 | pfet_g5v0d10v5 | 2 | 80/0.5 µm |
+| m7 | pfet_g5v0d10v5 | 8 (m_diff = 4) | 320/0.5 µm |
+| m5 | pfet_g5v0d10v5 | 14 (m_inv = 7) | 560/0.5 µm |
+| Cc | cap_mim_m3_1 | 40 units of 8 µm | 5.31 pF |
+| Rc | res_xhigh_po | 1 | 5.73/2.7 µm, 984 Ω |
+
+The predicted worst case of each row over the 28 points, from the same run:
+
+| Row | Limit | Worst predicted | At |
+|---|---|---|---|
+| dc_gain | ≥ 66 dB | 66.67 dB | ff, 2.97 V, 125 °C |
+| unity_gain_freq | ≥ 5 MHz | 5.78 MHz | ss, 2.97 V, 125 °C |
+| phase_margin | ≥ 55° | 60.3° | ss_rc_low, 2.97 V, 125 °C |
+| output_swing | ≥ 2.6 Vpp | 2.623 Vpp | ss, 2.97 V, 125 °C |
+| quiescent_current | ≤ 200 µA | 176.3 µA | fs, 3.63 V, 125 °C |
+| offset_systematic | within ±1 mV | 0.51 mV | sf, 3.63 V, 125 °C |
+| offset_sigma | ≤ 2 mV | 1.43 mV | ff, 3.63 V, −40 °C |
+
+Every row is predicted met, but gain and swing are inside their guard bands (0.67 dB and 23 mV to spare). They trade against each other through m5 and m6, whose lengths are fixed at 0.5 µm. Searches with m6 at 0.75 and 1 µm (from the first cut, same run date) ended with less gain and less swing, at 66.46 dB and 2.58 Vpp for 0.75 µm. The loop, swing and supply benches of the op-amp will decide both rows in sign-off.
+
+`doc/engine_vs_ngspice.md` holds the engine's gain, unity-gain frequency, phase margin and systematic offset against a transistor-level ngspice run of the same sized schematic at all 28 points. The largest differences were 0.02 dB, 0.42 %, 0.41° and 0.22 µV.
+
+## The 20 pF design
+
+`designs/miller_20pf.toml` is the default design with CL = 20 pF. The tests size it (`tests/test_sizing.py`), and `agatesizer size designs/miller_20pf.toml` on 2026-12-25 left four rows unmet: unity-gain frequency 4.51 MHz at ss, 2.97 V, 125 °C, supply current 207 µA at ff, 3.63 V, 125 °C, systematic offset 1.08 mV and random offset 2.12 mV. The first two trade directly. p2 must sit well above 5 MHz into 20 pF, which takes about 1.5 mS of gm11 at the slow hot corner, and the same bank then gives 21 % more current at the fast corner with the high supply, because m5 and m7 at L = 0.5 µm follow their own VSD. A search from the first cut with other starting points ended no better (65.9 dB, 4.51 MHz and 208 µA from one of them). The design stays a test case, and the default design is the one signed off.
+
+Its slew edges differ by 1.17 (5.48 V/µs falling against 4.69 V/µs rising at tt), not by the factor of 2 the plan expected. The two hand values I_diff/Cc and I_inv/(CL + Cc) still lie 17 % apart, so a swapped mapping fails the test, and `tests/test_equations.py` checks both edges against a transient simulation of a two-stage netlist where they differ by more.
+
+## Weak points
+
+- The pfet's gds near threshold at VDS below 0.15 V bends between the 50 mV VDS points. At VGS = 1.0125 V and VDS = 0.125 V the table's gds was 2.3 % high for a 20 µm device, and 3.6 % against a 40 µm one, because the kit's pfet is not exactly proportional to width (about 1 % in ID from 20 to 40 µm). No device of the op-amp runs there.
+- The kit writes res_xhigh_po's body resistance as an expression of its own voltage, and ngspice then leaves out the temperature coefficient. A 73.5 kΩ resistor moved by 0.05 % from −40 to 125 °C in the tables. Sign-off simulates with the same ngspice, so engine and sign-off agree, but silicon will differ.
+- ngspice's pole-zero analysis fails on the kit's MOSFETs (rbodymod = 1), so the poles come from the equations and the margin from the loop model, never from `pz`.
