@@ -216,8 +216,11 @@ def _device_deck(device, process, temperature, params, files):
     currents = [f"i(vm{index})" for index in range(1, len(LENGTHS) + 1)]
     noises = [f"onoise.m.xm{index}.m{model}.{generator}"
               for index in range(1, len(LENGTHS) + 1) for generator in ("id", "1overf")]
+    # ngspice sets its own OpenMP thread count (two unless told) and ignores OMP_NUM_THREADS. Two runs
+    # sharing two cores took 260 s each that way, against 1.2 s with one thread.
     lines += [
         ".control",
+        "set num_threads=1",
         "set filetype=binary",
         "set sqrnoise",
         "set numdgt=10",
@@ -259,6 +262,7 @@ def _passive_deck(corner, temperature, params, files):
         lines.append(f"xc{index} c{index} 0 sky130_fd_pr__cap_mim_m3_1 w={_number(side)} l={_number(side)}")
     lines += [
         ".control",
+        "set num_threads=1",
         "set numdgt=12",
         "op",
         "print " + " ".join(f"i(vr{index})" for index in range(len(_resistor_pairs()))),
@@ -1085,7 +1089,11 @@ def _run_all(runs, jobs, progress):
 
 def _jobs(jobs):
     if jobs is None:
-        return os.cpu_count() or 1
+        # the cores this process may use, which a cpuset or taskset can make fewer than the machine's
+        try:
+            return max(len(os.sched_getaffinity(0)), 1)
+        except (AttributeError, OSError):
+            return os.cpu_count() or 1
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
         raise TableError(f"jobs = {jobs!r} is not a positive whole number")
     return jobs

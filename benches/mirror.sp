@@ -13,6 +13,7 @@ einv inv_hold vss ibias vss 1
 vinv iinv inv_hold 0
 
 .control
+set num_threads=1
 op
 let tail_error = 100 * (i(vtail) / (m_diff * i_ref) - 1)
 let inv_error = 100 * (i(vinv) / (m_inv * i_ref) - 1)

@@ -100,6 +100,7 @@ def _direct_point(device, length, vgs, vds, folder):
         "vmdd dd ddi 0",
         f"xd ddi dg 0 0 {model} {size}",
         ".control",
+        "set num_threads=1",
         "set numdgt=12",
         "op",
         "print i(vmgd)",
@@ -177,6 +178,7 @@ def test_diode_matches_ngspice(library, tmp_path, device, id_w):
         f"ib {feed} dc {id_w * WIDTH:.9g}",
         f"xm d d 0 0 {model} w={WIDTH:g} l={length:g}",
         ".control",
+        "set num_threads=1",
         "set numdgt=12",
         "op",
         "print v(d)",
@@ -416,3 +418,25 @@ def test_garbled_temperatures(tmp_path, temperatures):
 def test_garbled_temperature_lookup(library, temperature):
     with pytest.raises(tables.TableError, match="temperature"):
         library.device("pfet_g5v0d10v5", "tt", temperature)
+
+
+# one thread a run
+
+def test_every_deck_asks_ngspice_for_one_thread():
+    library = _kit()
+    params, files = tables._device_header(library, "tt")
+    decks = [tables._device_deck(device, "tt", 27, params, files) for device in tables.DEVICES]
+    params, files = tables._passive_header(library, "nom")
+    decks.append(tables._passive_deck("nom", 27, params, files))
+    for deck in decks:
+        control = deck.split(".control\n", 1)[1].splitlines()
+        assert control[0] == "set num_threads=1"
+
+
+def test_jobs_follow_the_cores_this_process_may_use(monkeypatch):
+    monkeypatch.setattr(tables.os, "sched_getaffinity", lambda pid: {0, 1}, raising=False)
+    assert tables._jobs(None) == 2
+    assert tables._jobs(3) == 3
+    for jobs in (0, -1, True, 2.5):
+        with pytest.raises(tables.TableError, match="jobs"):
+            tables._jobs(jobs)

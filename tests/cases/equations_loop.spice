@@ -23,6 +23,7 @@ rc n1 nc {rc}
 cc nc out {cc}
 
 .control
+set num_threads=1
 ac dec 200 1 10g
 meas ac fu when vm(out)=1 fall=1
 meas ac phase find vp(out) at=fu

@@ -71,6 +71,7 @@ vfeedback inn out 0
 
 .temp 27
 .control
+set num_threads=1
 tran 1n 9u
 meas tran rise10 when v(out)=1.1 rise=1
 meas tran rise90 when v(out)=1.9 rise=1
