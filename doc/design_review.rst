@@ -130,7 +130,7 @@ The changes above (the conditions guard, the 20 µm bank fingers and the LU.3 re
      - At L = 0.5 µm the tail source does not hold its current at its own VSD. With the pair at VDD/2 and its drains at 0.85 V, I_diff was 17.5 µA at sf, −40 °C, 2.97 V and 36.2 µA at fs, 125 °C, 3.63 V against 30 µA (simulated). A GBW predicted at 30 µA would then be 54 to 64 % high at −40 °C and 2.97 V. The mirror bench holds the outputs at the diode voltage and cannot see it.
      - wrong predictions
      - The engine sizes I_diff at m7's own VSD from the VDS axis of its tables. m7 keeps the bank's length (see 11 below).
-     - ``tests/test_engine_simulation.py`` (I_diff and I_inv at sf, −40 °C, 2.97 V within 5 % of an ngspice operating point).
+     - ``tests/test_engine_simulation.py`` (I_diff and I_inv at sf, −40 °C, 2.97 V within 1 % of an ngspice operating point).
    * - C3
      - The 40 µm unit cuts the gate area of each unit to a third, so the random ratio error nearly doubles. Forty mismatch samples at tt and 27 °C gave σ of 3.66 % for I_inv and 4.29 % for I_diff with 40 µm units, against 2.08 % and 2.26 % with 125 µm units (simulated). The specification's mirror rows run without mismatch, so they cannot see it.
      - risk
@@ -177,7 +177,7 @@ Building the bank showed that m7 at L = 0.5 µm loses much of the tail current a
      - With 0.26 to 0.29 V across it (sf, −40 °C, 2.97 V, input common mode at VDD/2), m7 at L = 0.5 µm carries 0.56 of its mirrored share. The mirror rows hold the outputs at the diode's voltage and cannot see it.
      - risk to GBW and current rows
      - The engine sizes with what m7 and m5 carry at their own VSD, read from the tables' VDS axis.
-     - ``tests/test_engine_simulation.py`` (I_diff and I_inv at sf, −40 °C, 2.97 V within 5 % of an ngspice operating point of the sized op-amp). The loop and supply benches at sf, −40 °C are not built yet (``plan:bench:loop``, ``plan:bench:supply``).
+     - ``tests/test_engine_simulation.py`` (I_diff and I_inv at sf, −40 °C, 2.97 V within 1 % of an ngspice operating point of the sized op-amp). The loop and supply benches at sf, −40 °C are not built yet (``plan:bench:loop``, ``plan:bench:supply``).
    * - 11
      - A long bank L fails the output swing, because m5 shares it (2.55 Vpp at ss, 125 °C and 2.50 Vpp at sf, −40 °C with m5 at 2560/2 µm). A mirror that mixes lengths spreads by −25 to +41 %.
      - blocks a binding row

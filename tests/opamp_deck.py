@@ -15,7 +15,8 @@ from agatesizer.block import KIT_DEVICES
 GROUPS = ("m1", "m2", "m3", "m4", "m6", "m8", "m7", "m5")
 NETS = ("INP", "INN", "OUT", "VDD", "VSS", "IBIAS", "TAIL", "D1", "N1", "ITAIL", "IINV", "X")
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
-BENCHES = ("follower", "servo", "loop")
+BENCHES = ("follower", "servo", "loop", "window")
+DEFAULT_BENCHES = ("follower", "servo", "loop")
 PRINTED = {"follower": ("i_diff_ua", "i_inv_ua", "follower_out_v", "tail_v"),
            "servo": ("vos_mv", "servo_out_v", "held_out_v")}
 AC_VECTORS = {"servo": ("v(out_s)", "v(dif_s)"), "loop": ("v(out_l)", "v(inn_l)")}
@@ -30,6 +31,13 @@ AC_STOP = 1e10  # Hz
 AC_POINTS = 50  # a decade
 GAIN_FREQUENCY = 1.0  # Hz
 LOW_PHASE_LIMIT = 5.0  # deg, loop gain phase at AC_START
+
+# gain window: OUT held by the servo at targets this far inside the rails, in these steps
+WINDOW_MARGIN = 0.05  # V
+WINDOW_STEP = 0.005  # V
+WINDOW_TARGETS_LIMIT = 2000
+# the gain is read from input steps of a few uV, so the window run converges far tighter than usual
+WINDOW_OPTIONS = "option reltol=1e-7 vntol=1e-13 abstol=1e-16"
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"\s*(error\b|.*\berror:|.*\bfatal\b)", re.IGNORECASE)
@@ -193,6 +201,16 @@ def _bench_lines(bench, load, ibias):
             f"eservo servo_s 0 cm out_s {_number(SERVO_GAIN)}",
             "vhold dif_s servo_s dc 0 ac 1",
         ]
+    elif bench == "window":
+        # as the servo bench, but the servo holds OUT at the target on target_w
+        lines = [
+            "xw vdd 0 inp_w inn_w out_w ibias_w miller_opamp",
+            "einp_w inp_w cm dif_w 0 0.5",
+            "einn_w inn_w cm dif_w 0 -0.5",
+            f"eservo_w servo_w 0 target_w out_w {_number(SERVO_GAIN)}",
+            "vhold_w dif_w servo_w dc 0 ac 1",
+            "vtarget_w target_w 0 dc 0",
+        ]
     else:
         lines = [
             "xl vdd 0 cm inn_l out_l ibias_l miller_opamp",
@@ -204,7 +222,27 @@ def _bench_lines(bench, load, ibias):
             f"cload_{tag} out_{tag} 0 {_number(load)}"]
 
 
-def deck(sized, point, capacitance, resistance, benches=BENCHES, title="engine operating point"):
+def window_targets(vdd):
+    """OUT targets of the window bench, mid-supply among them, from WINDOW_MARGIN inside each rail."""
+    count = int(math.floor((vdd / 2 - WINDOW_MARGIN) / WINDOW_STEP + 1e-9))
+    targets = [vdd / 2 + step * WINDOW_STEP for step in range(-count, count + 1)]
+    if len(targets) > WINDOW_TARGETS_LIMIT:
+        raise DeckError(f"point.vdd: {vdd:g} V needs {len(targets)} window targets, more than {WINDOW_TARGETS_LIMIT}")
+    if len(targets) < 3:
+        raise DeckError(f"point.vdd: {vdd:g} V leaves no window between the rails")
+    return targets
+
+
+def _window_lines(vdd):
+    targets = window_targets(vdd)
+    return [
+        WINDOW_OPTIONS,
+        f"dc vtarget_w {_number(targets[0])} {_number(targets[-1])} {_number(WINDOW_STEP)}",
+        "wrdata window.txt v(out_w) v(dif_w)",
+    ]
+
+
+def deck(sized, point, capacitance, resistance, benches=DEFAULT_BENCHES, title="engine operating point"):
     """Deck text of the op-amp at one point, with the chosen benches side by side."""
     point = check_point(point)
     conditions = _field(sized, "conditions", "", dict)
@@ -226,7 +264,7 @@ def deck(sized, point, capacitance, resistance, benches=BENCHES, title="engine o
         if bench in benches:
             lines += _bench_lines(bench, load, ibias)
 
-    lines += ["", ".control", "set numdgt=10", "set wr_singlescale", "set wr_vecnames", "op"]
+    lines += ["", ".control", "set num_threads=1", "set numdgt=10", "set wr_singlescale", "set wr_vecnames", "op"]
     if "follower" in benches:
         lines += ["let i_diff_ua = i(v.xf.vtail) * 1e6", "let i_inv_ua = i(v.xf.vinv) * 1e6",
                   "let follower_out_v = v(out_f)", "let tail_v = v(xf.tail)",
@@ -240,6 +278,8 @@ def deck(sized, point, capacitance, resistance, benches=BENCHES, title="engine o
     analysed = [vector for bench in AC_VECTORS if bench in benches for vector in AC_VECTORS[bench]]
     if analysed:
         lines += [f"ac dec {AC_POINTS} {_number(AC_START)} {_number(AC_STOP)}", "wrdata ac.txt " + " ".join(analysed)]
+    if "window" in benches:
+        lines += _window_lines(vdd)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -368,6 +408,63 @@ def servo_offset(figures, vdd):
     return figures["vos_mv"]
 
 
+def parse_window(path, vdd):
+    """OUT and the held input at every window target, from the wrdata file of the window run."""
+    path = Path(path)
+    count = len(window_targets(vdd))
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise DeckError(f"{path}: not written by ngspice") from None
+    if not lines or lines[0].split() != ["v-sweep", "v(out_w)", "v(dif_w)"]:
+        raise DeckError(f"{path}: header does not list v-sweep, v(out_w) and v(dif_w)")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise DeckError(f"{path}: line {number} is not a row of numbers") from None
+        if len(row) != 3 or not all(math.isfinite(value) for value in row):
+            raise DeckError(f"{path}: line {number} has {len(row)} values, expected 3 finite ones")
+        rows.append(row)
+    if len(rows) != count:
+        raise DeckError(f"{path}: {len(rows)} targets, expected {count}")
+    data = np.array(rows)
+    return data[:, 1], data[:, 2]
+
+
+def window_gains(outputs, inputs):
+    """Gain at every target but the two ends, by central differences of OUT against the held input."""
+    outputs, inputs = np.asarray(outputs, dtype=float), np.asarray(inputs, dtype=float)
+    rise = inputs[2:] - inputs[:-2]
+    if np.any(rise <= 0):
+        raise DeckError("window: the held input does not rise with OUT, so the gain is not positive everywhere")
+    return outputs[1:-1], (outputs[2:] - outputs[:-2]) / rise
+
+
+def gain_window(outputs, gains, vdd):
+    """Low and high OUT where the gain has fallen 6 dB from its value at mid-supply.
+
+    Each edge is interpolated linearly between the last target inside and the first outside. A gain
+    that holds out to the last target gives no edge.
+    """
+    middle = len(outputs) // 2
+    if len(outputs) != len(gains) or len(outputs) < 3 or abs(outputs[middle] - vdd / 2) > SERVO_SETTLED:
+        raise DeckError("window: OUT at the middle target is not mid-supply, so the servo did not settle")
+    half = gains[middle] / 2
+    edges = []
+    for direction in (-1, 1):
+        index = middle
+        while 0 <= index + direction < len(gains) and gains[index + direction] >= half:
+            index += direction
+        outside = index + direction
+        if not 0 <= outside < len(gains):
+            raise DeckError(f"window: the gain stays within 6 dB out to {outputs[index]:.3f} V")
+        fraction = (gains[index] - half) / (gains[index] - gains[outside])
+        edges.append(outputs[index] + fraction * (outputs[outside] - outputs[index]))
+    return edges[0], edges[1]
+
+
 def run(text, folder, name="engine"):
     """Runs a deck in its own folder and returns what ngspice printed."""
     if shutil.which("ngspice") is None:
@@ -376,7 +473,8 @@ def run(text, folder, name="engine"):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.spice"
     write(path, text)
-    (folder / "ac.txt").unlink(missing_ok=True)
+    for stale in ("ac.txt", "window.txt"):
+        (folder / stale).unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-n", "-b", path.name], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
     output = result.stdout + "\n" + result.stderr
@@ -387,7 +485,7 @@ def run(text, folder, name="engine"):
     return result.stdout
 
 
-def simulate(sized, point, passives, folder, benches=BENCHES):
+def simulate(sized, point, passives, folder, benches=DEFAULT_BENCHES):
     """Figures of the op-amp at one point: currents in uA, offset in mV, gain in dB, ugf in MHz, margin in deg."""
     point = check_point(point)
     capacitance, resistance = compensation(sized, point, passives)
@@ -410,4 +508,8 @@ def simulate(sized, point, passives, folder, benches=BENCHES):
             result["loop_gain_db"] = gain_at(frequency, loop)
             ugf, margin = crossover(frequency, loop)
             result.update(ugf_mhz=ugf * 1e-6, pm_deg=margin)
+    if "window" in benches:
+        outputs, gains = window_gains(*parse_window(Path(folder) / "window.txt", point["vdd"]))
+        low, high = gain_window(list(outputs), list(gains), point["vdd"])
+        result.update(swing_low_v=low, swing_high_v=high, swing_vpp=high - low)
     return result

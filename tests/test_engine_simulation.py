@@ -15,13 +15,15 @@ SIZED = Path(os.environ.get("AGATESIZER_SIZED", "build/miller/sized.json"))
 TABLES = Path("build/tables")
 
 # agreement with the engine
-CURRENT_TOLERANCE = 0.05
+CURRENT_TOLERANCE = 0.01  # the sized design agreed to 0.02 % at sf, 2.97 V, -40 C on 2026-12-25
 OFFSET_FLOOR = 0.3  # mV
 OFFSET_TOLERANCE = 0.05  # the first cut agreed to 0.04 % at all 28 points
-# doc/engine_vs_ngspice.md gave at most 0.02 dB, 0.5 % and 0.42 deg over the 28 points of the default design
+# doc/engine_vs_ngspice.md gave at most 0.02 dB, 0.42 %, 0.41 deg and 8.3 mV over the 28 points of the default design
 GAIN_TOLERANCE = 0.2  # dB
 UGF_TOLERANCE = 0.03
 MARGIN_TOLERANCE = 1.5  # deg
+SWING_TOLERANCE = 0.02  # V
+HEADROOM_TOLERANCE = 0.005  # V; 0.2 mV apart on the same run
 
 
 # comparisons
@@ -75,6 +77,19 @@ def offset_point(points, floor=OFFSET_FLOOR):
     if not magnitude(best) > floor:
         raise ValueError(f"points: no predicted systematic offset above {floor:g} mV")
     return best
+
+
+def narrowest_swing_point(points):
+    """The point of least predicted output swing."""
+    def swing(point):
+        value = point.get("figures", {}).get("output_swing")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"points: figures.output_swing missing or not a number at {point.get('corner')}")
+        return value
+
+    if not points:
+        raise ValueError("points: empty")
+    return min(points, key=swing)
 
 
 def _label(point):
@@ -168,6 +183,12 @@ def servo(sized, passives, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def window(sized, passives, tmp_path_factory):
+    point = _pick(lambda: narrowest_swing_point(sized["points"]))
+    return point, _simulate(sized, point, passives, tmp_path_factory.mktemp("window"), ("window",))
+
+
+@pytest.fixture(scope="module")
 def loop(sized, passives, tmp_path_factory):
     point = _pick(lambda: single_point(sized["single_points"], "tt"))
     return point, _simulate(sized, point, passives, tmp_path_factory.mktemp("loop"), ("loop",))
@@ -182,6 +203,23 @@ def test_bank_currents_at_headroom_point(headroom, name):
 
     assert agrees(engine, simulated[name], CURRENT_TOLERANCE), \
         f"{_label(point)}: {name} engine {engine:.3f}, ngspice {simulated[name]:.3f}"
+
+
+def test_tail_headroom_at_headroom_point(headroom):
+    point, simulated = headroom
+    engine = _engine(point, "tail_headroom")
+    measured = point["vdd"] - simulated["tail_v"]
+
+    assert abs(measured - engine) <= HEADROOM_TOLERANCE, \
+        f"{_label(point)}: tail headroom engine {engine:.4f} V, ngspice {measured:.4f} V"
+
+
+def test_swing_by_gain_window(window):
+    point, simulated = window
+    engine = _engine(point, "output_swing")
+
+    assert abs(simulated["swing_vpp"] - engine) <= SWING_TOLERANCE, \
+        f"{_label(point)}: swing engine {engine:.4f} Vpp, ngspice {simulated['swing_vpp']:.4f} Vpp"
 
 
 def test_systematic_offset_by_servo(servo):
@@ -578,3 +616,100 @@ def test_gain_needs_its_frequency():
     with pytest.raises(opamp_deck.DeckError, match="2 Hz"):
         opamp_deck.gain_at(FREQUENCY, _two_pole(), at=2.0)
     assert opamp_deck.gain_at(FREQUENCY, _two_pole()) == pytest.approx(20 * math.log10(3000), abs=1e-3)
+
+
+@pytest.mark.parametrize("values, corner", [((2.7, 2.62, 2.9), "c1"), ((2.9, 2.62, 2.7), "c1"), ((2.62, 2.7), "c0")])
+def test_narrowest_swing_point(values, corner):
+    points = [{"corner": f"c{index}", "figures": {"output_swing": value}} for index, value in enumerate(values)]
+    assert narrowest_swing_point(points)["corner"] == corner
+
+
+@pytest.mark.parametrize("points", [[], [{"corner": "tt", "figures": {}}],
+                                    [{"corner": "tt", "figures": {"output_swing": "wide"}}]])
+def test_narrowest_swing_point_refuses_missing_figures(points):
+    with pytest.raises(ValueError, match="points"):
+        narrowest_swing_point(points)
+
+
+# gain window of the swing bench
+
+def _window(vdd, low, high, peak=1000.0):
+    """Targets and a gain that falls linearly to zero at low and high, with its own slope on each side."""
+    outputs = opamp_deck.window_targets(vdd)
+    middle = vdd / 2
+    gains = [peak * max(0.0, 1 - (middle - out) / (middle - low)) if out < middle
+             else peak * max(0.0, 1 - (out - middle) / (high - middle)) for out in outputs]
+    return outputs, gains
+
+
+@pytest.mark.parametrize("low, high", [(-0.2, 2.9), (0.1, 3.4)])
+def test_gain_window_edges_on_their_own_side(low, high):
+    vdd = 3.3
+    outputs, gains = _window(vdd, low, high)
+    found = opamp_deck.gain_window(outputs, gains, vdd)
+    # half the gain lies halfway from the middle to where it reaches zero
+    assert found[0] == pytest.approx((vdd / 2 + low) / 2, abs=1e-6)
+    assert found[1] == pytest.approx((vdd / 2 + high) / 2, abs=1e-6)
+
+
+def test_gain_window_just_inside_and_past_half():
+    vdd = 3.3
+    outputs = opamp_deck.window_targets(vdd)
+    middle = len(outputs) // 2
+    gains = [1000.0] * len(outputs)
+    gains[0], gains[-1] = 499.0, 501.0
+    with pytest.raises(opamp_deck.DeckError, match="stays within 6 dB"):
+        opamp_deck.gain_window(outputs, gains, vdd)
+    gains[-1] = 499.0
+    low, high = opamp_deck.gain_window(outputs, gains, vdd)
+    assert low < outputs[1] and high > outputs[-2]
+    assert gains[middle] == 1000.0
+
+
+def test_gain_window_needs_the_middle_at_mid_supply():
+    vdd = 3.3
+    outputs, gains = _window(vdd, 0.0, 3.3)
+    outputs = [value + 0.01 for value in outputs]
+    with pytest.raises(opamp_deck.DeckError, match="did not settle"):
+        opamp_deck.gain_window(outputs, gains, vdd)
+
+
+def _window_file(path, rows, header="v-sweep v(out_w) v(dif_w)"):
+    path.write_text(header + "\n" + "\n".join(" ".join(str(value) for value in row) for row in rows) + "\n")
+    return path
+
+
+def test_parse_window_counts_every_target(tmp_path):
+    vdd = 2.97
+    targets = opamp_deck.window_targets(vdd)
+    rows = [(target, target, (target - vdd / 2) / 1000) for target in targets]
+    outputs, inputs = opamp_deck.parse_window(_window_file(tmp_path / "window.txt", rows), vdd)
+    assert len(outputs) == len(inputs) == len(targets)
+    with pytest.raises(opamp_deck.DeckError, match="expected"):
+        opamp_deck.parse_window(_window_file(tmp_path / "short.txt", rows[:-1]), vdd)
+    with pytest.raises(opamp_deck.DeckError, match="not a row of numbers"):
+        opamp_deck.parse_window(_window_file(tmp_path / "garbled.txt", rows[:-1] + [(1.0, "wide", 0.0)]), vdd)
+    with pytest.raises(opamp_deck.DeckError, match="header"):
+        opamp_deck.parse_window(_window_file(tmp_path / "header.txt", rows, "v-sweep v(out_l)"), vdd)
+    with pytest.raises(opamp_deck.DeckError, match="not written"):
+        opamp_deck.parse_window(tmp_path / "absent.txt", vdd)
+
+
+def test_window_gains_by_central_differences():
+    inputs = [0.0, 1e-6, 2e-6, 4e-6]
+    outputs = [1.0, 1.004, 1.008, 1.012]
+    middles, gains = opamp_deck.window_gains(outputs, inputs)
+    assert list(middles) == [1.004, 1.008]
+    assert gains[0] == pytest.approx(4000) and gains[1] == pytest.approx(0.008 / 3e-6)
+    with pytest.raises(opamp_deck.DeckError, match="does not rise"):
+        opamp_deck.window_gains(outputs, [0.0, 1e-6, 0.0, 4e-6])
+
+
+def test_window_targets_are_limited():
+    targets = opamp_deck.window_targets(3.3)
+    assert targets[len(targets) // 2] == pytest.approx(1.65)
+    assert targets[0] == pytest.approx(opamp_deck.WINDOW_MARGIN, abs=opamp_deck.WINDOW_STEP)
+    with pytest.raises(opamp_deck.DeckError, match="more than"):
+        opamp_deck.window_targets(12.0)
+    with pytest.raises(opamp_deck.DeckError, match="no window"):
+        opamp_deck.window_targets(0.105)

@@ -13,7 +13,7 @@ make        # installs the Python packages into .venv, sizes and builds designs/
 make test   # installs, sizes, builds and runs the tests
 ```
 
-`make size` alone runs `agatesizer size designs/miller.toml`, which prints the predicted figures at every point with the worst of each row marked, and names any row that the equations cannot meet with its best predicted figure. `DESIGN=designs/miller_20pf.toml make size` sizes another design into `build/miller_20pf/`. The first run sweeps the device tables into `build/tables/` (39 ngspice runs, about four minutes of CPU time), and later runs reuse them until the kit's model files change.
+`make size` alone runs `agatesizer size designs/miller.toml`, which prints the predicted figures at every point with the worst of each row marked, and names any row that the equations cannot meet with its best predicted figure. `DESIGN=designs/miller_20pf.toml make size` sizes another design into `build/miller_20pf/`. The first run sweeps the device tables into `build/tables/` (39 ngspice runs, about 35 s of CPU time), and later runs reuse them until the kit's model files change.
 
 Both expect the EDA tools of the SKY130 machine image on `PATH` (ngspice, Magic, Netgen, KLayout) and the kit under `$PDK_ROOT`. The Python packages (klayout, numpy, sympy and pytest, pinned in `pyproject.toml`) come from PyPI, which serves every package the requirements name. `doc/sizing.md` explains the sizing with the default design as its example, `doc/bias_bank.md` describes the first block and `doc/design_review.rst` keeps the design review. Test cases that fail and stay in are listed in `tests/misses.md`.
 

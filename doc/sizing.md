@@ -17,7 +17,7 @@ The engine never uses a square law. It reads every small-signal value from table
 | VDS | 0.05 to 4 V in 50 mV steps |
 | noise bias | VGS in 0.1 V steps, VDS at a few points, at 100 kHz |
 
-One run holds all seven lengths side by side at the reference width of 20 µm, so a table is a run per device, process and temperature (30 runs) plus one passive run per resistor and capacitor corner and temperature (9 runs) for res_xhigh_po and cap_mim_m3_1. The runs go in parallel, one ngspice thread each, and land in `build/tables/` under a key that hashes the deck and the model files, so a kit update sweeps them again. On this machine the 39 runs took 34 s with 7 workers (4 min 8 s of CPU).
+One run holds all seven lengths side by side at the reference width of 20 µm, so a table is a run per device, process and temperature (30 runs) plus one passive run per resistor and capacitor corner and temperature (9 runs) for res_xhigh_po and cap_mim_m3_1. The runs go in parallel, one ngspice thread each, and land in `build/tables/` under a key that hashes the deck and the model files, so a kit update sweeps them again. On this machine the 39 runs took 8 s with 7 workers and 20 s on two cores (34 s of CPU either way). Every deck asks ngspice for one thread with `set num_threads=1`, because ngspice sets its own OpenMP thread count and ignores OMP_NUM_THREADS. With its default of two threads, two runs sharing two cores took 260 s each against 1.2 s.
 
 A table stores ID/W, gm/W, gds/W, VT, Cgg, Cgs, Cgd, Cdg and Cdd per width, and the thermal and flicker noise current densities. Two corrections turn the model's internal values into what the circuit sees at its terminals:
 
@@ -56,7 +56,7 @@ The phase margin is read from the follower loop at transistor detail, which adds
 
 ## Output swing
 
-Swing is sized on the specification's own criterion. The gain with OUT held at a given voltage is A1·A2, with m5, m6, m2 and m4 looked up at the VDS that OUT gives them. From the gain at mid-supply the engine steps OUT outwards in 0.1 V steps until the gain has fallen by 6 dB, halves the last step and interpolates. The gds(VDS) axis of the tables is what makes this work.
+Swing is sized on the specification's own criterion. The gain with OUT held at a given voltage is A1·A2, with m5, m6, m2 and m4 looked up at the VDS that OUT gives them. From the gain at mid-supply the engine steps OUT outwards in 0.1 V steps until the gain has fallen by 6 dB, halves the last step and interpolates. The gds(VDS) axis of the tables is what makes this work. Against a transistor-level window run the engine's swing came out 2 to 9 mV narrower at every point.
 
 ## Search
 
@@ -104,7 +104,7 @@ The predicted worst case of each row over the 28 points, from the same run:
 
 Every row is predicted met, but gain and swing are inside their guard bands (0.67 dB and 23 mV to spare). They trade against each other through m5 and m6, whose lengths are fixed at 0.5 µm. Searches with m6 at 0.75 and 1 µm (from the first cut, same run date) ended with less gain and less swing, at 66.46 dB and 2.58 Vpp for 0.75 µm. The loop, swing and supply benches of the op-amp will decide both rows in sign-off.
 
-`doc/engine_vs_ngspice.md` holds the engine's gain, unity-gain frequency, phase margin and systematic offset against a transistor-level ngspice run of the same sized schematic at all 28 points. The largest differences were 0.02 dB, 0.42 %, 0.41° and 0.22 µV.
+`doc/engine_vs_ngspice.md` holds the engine's gain, unity-gain frequency, phase margin, swing and systematic offset against a transistor-level ngspice run of the same sized schematic at all 28 points, written by `doc/engine_vs_ngspice.py` on 2026-12-25. The largest differences were 0.02 dB, 0.42 %, 0.41°, 8.3 mV and 0.22 µV. The swing there comes from a window bench that holds OUT with a servo in 5 mV steps, reads the gain as the slope of OUT against the held input, and finds where it has fallen 6 dB from its value at mid-supply.
 
 ## The 20 pF design
 
