@@ -1,6 +1,6 @@
 # Sizing
 
-`agatesizer size designs/miller.toml` (or `make size`) turns a design file into `build/miller/sized.json`, which holds every group's device, length, unit width and unit count, Cc as a count of MIM units, Rc as a res_xhigh_po width and length, the bias ratios m_diff and m_inv, and the predicted figure of every specification row at every point. The netlist and layout writers read only that file, so what is drawn is what was sized.
+`agatesizer size designs/miller.toml` (or `make size`) turns a design file into `build/miller/sized.json`, which holds every group's device, length, unit width and unit count, Cc as a count of MIM units, Rc as a res_xhigh_po width and length, the bias ratios m_diff and m_inv, and the predicted figures. Every binding row of the op-amp is predicted at each of the specification's 28 points, and the random offset, noise, slew, CMRR, gain, unity-gain frequency and p2 at the tt, ss and ff corners' own supply and temperature. PSRR, HD3, area and the bank's mirror rows are not predicted. The netlist and layout writers read only that file, so what is drawn is what was sized.
 
 The op-amp is the pMOS-input two-stage Miller amplifier of the plan. The input pair m1/m2 (pfet) loads into the nfet mirror m3/m4, the nfet m6 drives OUT against the bank's pfet source m5, and Cc in series with Rc closes the loop from N1 to OUT. The bias bank's diode m8 takes IBIAS, and m7 and m5 mirror it into I_diff = m_diff · Ibias and I_inv = m_inv · Ibias.
 
