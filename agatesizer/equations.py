@@ -177,6 +177,16 @@ def _gain(omega, values):
     return gain * (1 + s / (2 * pole)) / (1 + s / pole)
 
 
+def _frequencies(frequency_hz):
+    try:
+        frequency = np.asarray(frequency_hz, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"frequency_hz must be a number or an array of numbers, got {frequency_hz!r}") from None
+    if not np.all(np.isfinite(frequency)) or np.any(frequency < 0):
+        raise ValueError("frequency_hz must be finite and not negative")
+    return frequency
+
+
 def loop_gain(frequency_hz, gm1, g1, gm11, gl, c1, cl, cc, rc, mirror_pole):
     """Loop gain of the op-amp in unity feedback at frequency_hz (scalar or numpy array).
 
@@ -186,14 +196,7 @@ def loop_gain(frequency_hz, gm1, g1, gm11, gl, c1, cl, cc, rc, mirror_pole):
     mirror_pole = inf leaves the doublet out. Rc = 0 is a shorted nulling resistor.
     """
     values = _loop_values(gm1, g1, gm11, gl, c1, cl, cc, rc, mirror_pole)
-    try:
-        frequency = np.asarray(frequency_hz, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"frequency_hz must be a number or an array of numbers, got {frequency_hz!r}") from None
-    if not np.all(np.isfinite(frequency)) or np.any(frequency < 0):
-        raise ValueError("frequency_hz must be finite and not negative")
-
-    gain = _gain(2 * np.pi * frequency, values)
+    gain = _gain(2 * np.pi * _frequencies(frequency_hz), values)
     return complex(gain) if gain.ndim == 0 else gain
 
 
@@ -388,13 +391,7 @@ def follower_loop_gain(frequency_hz, terms):
     Krishnapura form alone read the margin 5 to 6 deg high.
     """
     values = _follower_values(terms)
-    try:
-        frequency = np.asarray(frequency_hz, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"frequency_hz must be a number or an array of numbers, got {frequency_hz!r}") from None
-    if not np.all(np.isfinite(frequency)) or np.any(frequency < 0):
-        raise ValueError("frequency_hz must be finite and not negative")
-    gain = _follower_gain(2 * np.pi * frequency, values)
+    gain = _follower_gain(2 * np.pi * _frequencies(frequency_hz), values)
     return complex(gain) if gain.ndim == 0 else gain
 
 

@@ -1111,17 +1111,23 @@ def _assemble(runs, data, count):
     return Library(devices, passives, count)
 
 
-def ensure(temperatures, folder="build/tables", jobs=None, progress=True):
-    """Sweeps whatever is missing or stale and returns the whole library."""
-    temperatures = _temperatures(temperatures)
-    jobs = _jobs(jobs)
-    runs = _plan(temperatures, folder)
+def _stored(runs):
+    """Arrays of the runs whose files are current, keyed by id(run), and the runs still to sweep."""
     data, missing = {}, []
     for run in runs:
         try:
             data[id(run)] = _load(run)
         except TableError:
             missing.append(run)
+    return data, missing
+
+
+def ensure(temperatures, folder="build/tables", jobs=None, progress=True):
+    """Sweeps whatever is missing or stale and returns the whole library."""
+    temperatures = _temperatures(temperatures)
+    jobs = _jobs(jobs)
+    runs = _plan(temperatures, folder)
+    data, missing = _stored(runs)
     data.update(_run_all(missing, jobs, progress))
     return _assemble(runs, data, len(missing))
 
@@ -1146,11 +1152,6 @@ def sweep_passives(temperature, folder="build/tables", progress=False):
     """The passives at one temperature, swept only where a file is missing or stale."""
     library, digests = _library(), _Digests()
     runs = [_passive_run(corner, temperature, folder, library, digests) for corner in CORNERS]
-    data, missing = {}, []
-    for run in runs:
-        try:
-            data[id(run)] = _load(run)
-        except TableError:
-            missing.append(run)
+    data, missing = _stored(runs)
     data.update(_run_all(missing, len(missing) or 1, progress))
     return Passives(runs[0].temperature, {run.corner: data[id(run)] for run in runs})

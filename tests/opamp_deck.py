@@ -320,6 +320,20 @@ def parse_figures(stdout, names):
     return found
 
 
+def _numeric_rows(path, lines, width):
+    """Rows of a wrdata file below its header, each of width finite numbers."""
+    rows = []
+    for number, line in enumerate(lines, 2):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise DeckError(f"{path}: line {number} is not a row of numbers") from None
+        if len(row) != width or not all(math.isfinite(value) for value in row):
+            raise DeckError(f"{path}: line {number} has {len(row)} values, expected {width} finite ones")
+        rows.append(row)
+    return rows
+
+
 def parse_ac(path, names):
     """Frequency and complex vectors of a wrdata file written with one scale column and vector names."""
     path = Path(path)
@@ -334,15 +348,7 @@ def parse_ac(path, names):
     expected = ["frequency"] + [name for name in names for _ in range(2)]
     if header != expected:
         raise DeckError(f"{path}: header {lines[0].strip()!r} does not list frequency and {', '.join(names)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise DeckError(f"{path}: line {number} is not a row of numbers") from None
-        if len(row) != len(expected) or not all(math.isfinite(value) for value in row):
-            raise DeckError(f"{path}: line {number} has {len(row)} values, expected {len(expected)} finite ones")
-        rows.append(row)
+    rows = _numeric_rows(path, lines[1:], len(expected))
     if len(rows) < 2:
         raise DeckError(f"{path}: fewer than two frequencies")
     data = np.array(rows)
@@ -418,15 +424,7 @@ def parse_window(path, vdd):
         raise DeckError(f"{path}: not written by ngspice") from None
     if not lines or lines[0].split() != ["v-sweep", "v(out_w)", "v(dif_w)"]:
         raise DeckError(f"{path}: header does not list v-sweep, v(out_w) and v(dif_w)")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise DeckError(f"{path}: line {number} is not a row of numbers") from None
-        if len(row) != 3 or not all(math.isfinite(value) for value in row):
-            raise DeckError(f"{path}: line {number} has {len(row)} values, expected 3 finite ones")
-        rows.append(row)
+    rows = _numeric_rows(path, lines[1:], 3)
     if len(rows) != count:
         raise DeckError(f"{path}: {len(rows)} targets, expected {count}")
     data = np.array(rows)

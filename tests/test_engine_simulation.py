@@ -63,13 +63,17 @@ def headroom_point(sized):
     return find_point(sized["points"], "sf", min(conditions["supply_v"]), min(conditions["temperature_c"]))
 
 
+def point_figure(point, name):
+    value = point.get("figures", {}).get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"points: figures.{name} missing or not a number at {point.get('corner')}")
+    return value
+
+
 def offset_point(points, floor=OFFSET_FLOOR):
     """The point of largest predicted systematic offset, which must lie above the floor in magnitude."""
     def magnitude(point):
-        value = point.get("figures", {}).get("offset_systematic")
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"points: figures.offset_systematic missing or not a number at {point.get('corner')}")
-        return abs(value)
+        return abs(point_figure(point, "offset_systematic"))
 
     if not points:
         raise ValueError("points: empty")
@@ -81,15 +85,9 @@ def offset_point(points, floor=OFFSET_FLOOR):
 
 def narrowest_swing_point(points):
     """The point of least predicted output swing."""
-    def swing(point):
-        value = point.get("figures", {}).get("output_swing")
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"points: figures.output_swing missing or not a number at {point.get('corner')}")
-        return value
-
     if not points:
         raise ValueError("points: empty")
-    return min(points, key=swing)
+    return min(points, key=lambda point: point_figure(point, "output_swing"))
 
 
 def _label(point):
