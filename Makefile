@@ -25,9 +25,9 @@ size: $(BUILD)/sized.json
 $(BUILD)/sized.json: $(VENV)/installed $(DESIGN) $(SIZING)
 	$(PY) -m agatesizer.cli size $(DESIGN) --tables $(TABLES)
 
-build: $(BUILD)/bias_bank.gds
+build: $(BUILD)/bias_bank.gds $(BUILD)/miller_opamp.spice
 
-$(BUILD)/bias_bank.gds: $(BUILD)/sized.json $(SOURCES)
+$(BUILD)/bias_bank.gds $(BUILD)/miller_opamp.spice &: $(BUILD)/sized.json $(SOURCES)
 	$(PY) -m agatesizer.cli build $(DESIGN)
 
 conditions: $(VENV)/installed

@@ -50,6 +50,9 @@ def build(design_path, out_root, sized_path=None):
     out.mkdir(parents=True, exist_ok=True)
     layout.write(drawn, record, out / f"{bank.name}.gds", out / "placement.json")
     netlist.write(bank, out / f"{bank.name}.spice", sized_path)
+    opamp = block.miller_opamp(sized)
+    netlist.write(opamp, out / f"{opamp.name}.spice", sized_path)
+    netlist.write_opamp_parameters(sized, out / f"{opamp.name}.params", sized_path)
     netlist.write_bank_parameters(sized, out / f"{bank.name}.params", sized_path)
     return out
 

@@ -1,10 +1,10 @@
 """Netlist writer: one device line a finger, repeated for every unit."""
 
-from .block import KIT_DEVICES
+from .block import KIT_DEVICES, KIT_PASSIVES
 
 
 def _number(value):
-    return f"{value:.4g}"
+    return f"{value:.6g}"
 
 
 def cell_lines(block_cell, source):
@@ -17,6 +17,16 @@ def cell_lines(block_cell, source):
                 for finger in "ab":
                     lines.append(f"X{group.name}_{unit}{finger} {group.drain} {group.gate} {item.source} {item.body} "
                                  f"{model} W={_number(item.finger_width)} L={_number(item.length)}")
+    for capacitor in block_cell.capacitors:
+        model = KIT_PASSIVES["cap_mim_m3_1"]
+        for unit in range(1, capacitor.units + 1):
+            lines.append(f"X{capacitor.name}_{unit} {capacitor.top} {capacitor.bottom} {model} "
+                         f"W={_number(capacitor.side)} L={_number(capacitor.side)}")
+    for resistor in block_cell.resistors:
+        lines.append(f"X{resistor.name} {' '.join(resistor.ends)} {resistor.body} {KIT_PASSIVES['res_xhigh_po']} "
+                     f"W={_number(resistor.width)} L={_number(resistor.length)}")
+    for instance in block_cell.instances:
+        lines.append(f"X{instance.name} {' '.join(instance.nets)} {instance.cell}")
     lines.append(".ends")
     return lines
 
@@ -29,4 +39,12 @@ def write_bank_parameters(sized, path, source):
     """Ratios the mirror bench holds the bank to."""
     values = f"i_ref={sized['conditions']['ibias_a']:.6g} m_diff={sized['m_diff']} m_inv={sized['m_inv']}"
     path.write_text(f"* bias bank ratios, written by agatesizer.netlist from {source}\n"
+                    f".param {values}\n.csparam {values}\n")
+
+
+def write_opamp_parameters(sized, path, source):
+    """Bias current and load the op-amp benches drive and load it with."""
+    conditions = sized["conditions"]
+    values = f"i_ref={conditions['ibias_a']:.6g} c_load={conditions['load_f']:.6g}"
+    path.write_text(f"* op-amp bench conditions, written by agatesizer.netlist from {source}\n"
                     f".param {values}\n.csparam {values}\n")

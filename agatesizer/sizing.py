@@ -682,9 +682,10 @@ def load_sized(path):
         low, high = LIMITS[key]
         if not low <= value <= high:
             raise SizedError(f"{key}: {value} lies outside {low} to {high}")
-    ibias = _field(_field(sized, "conditions", "", dict), "ibias_a", "conditions.", float)
-    if not ibias > 0:
-        raise SizedError(f"conditions.ibias_a: must be positive, got {ibias!r}")
+    conditions = _field(sized, "conditions", "", dict)
+    for key in ("ibias_a", "load_f"):
+        if not _field(conditions, key, "conditions.", float) > 0:
+            raise SizedError(f"conditions.{key}: must be positive, got {conditions[key]!r}")
     groups = _field(sized, "groups", "", dict)
     for name in ("m8", "m7", "m5"):
         group = _field(groups, name, "groups.", dict)
@@ -704,7 +705,61 @@ def load_sized(path):
         if groups[name]["units"] != reference * sized[ratio]:
             raise SizedError(f"groups.{name}.units: {groups[name]['units']} is not {ratio} times the "
                              f"{reference} units of m8")
+    _check_core(sized, groups)
     return sized
+
+
+CORE_DEVICES = {"m1": PFET, "m2": PFET, "m3": NFET, "m4": NFET, "m6": NFET}
+SHARED_ARRAYS = (("m1", "m2"), ("m3", "m4"))
+
+
+def _check_core(sized, groups):
+    for name, device in CORE_DEVICES.items():
+        group = _field(groups, name, "groups.", dict)
+        where = f"groups.{name}."
+        if _field(group, "device", where, str) != device:
+            raise SizedError(f"{where}device: {name} is drawn from {device}, got {group['device']!r}")
+        array, gate, drain, source, body = GROUP_NETS[name]
+        for key, net in (("gate", gate), ("drain", drain), ("source", source), ("body", body)):
+            if _field(group, key, where, str) != net:
+                raise SizedError(f"{where}{key}: {name} has its {key} on {net}, got {group[key]!r}")
+        units = _field(group, "units", where, int)
+        low, high = LIMITS[f"{array}_units"]
+        if not low <= units <= high:
+            raise SizedError(f"{where}units: {units} lies outside {low} to {high}")
+        for key in ("length_um", "finger_width_um"):
+            value = _field(group, key, where, float)
+            if not 0 < value <= 100:
+                raise SizedError(f"{where}{key}: {value!r} lies outside 0 to 100 um")
+    for first, second in SHARED_ARRAYS:
+        for key in ("length_um", "finger_width_um", "units"):
+            if groups[first][key] != groups[second][key]:
+                raise SizedError(f"groups.{second}.{key}: {groups[second][key]!r} differs from {first}'s "
+                                 f"{groups[first][key]!r}, and the two share one array")
+
+    cc = _field(sized, "cc", "", dict)
+    units = _field(cc, "units", "cc.", int)
+    low, high = LIMITS["cc_units"]
+    if not low <= units <= high:
+        raise SizedError(f"cc.units: {units} lies outside {low} to {high}")
+    side = _field(cc, "unit_side_um", "cc.", float)
+    if not tables.MIM_SIDE_FIRST <= side <= tables.MIM_SIDE_LAST:
+        raise SizedError(f"cc.unit_side_um: {side!r} lies outside the tables' {tables.MIM_SIDE_FIRST:g} to "
+                         f"{tables.MIM_SIDE_LAST:g} um")
+    for key, net in (("top", "X"), ("bottom", "OUT")):
+        if _field(cc, key, "cc.", str) != net:
+            raise SizedError(f"cc.{key}: Cc has its {key} plate on {net}, got {cc[key]!r}")
+
+    rc = _field(sized, "rc", "", dict)
+    width = _field(rc, "width_um", "rc.", float)
+    if width not in RC_WIDTHS:
+        raise SizedError(f"rc.width_um: {width!r} is not a kit width ({', '.join(f'{w:g}' for w in RC_WIDTHS)} um)")
+    length = _field(rc, "length_um", "rc.", float)
+    low, high = tables.XHIGH_PO_LENGTHS[0], tables.XHIGH_PO_LENGTHS[-1]
+    if not low <= length <= high:
+        raise SizedError(f"rc.length_um: {length!r} lies outside the tables' {low:g} to {high:g} um")
+    if rc.get("ends") != ["N1", "X"]:
+        raise SizedError(f"rc.ends: Rc joins N1 and X, got {rc.get('ends')!r}")
 
 
 # whole flow

@@ -11,11 +11,12 @@ def _build(sized, out):
                            "--sized", sized], capture_output=True, text=True)
 
 
-def test_bank_builds_from_sized_design(tmp_path):
+def test_builds_from_sized_design(tmp_path):
     result = _build("tests/cases/sized_bank.json", tmp_path)
     assert result.returncode == 0, result.stderr
     names = sorted(path.name for path in (tmp_path / "miller").iterdir())
-    assert names == ["bias_bank.gds", "bias_bank.params", "bias_bank.spice", "placement.json"]
+    assert names == ["bias_bank.gds", "bias_bank.params", "bias_bank.spice", "miller_opamp.params",
+                     "miller_opamp.spice", "placement.json"]
 
 
 @pytest.mark.parametrize("case, key", [
