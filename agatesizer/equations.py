@@ -109,6 +109,21 @@ def poles_and_zero(gm11, g1, gl, c1, cl, cc, rc):
     }
 
 
+def exact_poles(gm11, g1, gl, c1, cl, cc, rc):
+    """Pole magnitudes of the compensated second stage in rad/s, lowest first, as roots of its denominator.
+
+    poles_and_zero gives the widely spaced approximations of the same poles. With p3 only a few
+    times p2, a1/a2 falls well below the second root, so the predicted p2 is taken from here.
+    """
+    gm11, g1, gl = _positive("gm11", gm11), _positive("g1", g1), _positive("gl", gl)
+    c1, cl, cc = _positive("c1", c1), _positive("cl", cl), _positive("cc", cc)
+    rc = _not_negative("rc", rc)
+    coefficients = _denominator(g1, gl, c1, cl, cc, rc, gm11)
+    if coefficients[0] == 0:
+        coefficients = coefficients[1:]
+    return sorted(float(abs(root)) for root in np.roots(coefficients))
+
+
 def compensation_ratio(gm11_over_gm1, c1_over_cl, phase_margin_deg):
     """Cc/CL for a phase margin from the two-pole model, ignoring p3 and z1.
 

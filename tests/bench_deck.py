@@ -55,7 +55,9 @@ def run(bench, folder, process="tt", vdd=3.3, temp=27.0, text=None):
     deck = folder / Path(bench).name
     deck.write_text("\n".join(header) + "\n" + body)
 
+    # the kit's HSPICE compatibility mode, as sign-off runs ngspice; it changes how dc sweeps converge
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
     result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=folder,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+                            env=dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder)))
     figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
     return result.returncode, result.stdout + result.stderr, figures

@@ -174,6 +174,40 @@ def test_poles_follow_the_cubic():
     assert result["p2"] < exact[1]
 
 
+def test_exact_poles_solve_the_cubic():
+    values = {name: FIRST_CUT[name] for name in ("gm11", "g1", "gl", "c1", "cl", "cc", "rc")}
+    poles = equations.exact_poles(**values)
+    spaced = equations.poles_and_zero(**values)
+
+    assert len(poles) == 3 and poles == sorted(poles)
+    coefficients = equations._denominator(values["g1"], values["gl"], values["c1"], values["cl"], values["cc"],
+                                          values["rc"], values["gm11"])
+    for pole in poles:
+        terms = [coefficient * (-pole) ** (3 - power) for power, coefficient in enumerate(coefficients)]
+        assert abs(sum(terms)) < 1e-9 * max(abs(term) for term in terms)
+    assert poles[0] == pytest.approx(spaced["p1"], rel=0.01)
+    assert poles[1] > spaced["p2"]
+
+
+def test_exact_poles_at_an_operating_point():
+    # tt, 3.3 V, 27 C of the default design, small-signal values from an ngspice operating point:
+    # a1/a2 gives 46.58 MHz and the second root of the same cubic 52.91 MHz
+    poles = equations.exact_poles(gm11=1.684e-3, g1=1.59e-6, gl=81.7e-6, c1=0.428e-12, cl=5.18e-12,
+                                  cc=5.31e-12, rc=984)
+    spaced = equations.poles_and_zero(1.684e-3, 1.59e-6, 81.7e-6, 0.428e-12, 5.18e-12, 5.31e-12, 984)
+
+    assert spaced["p2"] / (2 * math.pi) == pytest.approx(46.58e6, rel=0.01)
+    assert poles[1] / (2 * math.pi) == pytest.approx(52.91e6, rel=0.01)
+
+
+def test_exact_poles_with_rc_shorted():
+    poles = equations.exact_poles(1e-3, 4e-6, 8e-6, 1e-12, 5e-12, 4e-12, 0)
+
+    assert len(poles) == 2
+    assert poles[1] == pytest.approx(equations.poles_and_zero(1e-3, 4e-6, 8e-6, 1e-12, 5e-12, 4e-12, 0)["p2"],
+                                     rel=0.01)
+
+
 def test_mirror_pole():
     # 200u / (0.3p + 0.3p + 0.1p + 0.05p)
     assert equations.mirror_pole(200e-6, 0.3e-12, 0.3e-12, 0.1e-12, 0.05e-12) == pytest.approx(2.6667e8, rel=1e-3)

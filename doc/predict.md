@@ -1,0 +1,83 @@
+# Prediction and noise benches
+
+The sizing engine writes its own figures for the tt, ss and ff corners, each at the corner's own supply and temperature, into the `single_points` of `build/miller/sized.json`. The predict bench simulates the op-amp at the same points and prints how far four of those figures are from the simulation. It is a command bench, `benches/predict.py`, which signoff runs once per corner. The script includes `$SIGNOFF_HEADER` (the corner's models) and `$SIGNOFF_NETLIST` (the bank and the op-amp, extracted or, with `--schematic`, as drawn) in three decks of its own, sets `.temp` and `.param vdd` from `SIGNOFF_TEMP` and `SIGNOFF_VDD`, and runs them with ngspice in `$SIGNOFF_DIR`.
+
+| Figure | Simulated | Predicted | Printed | Limit |
+|---|---|---|---|---|
+| gain_err_db | loop gain at 10 Hz, from `benches/loop.sp` | gain_db | \|simulated − predicted\| | 4 dB |
+| gbw_err_pct | loop-gain crossover, from `benches/loop.sp` | ugf_mhz | \|simulated/predicted − 1\| | 30 % |
+| p2_err_pct | the open-loop pole that follows CL (see below) | p2_mhz | \|simulated/predicted − 1\| | 30 % |
+| noise_err_pct | input-referred density at 100 kHz, from `benches/noise.sp` | vn_nv | \|simulated/predicted − 1\| | 40 % |
+
+The gain, crossover and noise come from running `benches/loop.sp` and `benches/noise.sp` themselves, with the corner's header and netlist in place of their title line, so the predict bench always measures what those benches measure. A record of the run, with both sets of figures and the p2 fit, goes to `predict.json` in the run folder.
+
+The script refuses to compare two different circuits. The `single_points` entry of the corner must exist once, carry the four figures as finite numbers (the last three positive), and have been predicted at the run's process, res and cap corner (signoff's `typ` is the engine's `nom`), supply and temperature to within 1 µV and 1 µ°C. A failed ngspice run, a figure that is not printed, or a p2 that cannot be identified also stops it. In every such case it exits with 1 and one line on stderr naming the key, file or step, and prints no figure.
+
+## Input noise
+
+`benches/noise.sp` closes the op-amp as a unity-gain follower at VDD/2 and runs `.noise` at 100 kHz with the input source as reference. ngspice refers the output density back through the follower's own gain, so `inoise_spectrum` is the op-amp's input-referred density without a servo. The bench prints it as vn_nv in nV/rtHz. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which can turn the density into a NaN or a value near zero. There is no switch in this bench, but the deck still fails the run unless vn_nv lies between 0.001 and 10⁶ nV/rtHz.
+
+At tt (3.3 V, 27 °C) the bench gave 15.07 nV/rtHz. An operating point of the same follower gave gm1 = 303 µS and gm3 = 314 µS for one side, for which S_vi = 16kT/(3 gm1)·(1 + gm3/gm1) is 12.19 nV/rtHz. ngspice's own thermal part (the total less every device's flicker part) was 12.70 nV/rtHz, 8.6 % above the formula in power. Flicker adds 8.11 nV/rtHz in quadrature at 100 kHz, which raises the density by 19 %. The engine includes flicker from its tables and predicted 14.48 nV/rtHz. `tests/test_noise_bench.py` holds the thermal part to the formula within 30 % in power.
+
+## p2
+
+The engine's p2 is a1/a2 of the third-order denominator of the compensated second stage (`poles_and_zero` in `agatesizer/equations.py`). That is a pole of the open-loop gain with Rc in place, with the mirror's pole-zero doublet left out and the Rc zero in the numerator. ngspice's `pz` fails on the kit's MOSFETs (rbodymod = 1), so we take p2 from AC data.
+
+### Method
+
+1. The open-loop deck first solves the follower's operating point with the loop closed through a unity-gain VCVS. The VCVS is then set to zero and a source holds INN at INP plus the offset the follower found, so OUT stays at the follower's level (checked to 1 mV). Both operating points are solved with reltol = 10⁻⁶, because the open loop multiplies the follower's residual input error by its gain (OUT moved 3 mV at ff with the default tolerance).
+2. The open-loop gain −V(OUT)/V(INN) is swept from 10 Hz to 1 GHz at 50 points a decade (401 points), once at CL and once at 1.2 CL.
+3. Each sweep is fitted with a rational function N(s)/D(s), D of order 7 and N of order 6, by Sanathanan–Koerner iteration (30 weighted linear least-squares passes, s scaled by 100 MHz). The fit is accepted when its largest relative error over the sweep is below 10⁻³. Otherwise orders 8, 9 and 10 are tried, and the run fails after that. On the schematic, order 7 fitted to better than 2·10⁻⁶ at all three corners.
+4. The candidates are the stable poles inside the sweep, one of each complex pair. A pole within 5 % of a zero of its own fit is a doublet, which hardly shows in the response and which the fit places poorly, and it is passed over. Each other pole is matched to the nearest pole of the heavy fit, and its load sensitivity d ln|p|/d ln CL is taken over the 20 % step. p2 is the pole with the steepest negative sensitivity, which must be −0.5 or steeper.
+
+The rule follows from what p2 is. The output pole, gm11·Cc/(C1·Cc + Cc·CL + CL·C1), falls almost as 1/CL, while p1 (g1·gl/(gm11·Cc)), p3 (near 1/(Rc·C1)) and the poles of the mirror and bias nodes hardly move with CL. At tt the fit gave:
+
+| Pole | d ln\|p\|/d ln CL | What it is |
+|---|---|---|
+| 2.16 kHz | −0.001 | p1 |
+| 21.0 ± 4.3j MHz (21.4 MHz) | −0.10 | mirror node D1 coupled with the bank's IBIAS node |
+| 65.7 MHz | −0.81 | p2 |
+| 231 MHz | −0.06 | higher pole |
+| 329 MHz | +0.11 | p3 |
+
+The zeros of the same fit were at 24.8 MHz, 40 ± 40.6j MHz, 427 ± 43j MHz and +1.23 GHz. With IBIAS held in AC (1 F to VDD), the pair becomes a single pole at 19.3 MHz, the mirror pole, and p2 drops to 53.9 MHz. Taking the lowest pole above p1 would therefore report the pair. A phase reading fares worse, because the zeros' lead keeps the open-loop phase above −135° up to about 500 MHz at tt.
+
+The method has its limits. If p2 came within 5 % of a zero (Rc·gm11 is 1.5 to 2 here, which puts the Rc zero nearby), the bench would fail rather than guess, because the pole then barely shows in the response. If p2 were one of a complex pair, its magnitude would be reported. The sensitivity is taken over a 20 % step, not as a derivative. An extracted netlist can need a higher fit order, and beyond order 10 the bench fails. `tests/test_predict_bench.py` checks the rule on synthetic gains with known poles, with a zero 10 % from p2 and with zeros 4.9 and 5.1 % from it.
+
+### Second method at tt
+
+The test also computes p2 by hand from an ngspice operating point of the follower at tt, 3.3 V, 27 °C. It takes the engine's denominator with the values of the netlist's fingers summed:
+
+| Value | tt | From |
+|---|---|---|
+| gm11 | 1.684 mS | 12 fingers of m6 |
+| g1 | 1.59 µS | gds of m2 and m4 |
+| gl | 81.7 µS | gds of m6 and m5 |
+| C1 | 0.428 pF | gate of m6 (Cgg + Cgso), drains of m2 and m4 (Cdd + Cgdo + junction) |
+| CL | 5.18 pF | 5 pF, drains of m6 and m5 |
+| Cc | 5.31 pF | 40 MIM units of 132.8 fF |
+| Rc | 984 Ω | DC run of a lone res_xhigh_po of the same size |
+
+Cgd of m6 (70 fF, 1.3 % of Cc) is left out, as in the engine. The roots are 2.19 kHz, 52.9 MHz and 390 MHz, and a1/a2 of the same polynomial is 46.6 MHz.
+
+| p2 at tt | MHz |
+|---|---|
+| engine, a1/a2 (sized.json) | 46.59 |
+| hand, a1/a2 from the operating point | 46.58 |
+| hand, second root of the same denominator | 52.91 |
+| bench fit with IBIAS held in AC | 53.94 |
+| bench fit | 65.71 |
+
+Once the IBIAS node is held, the fit finds the hand model's own root within 2 %, and the test holds that to 10 %. The bench's figure is 24 % above the hand root, and the test holds that ratio within a factor of 1.5. The difference is the bank. Cgd of m5 (118 fF) couples OUT to the IBIAS node, and above that node's pole m5 returns a current against OUT that acts as extra output conductance. Together with the 12 % by which a1/a2 falls short of the root (p3 is only seven times p2), this leaves the engine's p2 about 40 % low, and the predicted_p2 row misses at all three corners (below). These numbers come from `pytest tests/test_predict_bench.py` on 2026-12-25.
+
+## Results
+
+`signoff sim signoff/miller.toml predict --schematic` and `... noise --schematic` on 2026-12-25 (signoff 1.6c, ngspice-45), on the schematic with ideal bench sources:
+
+| Corner | gain dB sim / pred | ugf MHz sim / pred | p2 MHz sim / pred | vn nV/rtHz sim / pred | gain_err_db | gbw_err_pct | p2_err_pct | noise_err_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt, 3.3 V, 27 °C | 71.86 / 71.87 | 7.82 / 7.83 | 65.7 / 46.6 | 15.07 / 14.48 | 0.008 | 0.06 | 41.0 | 4.0 |
+| ss, 2.97 V, 125 °C | 68.91 / 69.47 | 5.75 / 5.78 | 48.3 / 34.0 | 18.28 / 17.55 | 0.56 | 0.46 | 42.2 | 4.2 |
+| ff, 3.63 V, −40 °C | 74.01 / 73.33 | 10.72 / 10.66 | 91.2 / 65.4 | 12.79 / 12.23 | 0.69 | 0.63 | 39.4 | 4.6 |
+
+A corner's three ngspice runs take about 2 s of one core, and the noise bench about 1 s. The input_noise stretch row read 15.07, 18.28 and 12.79 nV/rtHz at tt, ss and ff against its 40 nV/rtHz limit.
