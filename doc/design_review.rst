@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and the plan was changed as each row says. A later reading of the plan found three more cases, and building the bias bank found one. Each row names the test or run that covers it. Where that part is not built yet, the row says so and ``signoff/pending`` holds its ``plan:`` row.
+The plan was reviewed before any design work by reviewers who had no part in it, and the plan was changed as each row says. A later reading of the plan found three more cases, building the bias bank found one, and building the op-amp's benches found three. Each row names the test or run that covers it. Where that part is not built yet, the row says so and ``signoff/pending`` holds its ``plan:`` row.
 
 Review of the plan
 ------------------
@@ -19,17 +19,17 @@ Review of the plan
      - Output swing. With m5 at 470/2 µm and m6 at 75/1 µm the 6 dB window at 2.97 V is only 2.17 Vpp at 125 °C, because gds rises long before the saturation knee. Tables swept at VDS = VDD/2 alone cannot see it.
      - blocks a binding row
      - Tables get a VDS axis. m5 and m6 get L = 0.5 µm in deep weak inversion, sized on the 6 dB criterion at 2.97 V and 125 °C, and the gain moves to the first stage.
-     - ``tests/test_tables.py`` (lookups against ngspice at low VDS, one pfet point a listed miss) and ``tests/test_sizing.py`` (the 6 dB edge search). The engine predicts 2.623 Vpp at ss, 2.97 V, 125 °C (``doc/sizing.md``). The swing bench is not built yet (``plan:bench:swing``).
+     - ``tests/test_tables.py`` (lookups against ngspice at low VDS, one pfet point a listed miss) and ``tests/test_sizing.py`` (the 6 dB edge search). The engine predicts 2.623 Vpp at ss, 2.97 V, 125 °C (``doc/sizing.md``). The swing bench runs at all 28 points in every sign-off run, on the schematic until the op-amp is drawn, and gave 2.628 Vpp at ss, 2.97 V, 125 °C (``doc/schematic_results.md``). ``tests/test_swing_bench.py`` holds it to 5 mV of a plain open-loop DC transfer sweep at that point.
    * - 2
      - Phase margin is worst at 125 °C with res and cap low. Rc falls to 0.68 of nominal while 1/gm11 rises, the zero moves into the right half-plane, and the first cut gives 50 to 52°.
      - blocks a binding row
      - Rc = 1/gm11 at 125 °C with res low. The margin model adds the mirror pole and zero and p3. Cc about 4.4 pF.
-     - ``tests/test_equations.py`` (the follower loop model against ngspice), ``tests/test_engine_simulation.py`` (the sized design's margin against an ngspice loop) and ``doc/engine_vs_ngspice.md`` (all 28 points, 60.3° predicted at ss_rc_low, 125 °C). The loop bench is not built yet (``plan:bench:loop``).
+     - ``tests/test_equations.py`` (the follower loop model against ngspice), ``tests/test_engine_simulation.py`` (the sized design's margin against an ngspice loop) and ``doc/engine_vs_ngspice.md`` (all 28 points, 60.3° predicted at ss_rc_low, 125 °C). The loop bench runs at all 28 points in every sign-off run and gave 60.3° at ss_rc_low, 2.97 V, 125 °C on the schematic. ``tests/test_loop_bench.py`` holds its margin to 0.5° of an open-loop run with a 1 MH feedback inductor.
    * - 3
      - Dropping one m5 unit cannot fail output_swing, because less I_inv only relaxes m5 and m6.
      - blocks CI
      - The minv_finger fault names spec:mirror_inv. The swing entry is written on its own and listed as a miss.
-     - ``[[fault]] minv_finger`` in ``signoff/miller.toml``. The swing entry comes with the op-amp (``plan:fault:minv_finger_swing``).
+     - ``[[fault]] minv_finger`` in ``signoff/miller.toml``. The swing entry comes with the op-amp's top cell, because the fault changes the bank's layout and the op-amp rows run on the schematic until then (``plan:fault:minv_finger_swing``).
    * - 4
      - Slew edges swapped. The nMOS-input formulas give the I1-limited edge as falling, but in our circuit m5 sources I1, so it is the rising one. At 5 pF the edges nearly coincide.
      - wrong predictions
@@ -39,7 +39,7 @@ Review of the plan
      - A follower's 2 V step leaves the pMOS pair's input range at 2.97 V, so the slew run is void at every 2.97 V point.
      - stretch rows unmeasured
      - Unity-gain inverting slew bench at a fixed common mode, which always prints a figure.
-     - Not built yet (``plan:bench:slew``).
+     - ``benches/slew.sp``, at tt, ss and ff in every sign-off run (5.45 V/µs rising and 5.56 V/µs falling at ss on the schematic), and ``tests/test_slew_bench.py`` at tt against I/C from an operating point, both edges, at 5 and 20 pF.
    * - 6
      - A group with an odd unit count cannot have its centroid on the array centre, so the layout check would fail a clean build.
      - blocks CI
@@ -49,17 +49,17 @@ Review of the plan
      - The offset and noise budgets assumed gm3/gm1 of 0.3, where a 100 µm² load at L = 2 µm gives 0.75.
      - wasted work
      - Budgets use 0.75. The load is not lengthened.
-     - The engine takes gm3/gm1 from its tables (1.04 at tt for the sized design) in ``offset_sigma`` and the noise density, checked by hand in ``tests/test_equations.py``. The offset bench is not built yet (``plan:bench:offset``).
+     - The engine takes gm3/gm1 from its tables (1.04 at tt for the sized design) in ``offset_sigma`` and the noise density, checked by hand in ``tests/test_equations.py``. The offset σ row gave 1.19 mV at ss over 40 samples on the schematic, against 1.42 mV predicted, and the noise bench 15.1 nV/√Hz at tt against 14.5 predicted (``doc/schematic_results.md``).
    * - 8
      - Headroom is tightest on sf at −40 °C, where m7 keeps only about 0.26 V.
      - risk to GBW and current rows
      - Every figure is evaluated at every corner and the worst is picked by value.
-     - ``tests/test_sizing.py`` (worst picks in both orders, every row at all 28 points) and ``tests/test_engine_simulation.py`` (I_diff at sf, −40 °C, 2.97 V against ngspice).
+     - ``tests/test_sizing.py`` (worst picks in both orders, every row at all 28 points) and ``tests/test_engine_simulation.py`` (I_diff at sf, −40 °C, 2.97 V against ngspice). The loop and supply benches run at sf, −40 °C in every sign-off run.
    * - 9
      - CI came to 46 to 60 minutes on 2 cores with every row at 28 points.
      - blocks CI
      - Systematic offset without mismatch, stretch rows at three corners in CI.
-     - CI time is recorded with each landing.
+     - CI time is recorded with each landing. With every bench of the op-amp on the schematic, the sign-off run took the time given in ``doc/schematic_results.md`` on 2 cores.
 
 Second reading of the plan
 --------------------------
@@ -106,6 +106,34 @@ Found while building the bias bank
      - blocks DRC
      - The bank unit is two 20 µm fingers (m5 640/0.5 µm). At 5 µA a unit, tt and 27 °C, a single-device ngspice operating point gave gm/ID of 18.0 /V against 19.1 /V for the 125 µm unit. The array compiler refuses an array that breaks LU.3. The swing row is to be rechecked with the narrower m5 when the engine lands.
      - ``tests/test_layout.py`` (a finger just inside and just past the limit), and DRC of ``bias_bank`` in every sign-off run.
+
+Found while building the op-amp's benches
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - Sign-off runs ngspice in the kit's HSPICE compatibility mode, where a DC sweep of the swing servo's target fell back to gmin stepping at every point, about two minutes a run and 70 CPU-minutes for the 28 points. The project's own test decks ran without that mode and never saw it.
+     - blocks CI
+     - The swing bench takes one operating point and one AC point at 1 Hz a target, walking out from VDD/2 in 50 mV steps and halving the last step seven times. ``tests/bench_deck.py`` runs every test deck in the same mode.
+     - ``tests/test_swing_bench.py`` (the window against a plain DC transfer sweep at ss, 2.97 V, 125 °C, within 5 mV, and a scan that finds no edge printing 0).
+   * - O2
+     - An unclamped servo settled at some swing targets in a second solution with tens of volts on the differential input, and during gmin stepping drove Rc's voltage-dependent body expression out of range, which voids the run.
+     - blocks a binding row
+     - The swing and offset servos are clamped (0.5 V and 0.2 V) with a gain of 100, and the swing bench starts each operating point from mid-supply with ``.nodeset``.
+     - Every swing and offset run of the sign-off (28 points and 120 mismatch samples), and ``tests/test_supply_offset_bench.py`` (an unsettled servo printing a failing offset).
+   * - O3
+     - The predicted p2 was 39 to 42 % below the simulated one. The widely spaced form a1/a2 lies 12 % below the second root of its own cubic at tt, and the bank's IBIAS node, which m5's gate-drain capacitance ties to OUT, raises the simulated p2 by about 24 %.
+     - blocks a binding row
+     - The engine takes p2 from the roots of the cubic. The IBIAS node is not modelled.
+     - ``tests/test_equations.py`` (the roots against a hand value at tt) and the predicted_p2 row, 28.7 % at ss on the schematic against 30 %, so the margin is thin (``doc/predict.md``).
 
 Review of the changes made while building the bias bank
 -------------------------------------------------------
@@ -177,17 +205,17 @@ Building the bank showed that m7 at L = 0.5 µm loses much of the tail current a
      - With 0.26 to 0.29 V across it (sf, −40 °C, 2.97 V, input common mode at VDD/2), m7 at L = 0.5 µm carries 0.56 of its mirrored share. The mirror rows hold the outputs at the diode's voltage and cannot see it.
      - risk to GBW and current rows
      - The engine sizes with what m7 and m5 carry at their own VSD, read from the tables' VDS axis.
-     - ``tests/test_engine_simulation.py`` (I_diff and I_inv at sf, −40 °C, 2.97 V within 1 % of an ngspice operating point of the sized op-amp). The loop and supply benches at sf, −40 °C are not built yet (``plan:bench:loop``, ``plan:bench:supply``).
+     - ``tests/test_engine_simulation.py`` (I_diff and I_inv at sf, −40 °C, 2.97 V within 1 % of an ngspice operating point of the sized op-amp). The loop and supply benches run at sf, −40 °C in every sign-off run.
    * - 11
      - A long bank L fails the output swing, because m5 shares it (2.55 Vpp at ss, 125 °C and 2.50 Vpp at sf, −40 °C with m5 at 2560/2 µm). A mirror that mixes lengths spreads by −25 to +41 %.
      - blocks a binding row
      - The bank keeps L = 0.5 µm. If a row misses because of the tail current, the fallback is a second long-L reference diode for m7, fed by a copy leg whose drain is held at its diode's voltage.
-     - The engine predicts 2.623 Vpp at ss, 2.97 V, 125 °C and the tail's headroom at every point (``doc/sizing.md``). The swing bench at the 14 points at 2.97 V is not built yet (``plan:bench:swing``).
+     - The engine predicts 2.623 Vpp at ss, 2.97 V, 125 °C and the tail's headroom at every point (``doc/sizing.md``). The swing bench runs at all 28 points, and its narrowest window on the schematic is 2.628 Vpp at ss, 2.97 V, 125 °C.
    * - 12
      - The systematic offset depends on how far VGS6 lies from VGS3. A wide m6 put it at 1.3 to 2.1 mV at 125 °C, a narrow one left sf at 125 °C over ±1 mV and cut the swing at ss, 125 °C.
      - blocks a binding row
      - The engine predicts the offset as VSG1 − VSG2 with each device at its own bias at all 28 points, and its search moves m3 and m6 together. The sized design's worst is 0.51 mV at sf, 3.63 V, 125 °C.
-     - ``tests/test_engine_simulation.py`` (the predicted offset against an ngspice servo at the point of largest offset, within 5 % and of the same sign) and ``doc/engine_vs_ngspice.md`` (all 28 points within 0.22 µV). The offset bench is not built yet (``plan:bench:offset``).
+     - ``tests/test_engine_simulation.py`` (the predicted offset against an ngspice servo at the point of largest offset, within 5 % and of the same sign) and ``doc/engine_vs_ngspice.md`` (all 28 points within 0.22 µV). The offset bench runs at all 28 points in every sign-off run and gave 0.512 mV at sf, 3.63 V, 125 °C on the schematic; ``tests/test_supply_offset_bench.py`` holds it to 2 % of the engine there.
    * - 13
      - With a long-L unit, m5 becomes 64 units and one dropped unit moves I_inv by −1.56 %, inside ±2 %, so the minv_finger fault would never be caught.
      - blocks CI

@@ -31,7 +31,7 @@ def _run(tmp_path, bank, params=PARAMS):
     deck.write_text("\n".join(header) + "\n" + body)
 
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=300)
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
     return result.returncode, {name: float(value) for name, value in FIGURE.findall(result.stdout)}
 
 

@@ -1,0 +1,98 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parent))
+import bench_deck  # noqa: E402
+
+SIZED = "build/miller/sized.json"
+BENCH = "benches/swing.sp"
+POINT = ("ss", 2.97, 125.0)  # the narrowest window of the 28 points
+SPAN = 1.5e-3  # V of differential input each side of the offset
+STEP = 0.5e-6  # V
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("swing")
+    bench_deck.build(SIZED, folder)
+    return folder
+
+
+def _transfer(offset):
+    # the open loop swept directly: no servo, the differential input stepped across the offset
+    text = Path(BENCH).read_text()
+    start, end = text.index("vtarget target"), text.index(".control")
+    text = text[:start] + "vdif dif 0 dc 0\n\n" + text[end:]
+    start, end = text.index("option reltol"), text.index(".endc")
+    return text[:start] + (f"option reltol=1e-7 vntol=1e-13 abstol=1e-16\n"
+                           f"dc vdif {offset - SPAN:.9g} {offset + SPAN:.9g} {STEP:.9g}\n"
+                           "set wr_singlescale\nset numdgt=12\nwrdata transfer.txt v(out)\n") + text[end:]
+
+
+def window(inputs, outputs, vdd):
+    """OUT where dVout/dVid first falls to half its value nearest mid-supply, walking out each way."""
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
+    if len(inputs) != len(outputs) or len(inputs) < 5 or np.any(np.diff(inputs) <= 0):
+        raise ValueError("transfer: inputs must rise and match the outputs, at least five points")
+    gains = (outputs[2:] - outputs[:-2]) / (inputs[2:] - inputs[:-2])
+    centres = outputs[1:-1]
+    middle = int(np.argmin(abs(centres - vdd / 2)))
+    half = gains[middle] / 2
+    edges = []
+    for direction in (-1, 1):
+        index = middle
+        while 0 <= index + direction < len(gains) and gains[index + direction] >= half:
+            index += direction
+        outside = index + direction
+        if not 0 <= outside < len(gains):
+            raise ValueError("transfer: the gain stays above half to the end of the sweep")
+        fraction = (gains[index] - half) / (gains[index] - gains[outside])
+        edges.append(centres[index] + fraction * (centres[outside] - centres[index]))
+    return min(edges), max(edges)
+
+
+def test_window_of_a_known_transfer():
+    # gain 1000 between 0.5 and 2.5 V, 400 outside: edges at the breaks
+    inputs = np.linspace(-3e-3, 3e-3, 6001)
+    outputs = 1.5 + np.clip(1000 * inputs, -1, 1) + 400 * (np.clip(inputs, 1e-3, None) - 1e-3) \
+        + 400 * (np.clip(inputs, None, -1e-3) + 1e-3)
+    low, high = window(inputs, outputs, 3.0)
+
+    assert low == pytest.approx(0.5, abs=1e-3)
+    assert high == pytest.approx(2.5, abs=1e-3)
+
+
+def test_window_without_an_edge_is_refused():
+    inputs = np.linspace(-1e-3, 1e-3, 101)
+    with pytest.raises(ValueError, match="stays above half"):
+        window(inputs, 1.5 + 1000 * inputs, 3.0)
+
+
+def test_swing_against_dc_transfer(built):
+    process, vdd, temp = POINT
+    code, output, figures = bench_deck.run(BENCH, built, process, vdd, temp)
+    assert code == 0, output[-2000:]
+    code, output, offset = bench_deck.run("benches/offset.sp", built, process, vdd, temp)
+    assert code == 0, output[-2000:]
+
+    code, output, _ = bench_deck.run(BENCH, built, process, vdd, temp, text=_transfer(offset["vos_mv"] * 1e-3))
+    assert code == 0, output[-2000:]
+    data = np.loadtxt(built / "transfer.txt")
+    low, high = window(data[:, 0], data[:, 1], vdd)
+
+    assert figures["swing_low_v"] == pytest.approx(low, abs=0.005)
+    assert figures["swing_high_v"] == pytest.approx(high, abs=0.005)
+    assert figures["swing_vpp"] == pytest.approx(high - low, abs=0.005)
+
+
+@pytest.mark.parametrize("change", [("let rail = 0.05", "let rail = 1.2"),
+                                    ("let targets_limit = 200", "let targets_limit = 20")])
+def test_no_window_prints_zero(built, change):
+    text = Path(BENCH).read_text().replace(*change)
+    code, output, figures = bench_deck.run(BENCH, built, text=text)
+
+    assert figures["swing_vpp"] == 0
+    assert "swing_low_v" not in figures

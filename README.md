@@ -2,7 +2,7 @@
 
 AgateSizer sizes a two-stage Miller op-amp on SKY130 thick-oxide devices, draws it as common-centroid arrays of unit devices, and proves it in ngspice before and after extraction. A design file in `designs/` holds what changes from one week to the next (load, supply, temperature range, targets and the bias current), and `make` turns it into netlists, a GDS and a sign-off report.
 
-The sizing engine comes first. It sweeps its own gm/ID tables of the kit's thick-oxide devices in ngspice, sizes the op-amp from the closed-form Miller equations at every corner, supply and temperature point of the specification, and writes `build/miller/sized.json`. The first block drawn from it is the bias bank, the pMOS mirror that turns the IBIAS input into the tail current I_diff and the output-stage current I_inv. The op-amp core and the hand-over views follow, and `signoff/pending` lists what is not built or not met yet.
+The sizing engine comes first. It sweeps its own gm/ID tables of the kit's thick-oxide devices in ngspice, sizes the op-amp from the closed-form Miller equations at every corner, supply and temperature point of the specification, and writes `build/miller/sized.json`. The first block drawn from it is the bias bank, the pMOS mirror that turns the IBIAS input into the tail current I_diff and the output-stage current I_inv. The op-amp itself is written as a schematic netlist from the same file and is signed off on that schematic until its layout exists. The op-amp's layout and the hand-over views follow, and `signoff/pending` lists what is not built or not met yet.
 
 ## Set-up and use
 
@@ -15,7 +15,7 @@ make test   # installs, sizes, builds and runs the tests
 
 `make size` alone runs `agatesizer size designs/miller.toml`, which prints the predicted figures at every point with the worst of each row marked, and names any row that the equations cannot meet with its best predicted figure. `DESIGN=designs/miller_20pf.toml make size` sizes another design into `build/miller_20pf/`. The first run sweeps the device tables into `build/tables/` (39 ngspice runs, about 35 s of CPU time), and later runs reuse them until the kit's model files change.
 
-Both expect the EDA tools of the SKY130 machine image on `PATH` (ngspice, Magic, Netgen, KLayout) and the kit under `$PDK_ROOT`. The Python packages (klayout, numpy, sympy and pytest, pinned in `pyproject.toml`) come from PyPI, which serves every package the requirements name. `doc/sizing.md` explains the sizing with the default design as its example, `doc/bias_bank.md` describes the first block and `doc/design_review.rst` keeps the design review. Test cases that fail and stay in are listed in `tests/misses.md`.
+Both expect the EDA tools of the SKY130 machine image on `PATH` (ngspice, Magic, Netgen, KLayout) and the kit under `$PDK_ROOT`. The Python packages (klayout, numpy, sympy and pytest, pinned in `pyproject.toml`) come from PyPI, which serves every package the requirements name. `doc/sizing.md` explains the sizing with the default design as its example, `doc/bias_bank.md` describes the first block, `doc/schematic_results.md` gives the op-amp's figures on the schematic, `doc/predict.md` says how the predict bench takes its figures and `doc/design_review.rst` keeps the design review. Test cases that fail and stay in are listed in `tests/misses.md`.
 
 Build output goes to `build/miller/`:
 
@@ -25,11 +25,30 @@ Build output goes to `build/miller/`:
 | `bias_bank.spice` | schematic netlist, one kit device line a finger |
 | `bias_bank.gds` | layout |
 | `bias_bank.params` | Ibias and the ratios m_diff and m_inv, read by the mirror bench |
+| `miller_opamp.spice` | schematic netlist of the op-amp: pair, load and driver one kit device line a finger, Cc as MIM units, Rc, and one bias_bank instance with IINV on OUT |
+| `miller_opamp.params` | Ibias and the load, read by the op-amp benches |
 | `placement.json` | every array's groups, units, dummies and ring outline |
 
 ## Sign-off
 
 Sign-off is the `signoff` command, which the project needs and does not ship. `make signoff` runs `signoff run signoff/miller.toml`, which checks DRC, LVS and extraction, simulates every row of the specification (`signoff/miller.limits.toml`, a copy of the locked file) on the extracted netlists and plants the faults listed in `signoff/miller.toml`. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+The testbenches are plain ngspice decks in `benches/`, one for each figure of the specification:
+
+| Bench | Figures | Set-up |
+|---|---|---|
+| `loop.sp` | gain_db, ugf_mhz, pm_deg | unity-gain follower at VDD/2, loop gain from Tian's probe between OUT and INN (two AC runs) |
+| `swing.sp` | swing_vpp | a servo on the differential input holds OUT at each target, the common mode stays at VDD/2, and the window ends where dVout/dVid falls to half its mid-supply value |
+| `supply.sp` | iq_ua | follower at VDD/2, supply current plus the Ibias source |
+| `offset.sp` | vos_mv | differential input that puts OUT at VDD/2, found by a servo; the same deck serves the σ row (40 samples) and the systematic row |
+| `mirror.sp` | idiff_err_pct, iinv_err_pct | the bank alone, both outputs held at the m8 diode's voltage |
+| `noise.sp` | vn_nv | follower, input-referred density at 100 kHz |
+| `distortion.sp` | hd3_dbc | unity-gain inverting, 2 Vpp at 10 kHz; `distortion.py` takes the FFT of two settled periods |
+| `slew.sp` | sr_rise_vus, sr_fall_vus | unity-gain inverting at a common mode of VDD/2, 2 V output step, 20 % to 80 % |
+| `rejection.sp` | psrr_db, cmrr_db | open loop held at VDD/2 by a servo that is then replaced by a DC source, AC at 1 kHz |
+| `predict.py` | gain_err_db, gbw_err_pct, p2_err_pct, noise_err_pct | command bench: simulates the block at the corner and compares with `sized.json` |
+
+`signoff sim signoff/miller.toml BENCH --schematic` runs one bench on its own while working.
 
 `signoff/pending` is the one list of what is unmet. Rows keyed `miller:CHECK:ITEM` are signoff's, and rows keyed `plan:PART:NAME` are parts of the plan that are not built yet.
 
