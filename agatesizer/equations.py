@@ -109,21 +109,6 @@ def poles_and_zero(gm11, g1, gl, c1, cl, cc, rc):
     }
 
 
-def exact_poles(gm11, g1, gl, c1, cl, cc, rc):
-    """Pole magnitudes of the compensated second stage in rad/s, lowest first, as roots of its denominator.
-
-    poles_and_zero gives the widely spaced approximations of the same poles. With p3 only a few
-    times p2, a1/a2 falls well below the second root, so the predicted p2 is taken from here.
-    """
-    gm11, g1, gl = _positive("gm11", gm11), _positive("g1", g1), _positive("gl", gl)
-    c1, cl, cc = _positive("c1", c1), _positive("cl", cl), _positive("cc", cc)
-    rc = _not_negative("rc", rc)
-    coefficients = _denominator(g1, gl, c1, cl, cc, rc, gm11)
-    if coefficients[0] == 0:
-        coefficients = coefficients[1:]
-    return sorted(float(abs(root)) for root in np.roots(coefficients))
-
-
 def compensation_ratio(gm11_over_gm1, c1_over_cl, phase_margin_deg):
     """Cc/CL for a phase margin from the two-pole model, ignoring p3 and z1.
 
@@ -443,3 +428,47 @@ def follower_crossover(terms):
     frequency = math.sqrt(lower * upper)
     phases = np.unwrap(np.angle(np.append(gains[:index + 1], _follower_gain(2 * math.pi * frequency, values))))
     return frequency, 180.0 + math.degrees(phases[-1])
+
+
+# the output pole of the open loop
+
+LOAD_STEP = 1.2  # CL ratio over which each pole's load sensitivity is taken
+LOAD_SENSITIVITY_LIMIT = -0.5  # d ln|p| / d ln CL that the output pole must reach
+
+
+def _second_stage_poles(values):
+    # det(Y) of N1 and OUT times (1 + s Rc Cc) and the bank's gate node, as a polynomial in s, highest power first
+    poly = np.polynomial.polynomial
+    v = values
+    series_num, series_den = [0.0, v["cc"]], [1.0, v["rc"] * v["cc"]]
+    bank_num, bank_den = [0.0, v["cgd5"] * v["gm5"], -v["cgd5"] * v["feed5"]], [v["bank_g"], v["bank_cap"]]
+    output = poly.polyadd(poly.polymul([v["gl"], v["cl"]], bank_den), bank_num)
+    first = poly.polymul(poly.polymul([v["g1"], v["c1"]], output), series_den)
+    bridge = poly.polyadd(output, poly.polymul([v["g1"] + v["gm11"], v["c1"] - v["feed6"]], bank_den))
+    determinant = poly.polyadd(first, poly.polymul(series_num, bridge))
+    return np.trim_zeros(determinant[::-1], "f")
+
+
+def output_pole(terms):
+    """The open loop's output pole p2 in rad/s, with the bank's gate node and m6's feedforward beside Cc and Rc.
+
+    The second stage of follower_loop_gain with INN held, so m1's gate does not load OUT. Its
+    poles are p1, p2, p3 and the bank's gate node, whose pole lies near p2 through m5's
+    gate-drain capacitance. p2 is told from the others by how it moves with the load: it falls
+    almost as 1/CL, while the others hardly move. The pole with the steepest fall over a 20 %
+    step of CL is returned, and a ValueError is raised when none falls at least as CL^-0.5.
+    """
+    values = _follower_values(dict(terms, gate_load=0.0))
+    roots = [np.roots(_second_stage_poles(dict(values, cl=values["cl"] * step))) for step in (1.0, LOAD_STEP)]
+    if len(roots[0]) != len(roots[1]) or not len(roots[0]):
+        raise ValueError("output pole: the second stage has no poles at one of the two loads")
+    best = None
+    for root in roots[0]:
+        heavy = min(roots[1], key=lambda other: abs(other - root))
+        sensitivity = math.log(abs(heavy) / abs(root)) / math.log(LOAD_STEP)
+        if best is None or sensitivity < best[0]:
+            best = (sensitivity, abs(root))
+    if best[0] > LOAD_SENSITIVITY_LIMIT:
+        raise ValueError(f"output pole: no pole falls with CL faster than CL^{LOAD_SENSITIVITY_LIMIT:g} "
+                         f"(steepest {best[0]:.2f})")
+    return float(best[1])

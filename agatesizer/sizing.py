@@ -322,7 +322,7 @@ class Candidate:
         cl = self.design.load + op.cout
         ugf, margin = equations.follower_crossover(dict(op.follower, cl=cl, cc=cc, rc=rc))
         poles = equations.poles_and_zero(op.gm11, op.g1, op.gl, op.c1, cl, cc, rc)
-        poles["p2"] = equations.exact_poles(op.gm11, op.g1, op.gl, op.c1, cl, cc, rc)[1]
+        poles["p2"] = equations.output_pole(dict(op.follower, cl=cl, cc=cc, rc=rc))
         return ugf, margin, poles, cc, rc
 
     def margin_rc_shorted(self, point):

@@ -132,8 +132,8 @@ Found while building the op-amp's benches
    * - O3
      - The predicted p2 was 39 to 42 % below the simulated one. The widely spaced form a1/a2 lies 12 % below the second root of its own cubic at tt, and the bank's IBIAS node, which m5's gate-drain capacitance ties to OUT, raises the simulated p2 by about 24 %.
      - blocks a binding row
-     - The engine takes p2 from the roots of the cubic. The IBIAS node is not modelled.
-     - ``tests/test_equations.py`` (the roots against a hand value at tt) and the predicted_p2 row, 28.7 % at ss on the schematic against 30 %, so the margin is thin (``doc/predict.md``).
+     - The engine takes p2 as the pole of the second stage, with the bank's gate node that its loop model already had, that falls with CL, the rule the predict bench uses on the simulation.
+     - ``tests/test_equations.py`` (without the bank, the cubic's own root and a hand value at tt) and the predicted_p2 row, 4.6 % at worst on the schematic (``doc/predict.md``).
 
 Review of the changes made while building the bias bank
 -------------------------------------------------------

@@ -174,38 +174,61 @@ def test_poles_follow_the_cubic():
     assert result["p2"] < exact[1]
 
 
-def test_exact_poles_solve_the_cubic():
+BANK_OFF = {"gm1": 285e-6, "gm2": 285e-6, "gm3": 300e-6, "mirror_cap": 1e-12, "feed1": 0.0, "feed4": 0.0,
+            "feed6": 0.0, "tail_gate": 0.0, "tail_cap": 1e-12, "tail_g": 1e-3, "tail_feed": 0.0, "cgd5": 0.0,
+            "gm5": 1e-3, "feed5": 0.0, "bank_g": 150e-6, "bank_cap": 1e-12, "gate_load": 0.0}
+
+
+def _output_terms(**values):
+    return dict(BANK_OFF, **values)
+
+
+def test_output_pole_without_the_bank_is_the_second_root_of_the_cubic():
     values = {name: FIRST_CUT[name] for name in ("gm11", "g1", "gl", "c1", "cl", "cc", "rc")}
-    poles = equations.exact_poles(**values)
-    spaced = equations.poles_and_zero(**values)
+    pole = equations.output_pole(_output_terms(**values))
+    denominator = equations._denominator(values["g1"], values["gl"], values["c1"], values["cl"], values["cc"],
+                                         values["rc"], values["gm11"])
+    roots = sorted(abs(root) for root in np.roots(denominator))
 
-    assert len(poles) == 3 and poles == sorted(poles)
-    coefficients = equations._denominator(values["g1"], values["gl"], values["c1"], values["cl"], values["cc"],
-                                          values["rc"], values["gm11"])
-    for pole in poles:
-        terms = [coefficient * (-pole) ** (3 - power) for power, coefficient in enumerate(coefficients)]
-        assert abs(sum(terms)) < 1e-9 * max(abs(term) for term in terms)
-    assert poles[0] == pytest.approx(spaced["p1"], rel=0.01)
-    assert poles[1] > spaced["p2"]
+    assert pole == pytest.approx(roots[1], rel=1e-6)
+    assert pole > equations.poles_and_zero(**values)["p2"]
 
 
-def test_exact_poles_at_an_operating_point():
+def test_output_pole_at_an_operating_point():
     # tt, 3.3 V, 27 C of the default design, small-signal values from an ngspice operating point:
     # a1/a2 gives 46.58 MHz and the second root of the same cubic 52.91 MHz
-    poles = equations.exact_poles(gm11=1.684e-3, g1=1.59e-6, gl=81.7e-6, c1=0.428e-12, cl=5.18e-12,
-                                  cc=5.31e-12, rc=984)
-    spaced = equations.poles_and_zero(1.684e-3, 1.59e-6, 81.7e-6, 0.428e-12, 5.18e-12, 5.31e-12, 984)
+    values = {"gm11": 1.684e-3, "g1": 1.59e-6, "gl": 81.7e-6, "c1": 0.428e-12, "cl": 5.18e-12, "cc": 5.31e-12,
+              "rc": 984}
+    spaced = equations.poles_and_zero(**values)
 
     assert spaced["p2"] / (2 * math.pi) == pytest.approx(46.58e6, rel=0.01)
-    assert poles[1] / (2 * math.pi) == pytest.approx(52.91e6, rel=0.01)
+    assert equations.output_pole(_output_terms(**values)) / (2 * math.pi) == pytest.approx(52.91e6, rel=0.01)
 
 
-def test_exact_poles_with_rc_shorted():
-    poles = equations.exact_poles(1e-3, 4e-6, 8e-6, 1e-12, 5e-12, 4e-12, 0)
+def test_output_pole_rises_with_m5_coupling_to_the_bank():
+    # above the bank's gate pole, m5 returns gm5 Cgd5/Cbank of current against OUT
+    values = {"gm11": 1.684e-3, "g1": 1.59e-6, "gl": 81.7e-6, "c1": 0.428e-12, "cl": 5.18e-12, "cc": 5.31e-12,
+              "rc": 984}
+    alone = equations.output_pole(_output_terms(**values))
+    coupled = equations.output_pole(_output_terms(**values, cgd5=0.118e-12))
 
-    assert len(poles) == 2
-    assert poles[1] == pytest.approx(equations.poles_and_zero(1e-3, 4e-6, 8e-6, 1e-12, 5e-12, 4e-12, 0)["p2"],
-                                     rel=0.01)
+    assert 1.05 < coupled / alone < 1.6
+
+
+def test_output_pole_must_follow_the_load(monkeypatch):
+    values = {"gm11": 1.684e-3, "g1": 1.59e-6, "gl": 81.7e-6, "c1": 0.428e-12, "cl": 5.18e-12, "cc": 5.31e-12,
+              "rc": 984}
+    heavy = _output_terms(**values)
+    pole = equations.output_pole(heavy)
+    roots = [np.roots(equations._second_stage_poles(dict(heavy, cl=values["cl"] * step))) for step in (1.0, 1.2)]
+    moved = min(roots[1], key=lambda root: abs(abs(root) - pole))
+    sensitivity = math.log(abs(moved) / pole) / math.log(1.2)
+
+    monkeypatch.setattr(equations, "LOAD_SENSITIVITY_LIMIT", sensitivity + 0.01)
+    assert equations.output_pole(heavy) == pytest.approx(pole)
+    monkeypatch.setattr(equations, "LOAD_SENSITIVITY_LIMIT", sensitivity - 0.01)
+    with pytest.raises(ValueError, match="falls with CL"):
+        equations.output_pole(heavy)
 
 
 def test_mirror_pole():

@@ -21,7 +21,7 @@ At tt (3.3 V, 27 °C) the bench gave 15.07 nV/rtHz. An operating point of the sa
 
 ## p2
 
-The engine's p2 is the second root of the third-order denominator of the compensated second stage (`exact_poles` in `agatesizer/equations.py`; `poles_and_zero` gives the widely spaced form a1/a2). That is a pole of the open-loop gain with Rc in place, with the mirror's pole-zero doublet left out and the Rc zero in the numerator. ngspice's `pz` fails on the kit's MOSFETs (rbodymod = 1), so we take p2 from AC data.
+The engine's p2 is the output pole of the open loop's second stage (`output_pole` in `agatesizer/equations.py`): N1 and OUT with Cc and Rc between them, m6's feedforward, and the bank's gate node, which m5's gate-drain capacitance ties to OUT. Like the bench, the engine tells p2 from the other poles of that network by how it moves with CL, over the same 20 % step. The mirror's pole-zero doublet is left out, and the Rc zero sits in the numerator. ngspice's `pz` fails on the kit's MOSFETs (rbodymod = 1), so we take p2 from AC data.
 
 ### Method
 
@@ -62,23 +62,24 @@ Cgd of m6 (70 fF, 1.3 % of Cc) is left out, as in the engine. The roots are 2.19
 
 | p2 at tt | MHz |
 |---|---|
-| engine, a1/a2 (sized.json before the engine took the root) | 46.59 |
-| engine, second root (sized.json now) | 52.92 |
+| engine, a1/a2 (an earlier sized.json) | 46.59 |
+| engine, second root of the cubic (an earlier sized.json) | 52.92 |
+| engine, output pole with the bank's gate node (sized.json now) | 67.49 |
 | hand, a1/a2 from the operating point | 46.58 |
 | hand, second root of the same denominator | 52.91 |
 | bench fit with IBIAS held in AC | 53.94 |
 | bench fit | 65.71 |
 
-Once the IBIAS node is held, the fit finds the hand model's own root within 2 %, and the test holds that to 10 %. The bench's figure is 24 % above the hand root, and the test holds that ratio within a factor of 1.5. The difference is the bank. Cgd of m5 (118 fF) couples OUT to the IBIAS node, and above that node's pole m5 returns a current against OUT that acts as extra output conductance. With a1/a2, which falls 12 % short of the root because p3 is only seven times p2, the engine's p2 was about 40 % low and the predicted_p2 row missed at all three corners. The engine now takes the root, which leaves the bank's part: 18 to 29 % against the row's 30 % (below). The IBIAS node is not in the engine's model, so the margin at ss is thin. These numbers come from `pytest tests/test_predict_bench.py` on 2026-12-25.
+Once the IBIAS node is held, the fit finds the hand model's own root within 2 %, and the test holds that to 10 %. The bench's figure is 24 % above the hand root, and the test holds that ratio within a factor of 1.5. The difference is the bank. Cgd of m5 (118 fF) couples OUT to the IBIAS node, and above that node's pole m5 returns a current against OUT that acts as extra output conductance. With a1/a2, which falls 12 % short of the root because p3 is only seven times p2, the engine's p2 was about 40 % low and the predicted_p2 row missed at all three corners. With the root alone it was 18 to 29 % low. The engine's output pole now carries the bank's gate node, which its loop model already had for the phase margin, and comes within 5 % of the bench (below). The hand values come from `pytest tests/test_predict_bench.py` on 2026-12-25.
 
 ## Results
 
-`signoff sim signoff/miller.toml predict --schematic` and `... noise --schematic` on 2026-12-25 (signoff 1.6c, ngspice-45), on the schematic with ideal bench sources, after the engine took p2 from the root:
+`signoff sim signoff/miller.toml predict --schematic` and `... noise --schematic` on 2026-12-25 (signoff 1.6c, ngspice-45), on the schematic with ideal bench sources, with the engine's output pole:
 
 | Corner | gain dB sim / pred | ugf MHz sim / pred | p2 MHz sim / pred | vn nV/rtHz sim / pred | gain_err_db | gbw_err_pct | p2_err_pct | noise_err_pct |
 |---|---|---|---|---|---|---|---|---|
-| tt, 3.3 V, 27 °C | 71.86 / 71.87 | 7.82 / 7.83 | 65.7 / 52.9 | 15.07 / 14.48 | 0.008 | 0.06 | 24.2 | 4.0 |
-| ss, 2.97 V, 125 °C | 68.91 / 69.47 | 5.75 / 5.78 | 48.3 / 37.5 | 18.28 / 17.55 | 0.56 | 0.46 | 28.7 | 4.2 |
-| ff, 3.63 V, −40 °C | 74.01 / 73.33 | 10.72 / 10.66 | 91.2 / 76.9 | 12.79 / 12.23 | 0.69 | 0.63 | 18.5 | 4.6 |
+| tt, 3.3 V, 27 °C | 71.86 / 71.87 | 7.82 / 7.83 | 65.7 / 67.5 | 15.07 / 14.48 | 0.008 | 0.06 | 2.6 | 4.0 |
+| ss, 2.97 V, 125 °C | 68.91 / 69.47 | 5.75 / 5.78 | 48.3 / 48.5 | 18.28 / 17.55 | 0.56 | 0.46 | 0.4 | 4.2 |
+| ff, 3.63 V, −40 °C | 74.01 / 73.33 | 10.72 / 10.66 | 91.2 / 95.5 | 12.79 / 12.23 | 0.69 | 0.63 | 4.6 | 4.6 |
 
 A corner's three ngspice runs take about 2 s of one core, and the noise bench about 1 s. The input_noise stretch row read 15.07, 18.28 and 12.79 nV/rtHz at tt, ss and ff against its 40 nV/rtHz limit.

@@ -43,7 +43,7 @@ The closed forms live in `agatesizer/equations.py`, each with its source by titl
 |---|---|
 | DC gain | A0 = gm1·gm11/((gds1 + gds3)(gds11 + gds12)) |
 | Unity-gain frequency | ωu = gm1/Cc, then refined on the full loop |
-| Output pole, zero, third pole | z1 and the widely spaced p1, p2 and p3 from "Common source amplifier: Poles and zeros"; the p2 written to sized.json is the second root of the same denominator, because p3 is only about seven times p2 and a1/a2 falls 12 % short |
+| Output pole, zero, third pole | z1 and the widely spaced p1, p2 and p3 from "Common source amplifier: Poles and zeros". The p2 written to sized.json is the pole of the second stage with the bank's gate node beside it that falls with CL, because a1/a2 falls 12 % short of its own cubic's root (p3 is only about seven times p2) and m5's gate-drain capacitance raises p2 by about a quarter |
 | Nulling resistor | Rc = 1/gm11 |
 | Cc/CL | the phase-margin quadratic of "Compensation cap sizing", in closed form |
 | Input noise | S_vi ≈ 16kT/(3gm1)·(1 + gm3/gm1) plus the flicker term |
