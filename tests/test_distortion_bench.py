@@ -234,6 +234,7 @@ def test_fft_matches_ngspice_fourier(tmp_path):
     assert result.returncode == 0, result.stderr
 
     hd3 = float(re.fullmatch(r"hd3_dbc = (\S+)\n", result.stdout).group(1))
+    print(f"\nhd3 {hd3:.3f} dBc, fourier {figures['hd3_fourier_dbc']:.3f} dBc")
     assert hd3 == pytest.approx(figures["hd3_fourier_dbc"], abs=AGREEMENT_DB)
 
     # every harmonic up to the fifth, so that a neighbour read in place of the third shows

@@ -40,6 +40,8 @@ def test_margin_against_inductor_break(built):
     ugf, margin = opamp_deck.crossover(frequency, loop)
     gain = 20 * np.log10(abs(np.interp(10.0, frequency, loop.real) + 1j * np.interp(10.0, frequency, loop.imag)))
 
+    print(f"\nloop probe {figures['gain_db']:.3f} dB {figures['ugf_mhz']:.4f} MHz {figures['pm_deg']:.3f} deg, "
+          f"inductor {gain:.3f} dB {ugf * 1e-6:.4f} MHz {margin:.3f} deg")
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
     assert figures["ugf_mhz"] == pytest.approx(ugf * 1e-6, rel=0.01)
     assert figures["gain_db"] == pytest.approx(gain, abs=0.1)

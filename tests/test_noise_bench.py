@@ -68,6 +68,8 @@ def split(folder):
 def test_thermal_part_against_formula(split):
     temperature = 27.0 + 273.15
     formula = 16 * BOLTZMANN * temperature / (3 * split["gm1"]) * (1 + split["gm3"] / split["gm1"])
+    print(f"\nnoise thermal {math.sqrt(split['thermal']) * 1e9:.2f}, formula {math.sqrt(formula) * 1e9:.2f}, "
+          f"total {split['vn_nv']:.2f} nV/rtHz")
 
     assert split["thermal"] / formula == pytest.approx(1, rel=FORMULA_TOLERANCE), (split, formula)
 

@@ -399,6 +399,7 @@ def second_method(tmp_path_factory):
 
 def test_p2_against_hand_calculation(second_method):
     ratio = second_method["bench"] / second_method["hand"]
+    print(f"\np2 {second_method}")
     assert 1 / HAND_RATIO_LIMIT < ratio < HAND_RATIO_LIMIT, second_method
 
 

@@ -96,6 +96,7 @@ def _servo_target(offset):
 
 def test_psrr_against_follower(folder, bench):
     closed = _run(folder, FOLLOWER, ("supply_to_out_db",), "follower.sp")["supply_to_out_db"]
+    print(f"\npsrr {bench['psrr_db']:.2f} dB, follower VDD to OUT {closed:.2f} dB")
 
     assert bench["psrr_db"] > 0
     assert bench["psrr_db"] == pytest.approx(-closed, abs=TOLERANCE), \
@@ -104,6 +105,7 @@ def test_psrr_against_follower(folder, bench):
 
 def test_cmrr_against_nulling_servo(folder, bench):
     nulled = _run(folder, NULLING, ("input_per_common_db",), "nulling.sp")["input_per_common_db"]
+    print(f"\ncmrr {bench['cmrr_db']:.2f} dB, nulling input per common-mode input {nulled:.2f} dB")
 
     assert bench["cmrr_db"] > 0
     assert bench["cmrr_db"] == pytest.approx(-nulled, abs=TOLERANCE), \

@@ -86,6 +86,8 @@ def test_both_edges_near_tail_current_over_cc(built, operating):
     rise = min(tail / cc, inverter / (load + cc)) * 1e-6
     fall = tail / cc * 1e-6
     figures = _run(built)
+    print(f"\nslew 5 pF: rise {figures['sr_rise_vus']:.3f} against {rise:.3f}, fall {figures['sr_fall_vus']:.3f} "
+          f"against {fall:.3f} V/us")
 
     assert figures["sr_rise_vus"] == pytest.approx(rise, rel=TOLERANCE), \
         f"rise {figures['sr_rise_vus']:.3f} V/us against I/C {rise:.3f} V/us"
@@ -99,6 +101,8 @@ def test_heavy_load_moves_the_rising_edge_to_m5(built, operating):
     fall = tail / cc * 1e-6
     assert rise < fall / 1.5, "at 20 pF the two edges should differ, else a swap goes unseen"
     figures = _run(built, _variant(LOAD_LINE, f"cload out vss {HEAVY_LOAD:g}"))
+    print(f"\nslew 20 pF: rise {figures['sr_rise_vus']:.3f} against {rise:.3f}, fall {figures['sr_fall_vus']:.3f} "
+          f"against {fall:.3f} V/us")
 
     assert figures["sr_rise_vus"] == pytest.approx(rise, rel=TOLERANCE), \
         f"rise {figures['sr_rise_vus']:.3f} V/us against I_inv/(CL + Cc) {rise:.3f} V/us"

@@ -30,6 +30,7 @@ def test_supply_against_engine(built):
     code, output, figures = bench_deck.run("benches/supply.sp", built, "fs", 3.63, 125)
 
     assert code == 0, output[-2000:]
+    print(f"\nsupply {figures['iq_ua']:.3f} uA, engine {_engine('quiescent_current', 'fs', 3.63, 125.0):.3f} uA")
     assert figures["iq_ua"] == pytest.approx(_engine("quiescent_current", "fs", 3.63, 125.0), rel=0.01)
 
 
@@ -47,6 +48,7 @@ def test_offset_against_engine(built):
     code, output, figures = bench_deck.run("benches/offset.sp", built, "sf", 3.63, 125)
 
     assert code == 0, output[-2000:]
+    print(f"\noffset {figures['vos_mv']:.5f} mV, engine {_engine('offset_systematic', 'sf', 3.63, 125.0):.5f} mV")
     assert figures["vos_mv"] == pytest.approx(_engine("offset_systematic", "sf", 3.63, 125.0), rel=0.02)
 
 

@@ -82,6 +82,8 @@ def test_swing_against_dc_transfer(built):
     assert code == 0, output[-2000:]
     data = np.loadtxt(built / "transfer.txt")
     low, high = window(data[:, 0], data[:, 1], vdd)
+    print(f"\nswing bench {figures['swing_low_v']:.4f} to {figures['swing_high_v']:.4f} V, "
+          f"transfer {low:.4f} to {high:.4f} V")
 
     assert figures["swing_low_v"] == pytest.approx(low, abs=0.005)
     assert figures["swing_high_v"] == pytest.approx(high, abs=0.005)
