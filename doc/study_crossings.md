@@ -9,7 +9,7 @@ The specification's seven corners pair ss and ff with their own passive corners 
 | sf_rc_low, sf_rc_high | sf | low, high |
 | fs_rc_low, fs_rc_high | fs | low, high |
 
-`signoff/study_crossings.toml` adds these corners to the specification and lists the loop, supply, offset and swing benches. The runs were `signoff sim signoff/study_crossings.toml BENCH --schematic` for each of the four benches on 2026-12-25, on the schematic of the default design (commit of this file), over all 60 points.
+`signoff/study_crossings.toml` adds these corners to the specification and lists the loop, supply, offset and swing benches. The runs were `signoff sim signoff/study_crossings.toml BENCH --schematic` for each of the four benches on 2026-12-25, on the schematic of the default design, over all 60 points.
 
 | Row | Limit | Worst of the 32 added points | Where | Worst of the 28 specification points |
 |---|---|---|---|---|
@@ -20,4 +20,4 @@ The specification's seven corners pair ss and ff with their own passive corners 
 | quiescent_current | ≤ 200 µA | 176.3 µA | fs_rc_low, 3.63 V, 125 °C | 176.3 µA at fs, 3.63 V, 125 °C |
 | offset_systematic | ±1 mV | 0.512 mV | sf_rc_low, 3.63 V, 125 °C | 0.512 mV at sf, 3.63 V, 125 °C |
 
-Every row holds at every crossing. The one new worst is the unity-gain frequency at sf with the MIM capacitance high, 5.51 MHz against 5.75 MHz at the table's worst, because sf's slower pfet pair meets the larger Cc there. It keeps 10 % of margin and is not added as a row. The gain, swing, current and offset do not depend on the passives, and their worst values repeat at the added corners.
+Every row holds at every crossing. The one new worst is the unity-gain frequency at sf with the MIM capacitance high, 5.51 MHz against 5.75 MHz at the table's worst (ss with high passives). At sf, 2.97 V, 125 °C the nominal passives give 6.17 MHz, and the high corner's larger Cc takes 11 % of it. It keeps 10 % of margin and is not added as a row. The gain, swing, current and offset do not depend on the passives, and their worst values repeat at the added corners.
