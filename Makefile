@@ -9,7 +9,7 @@ TABLES := build/tables
 SOURCES := $(shell find agatesizer -name '*.py') pyproject.toml
 SIZING := $(addprefix agatesizer/,design.py equations.py sizing.py tables.py cli.py) pyproject.toml
 
-.PHONY: all install size build conditions signoff test clean
+.PHONY: all install size build conditions signoff results test clean
 
 all: signoff
 
@@ -35,6 +35,12 @@ conditions: $(VENV)/installed
 
 signoff: build conditions
 	signoff run -v signoff/miller.toml
+
+# worst value and margin of every row of the last sign-off run; RUN names that run
+RUN ?= the last local sign-off run
+results: $(VENV)/installed
+	$(PY) -m agatesizer.results signoff/miller.limits.toml build/signoff/miller/spec/values.csv \
+		doc/schematic_results.md --run "$(RUN)"
 
 test: build
 	$(PY) -m pytest -q tests
