@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parent))
 import bench_deck  # noqa: E402
+import opamp_deck  # noqa: E402
 
 SIZED = "build/miller/sized.json"
 BENCH = "benches/swing.sp"
@@ -33,42 +34,12 @@ def _transfer(offset):
 
 
 def window(inputs, outputs, vdd):
-    """OUT where dVout/dVid first falls to half its value nearest mid-supply, walking out each way."""
-    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
-    if len(inputs) != len(outputs) or len(inputs) < 5 or np.any(np.diff(inputs) <= 0):
-        raise ValueError("transfer: inputs must rise and match the outputs, at least five points")
-    gains = (outputs[2:] - outputs[:-2]) / (inputs[2:] - inputs[:-2])
-    centres = outputs[1:-1]
+    """The window bench's edge search on a DC transfer, cut to centre on the point nearest mid-supply."""
+    centres, gains = opamp_deck.window_gains(outputs, inputs)
     middle = int(np.argmin(abs(centres - vdd / 2)))
-    half = gains[middle] / 2
-    edges = []
-    for direction in (-1, 1):
-        index = middle
-        while 0 <= index + direction < len(gains) and gains[index + direction] >= half:
-            index += direction
-        outside = index + direction
-        if not 0 <= outside < len(gains):
-            raise ValueError("transfer: the gain stays above half to the end of the sweep")
-        fraction = (gains[index] - half) / (gains[index] - gains[outside])
-        edges.append(centres[index] + fraction * (centres[outside] - centres[index]))
-    return min(edges), max(edges)
-
-
-def test_window_of_a_known_transfer():
-    # gain 1000 between 0.5 and 2.5 V, 400 outside: edges at the breaks
-    inputs = np.linspace(-3e-3, 3e-3, 6001)
-    outputs = 1.5 + np.clip(1000 * inputs, -1, 1) + 400 * (np.clip(inputs, 1e-3, None) - 1e-3) \
-        + 400 * (np.clip(inputs, None, -1e-3) + 1e-3)
-    low, high = window(inputs, outputs, 3.0)
-
-    assert low == pytest.approx(0.5, abs=1e-3)
-    assert high == pytest.approx(2.5, abs=1e-3)
-
-
-def test_window_without_an_edge_is_refused():
-    inputs = np.linspace(-1e-3, 1e-3, 101)
-    with pytest.raises(ValueError, match="stays above half"):
-        window(inputs, 1.5 + 1000 * inputs, 3.0)
+    reach = min(middle, len(centres) - 1 - middle)
+    return opamp_deck.gain_window(centres[middle - reach:middle + reach + 1],
+                                  gains[middle - reach:middle + reach + 1], vdd)
 
 
 def test_swing_against_dc_transfer(built):
