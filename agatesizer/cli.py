@@ -30,23 +30,43 @@ def size(design_path, out_root, tables_folder, jobs=None, report=print):
     return out / "sized.json", result
 
 
+# design keys that sized.json records, with its own key, scale and unit
+CONDITIONS = (("load", "load_f", 1e-12, "pF"), ("ibias", "ibias_a", 1e-6, "uA"),
+              ("supply", "supply_v", 1.0, "V"), ("temperature", "temperature_c", 1.0, "C"))
+
+
+def _same_conditions(spec, sized, sized_path):
+    """Refuse a sized.json that was sized for other conditions than the design file asks for."""
+    for key, recorded, scale, unit in CONDITIONS:
+        asked = getattr(spec, key)
+        asked = asked if isinstance(asked, tuple) else (asked,)
+        value = sized["conditions"][recorded]
+        value = value if isinstance(value, list) else [value]
+        if any(abs(have - want) > 1e-6 * max(abs(want), scale) for have, want in zip(value, asked)):
+            shown = " to ".join(f"{item / scale:g}" for item in asked)
+            had = " to ".join(f"{item / scale:g}" for item in value)
+            raise design.DesignError(f"{key}: {shown} {unit} is not the {had} {unit} that {sized_path} was "
+                                     "sized for; run agatesizer size first")
+
+
 def build(design_path, out_root, sized_path=None):
     spec = design.load(design_path)
     out = Path(out_root) / spec.name
     sized_path = Path(sized_path) if sized_path else out / "sized.json"
     sized = sizing.load_sized(sized_path)
+    _same_conditions(spec, sized, sized_path)
     bank = block.bias_bank(sized)
 
     # draw first, so that a pattern that cannot be drawn stops before anything is written
     try:
         drawn, record = layout.draw(bank)
     except LatchUpError as error:
-        raise sizing.SizedError(f"groups.m8.finger_width_um: {error}") from None
+        raise sizing.SizedError(f"{sized_path}: groups.m8.finger_width_um: {error}") from None
     except UnitSizeError as error:
         key = "finger_width_um" if error.dimension == "finger" else "length_um"
-        raise sizing.SizedError(f"groups.m8.{key}: {error}") from None
+        raise sizing.SizedError(f"{sized_path}: groups.m8.{key}: {error}") from None
     except PatternError as error:
-        raise sizing.SizedError(f"groups: {error}") from None
+        raise sizing.SizedError(f"{sized_path}: groups: {error}") from None
     out.mkdir(parents=True, exist_ok=True)
     layout.write(drawn, record, out / f"{bank.name}.gds", out / "placement.json")
     netlist.write(bank, out / f"{bank.name}.spice", sized_path)
@@ -90,8 +110,10 @@ def main(argv=None):
             print(f"agatesizer: wrote {path}")
             return 0
         out = build(args.design, args.out, args.sized)
-    except (design.DesignError, conditions.ConditionsError, sizing.SizingError, sizing.SizedError,
-            tables.TableError) as error:
+    except sizing.SizedError as error:
+        print(f"agatesizer: {error}", file=sys.stderr)
+        return 2
+    except (design.DesignError, conditions.ConditionsError, sizing.SizingError, tables.TableError) as error:
         print(f"agatesizer: {args.design}: {error}", file=sys.stderr)
         return 2
     print(f"agatesizer: wrote {out}")

@@ -6,13 +6,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .limits import BANK_UNIT_CURRENT, BANK_UNITS_LIMIT, CORNERS_LIMIT, LOAD_F, SUPPLY_V, TEMPERATURE_C
+
 
 class DesignError(Exception):
-    pass
-
-
-# the bias bank's unit current, which Ibias must be a whole even number of
-BANK_UNIT_CURRENT = 5e-6
+    """A design file that cannot be used; the message names the key, and the caller names the file."""
 
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}
@@ -84,6 +82,12 @@ def _require(table, key, where):
     return table[key]
 
 
+def _table(value, key):
+    if not isinstance(value, dict):
+        raise DesignError(f"{key}: expected a table, got {value!r}")
+    return value
+
+
 def _range(table, key, unit):
     value = _require(table, key, "")
     if not isinstance(value, list) or len(value) != 2:
@@ -94,22 +98,32 @@ def _range(table, key, unit):
     return (low, high)
 
 
+def _within(key, value, bounds, unit, scale=1.0, open_low=False):
+    low, high = bounds
+    if open_low and not low < value <= high:
+        raise DesignError(f"{key}: {value / scale:g} {unit} must lie above {low / scale:g} and at most "
+                          f"{high / scale:g} {unit}")
+    if not low <= value <= high:
+        raise DesignError(f"{key}: {value / scale:g} {unit} lies outside {low / scale:g} to {high / scale:g} {unit}")
+
+
 def load(path):
+    """Read and check a design file; DesignError names the key, or the problem with the file."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
-        raise DesignError(f"{path}: cannot be read ({error.strerror})") from None
+        raise DesignError(f"cannot be read ({error.strerror})") from None
     try:
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not a TOML file ({error})") from None
+        raise DesignError(f"not a TOML file ({error})") from None
 
     name = _require(table, "name", "")
     if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
         raise DesignError(f"name: expected a lower-case identifier, got {name!r}")
 
-    targets_table = _require(table, "targets", "")
+    targets_table = _table(_require(table, "targets", ""), "targets")
     targets = {key: parse_quantity(f"targets.{key}", _require(targets_table, key, "targets."), unit)
                for key, unit in TARGETS.items()}
     unknown = sorted(set(targets_table) - set(TARGETS))
@@ -133,14 +147,21 @@ def load(path):
 
     for key, value in (("load", design.load), ("ibias", design.ibias)):
         if value <= 0:
-            raise DesignError(f"{key}: must be positive")
+            raise DesignError(f"{key}: {table[key]} must lie above zero")
+    _within("load", design.load, LOAD_F, "pF", scale=1e-12)
+    for index, value in enumerate(design.supply):
+        _within(f"supply[{index}]", value, SUPPLY_V, "V", open_low=True)
+    for index, value in enumerate(design.temperature):
+        _within(f"temperature[{index}]", value, TEMPERATURE_C, "C")
     for key, value in design.targets.items():
         if value <= 0:
-            raise DesignError(f"targets.{key}: must be positive")
+            raise DesignError(f"targets.{key}: {targets_table[key]} must lie above zero")
     if design.targets["phase_margin"] >= 90:
-        raise DesignError("targets.phase_margin: must lie below 90 deg")
-    if design.targets["swing"] >= design.supply[0]:
-        raise DesignError("targets.swing: must lie below the lower supply")
+        raise DesignError(f"targets.phase_margin: {targets_table['phase_margin']} must lie below 90 deg")
+    for key in ("swing", "offset_sigma", "offset_systematic"):
+        if design.targets[key] >= design.supply[0]:
+            raise DesignError(f"targets.{key}: {targets_table[key]} must lie below the lower supply "
+                              f"of {design.supply[0]:g} V")
     for corner in design.corners:
         if not design.supply[0] <= corner.vdd <= design.supply[1]:
             raise DesignError(f"corner.{corner.name}.vdd: {corner.vdd:g} V lies outside the supply range")
@@ -155,6 +176,9 @@ def load(path):
     if round(units) % 2:
         raise DesignError(f"ibias: {design.ibias * 1e6:g} uA is {round(units)} bank units for the m8 diode, "
                           "an odd count that cannot be centred in the array")
+    if round(units) > BANK_UNITS_LIMIT:
+        raise DesignError(f"ibias: {design.ibias * 1e6:g} uA is {round(units)} bank units for the m8 diode, "
+                          f"over the {BANK_UNITS_LIMIT} a bank group may have")
     return design
 
 
@@ -162,6 +186,8 @@ def _corners(table):
     entries = _require(table, "corner", "")
     if not isinstance(entries, list) or not entries or not all(isinstance(entry, dict) for entry in entries):
         raise DesignError("corner: expected one or more [[corner]] tables")
+    if len(entries) > CORNERS_LIMIT:
+        raise DesignError(f"corner: {len(entries)} corners, over the {CORNERS_LIMIT} a design may have")
     corners, names = [], set()
     for index, entry in enumerate(entries):
         where = f"corner.{entry.get('name', index)}."

@@ -11,6 +11,8 @@ import math
 from dataclasses import asdict, dataclass, replace
 
 from . import equations, tables
+from .limits import (BANK_UNIT_CURRENT, BANK_UNITS_LIMIT, FINGER_UM, GRID_UM, LENGTH_UM,
+                     LIMITS, LOAD_F, SUPPLY_V, TEMPERATURE_C)
 from .tables import TableError
 
 NFET = "nfet_g5v0d10v5"
@@ -20,10 +22,6 @@ UNIT_WIDTH = 2 * FINGER
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
-# bank unit: 5 uA in 40 um at L = 0.5 um keeps m5 in weak inversion for the
-# swing. Any new unit must leave one m5 unit above 2 % of I_inv plus the clean
-# mirror error, or the minv_finger fault can no longer be caught.
-BANK_UNIT_CURRENT = 5e-6
 BANK_LENGTH = 0.5
 DRIVER_LENGTH = 0.5
 
@@ -32,15 +30,6 @@ MIM_SIDE = 8.0
 RC_WIDTHS = tables.XHIGH_PO_WIDTHS
 RC_LENGTH_RANGE = (2.0, 100.0)  # um
 
-# counts the search may reach; a design past them is refused
-LIMITS = {
-    "m_diff": (1, 12),
-    "m_inv": (1, 32),
-    "pair_units": (2, 48),
-    "load_units": (2, 48),
-    "driver_units": (2, 96),
-    "cc_units": (1, 400),
-}
 SEARCH_PASSES = 40
 COMPENSATION_STEPS = 30
 
@@ -351,8 +340,9 @@ class Candidate:
                 needed = math.ceil(max(0.0, ratio * cl - op.cgd6) / self._cc(1, point))
                 units = max(units, needed)
             if units > LIMITS["cc_units"][1]:
-                raise SizingError(f"targets.phase_margin: Cc needs {units} MIM units, more than the "
-                                  f"{LIMITS['cc_units'][1]} the array allows")
+                raise SizingError(f"targets.phase_margin: Cc needs {units} MIM units into the load of "
+                                  f"{self.design.load * 1e12:g} pF, more than the {LIMITS['cc_units'][1]} "
+                                  "the array allows")
             compensation = Compensation(units, width, length, target)
             worst = min(self.loop(point, compensation)[1] for point in self.points)
             if worst >= limit + GUARD["phase_margin"] or target >= 89.0:
@@ -499,12 +489,28 @@ def _evaluate(design, library, choice, cache):
     return cache[choice]
 
 
+def _first_cut_failure(design, library, choice):
+    """Why the first cut cannot be sized, naming the design key that most likely caused it."""
+    reference = round(design.ibias / BANK_UNIT_CURRENT)
+    for point in _binding_points(design):
+        try:
+            Operating(choice, point, library, reference, design.ibias)
+        except (TableError, SizingError, ValueError) as error:
+            key = "supply" if point.vdd == design.supply[0] else f"corner.{point.corner}"
+            return f"{key}: the tables cannot bias the first cut at {point.label} ({error})"
+    try:
+        figures(Candidate(design, library, choice))
+    except (TableError, SizingError, ValueError) as error:
+        return f"the first cut cannot be sized: {error}"
+    return "the first cut cannot be sized"
+
+
 def search(design, library, start=FIRST_CUT, progress=None):
     """Coordinate search from the first cut; returns the best candidate, its figures and the count tried."""
     cache = {}
     best = _evaluate(design, library, start, cache)
     if best is None:
-        raise SizingError("first cut: the tables cannot bias the first cut at every point of the design")
+        raise SizingError(_first_cut_failure(design, library, start))
     for _ in range(SEARCH_PASSES):
         improved = False
         for choice in _neighbours(best[1].choice):
@@ -649,11 +655,6 @@ class SizedError(Exception):
     """A sized.json that cannot be read or holds a value no drawing can take."""
 
 
-# unit counts a group of the bank may have; the bank is one row whose
-# length stays within the area row with room for the core
-BANK_UNITS_LIMIT = 96
-
-
 def _field(table, key, where, kind):
     if not isinstance(table, dict) or key not in table:
         raise SizedError(f"{where}{key}: missing")
@@ -664,19 +665,48 @@ def _field(table, key, where, kind):
         raise SizedError(f"{where}{key}: expected a finite number, got {value!r}")
     if kind is str and not isinstance(value, str):
         raise SizedError(f"{where}{key}: expected a name, got {value!r}")
+    if kind in (dict, list) and not isinstance(value, kind):
+        raise SizedError(f"{where}{key}: expected a {'table' if kind is dict else 'list'}, got {value!r}")
     return value
 
 
 def load_sized(path):
-    """Read sized.json and check what the netlist and layout writers take from it."""
+    """Read sized.json and check what the netlist and layout writers take from it.
+
+    SizedError names the file and then the key.
+    """
+    try:
+        return _read_sized(path)
+    except SizedError as error:
+        raise SizedError(f"{path}: {error}") from None
+
+
+def _even(units, where):
+    if units % 2:
+        raise SizedError(f"{where}units: the odd count {units} cannot be centred in its array")
+
+
+def _dimension(group, key, where, bounds):
+    value = _field(group, key, where, float)
+    low, high = bounds
+    if not low <= value <= high:
+        raise SizedError(f"{where}{key}: {value!r} lies outside the kit model's {low:g} to {high:g} um")
+    if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
+        raise SizedError(f"{where}{key}: {value!r} is off the {GRID_UM * 1000:g} nm grid")
+    return value
+
+
+def _read_sized(path):
     import json
     try:
         with open(path) as handle:
             sized = json.load(handle)
     except OSError as error:
-        raise SizedError(f"{path}: cannot be read ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise SizedError(f"{path}: not a JSON file ({error.msg} at line {error.lineno})") from None
+        raise SizedError(f"cannot be read ({error.strerror})") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise SizedError(f"not a JSON file ({getattr(error, 'msg', error)})") from None
+    if not isinstance(sized, dict):
+        raise SizedError("not a sized design (expected a JSON object)")
 
     for key in ("m_diff", "m_inv"):
         value = _field(sized, key, "", int)
@@ -687,6 +717,15 @@ def load_sized(path):
     for key in ("ibias_a", "load_f"):
         if not _field(conditions, key, "conditions.", float) > 0:
             raise SizedError(f"conditions.{key}: must be positive, got {conditions[key]!r}")
+    low, high = LOAD_F
+    if not low <= conditions["load_f"] <= high:
+        raise SizedError(f"conditions.load_f: {conditions['load_f']!r} lies outside {low:g} to {high:g} F")
+    for key, (low, high) in (("supply_v", SUPPLY_V), ("temperature_c", TEMPERATURE_C)):
+        pair = _field(conditions, key, "conditions.", list)
+        if (len(pair) != 2 or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                      and low <= value <= high for value in pair) or pair[0] > pair[1]):
+            raise SizedError(f"conditions.{key}: expected two values from {low:g} to {high:g}, lowest first, "
+                             f"got {pair!r}")
     groups = _field(sized, "groups", "", dict)
     for name in ("m8", "m7", "m5"):
         group = _field(groups, name, "groups.", dict)
@@ -697,15 +736,23 @@ def load_sized(path):
         units = _field(group, "units", where, int)
         if not 1 <= units <= BANK_UNITS_LIMIT:
             raise SizedError(f"{where}units: {units} lies outside 1 to {BANK_UNITS_LIMIT}")
-        for key in ("length_um", "finger_width_um"):
-            value = _field(group, key, where, float)
-            if not 0 < value <= 100:
-                raise SizedError(f"{where}{key}: {value!r} lies outside 0 to 100 um")
+        _even(units, where)
+        _dimension(group, "length_um", where, LENGTH_UM)
+        _dimension(group, "finger_width_um", where, FINGER_UM)
     reference = groups["m8"]["units"]
     for name, ratio in (("m7", "m_diff"), ("m5", "m_inv")):
         if groups[name]["units"] != reference * sized[ratio]:
             raise SizedError(f"groups.{name}.units: {groups[name]['units']} is not {ratio} times the "
                              f"{reference} units of m8")
+    drawn = reference * BANK_UNIT_CURRENT
+    if abs(conditions["ibias_a"] - drawn) > 1e-6 * drawn:
+        raise SizedError(f"conditions.ibias_a: {conditions['ibias_a']!r} A is not the {reference} units of m8 "
+                         f"at {BANK_UNIT_CURRENT * 1e6:g} uA")
+    for key in ("length_um", "finger_width_um"):
+        for name in ("m7", "m5"):
+            if groups[name][key] != groups["m8"][key]:
+                raise SizedError(f"groups.{name}.{key}: {groups[name][key]!r} differs from m8's "
+                                 f"{groups['m8'][key]!r}, and the bank is one array")
     _check_core(sized, groups)
     return sized
 
@@ -728,10 +775,9 @@ def _check_core(sized, groups):
         low, high = LIMITS[f"{array}_units"]
         if not low <= units <= high:
             raise SizedError(f"{where}units: {units} lies outside {low} to {high}")
-        for key in ("length_um", "finger_width_um"):
-            value = _field(group, key, where, float)
-            if not 0 < value <= 100:
-                raise SizedError(f"{where}{key}: {value!r} lies outside 0 to 100 um")
+        _even(units, where)
+        _dimension(group, "length_um", where, LENGTH_UM)
+        _dimension(group, "finger_width_um", where, FINGER_UM)
     for first, second in SHARED_ARRAYS:
         for key in ("length_um", "finger_width_um", "units"):
             if groups[first][key] != groups[second][key]:

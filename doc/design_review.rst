@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and the plan was changed as each row says. A later reading of the plan found three more cases, building the bias bank found one, and building the op-amp's benches found three. Each row names the test or run that covers it. Where that part is not built yet, the row says so and ``signoff/pending`` holds its ``plan:`` row.
+The plan was reviewed before any design work by reviewers who had no part in it, and the plan was changed as each row says. A later reading of the plan found three more cases, building the bias bank found one, building the op-amp's benches found three, and a run of bad design files found five. Each row names the test or run that covers it. Where that part is not built yet, the row says so and ``signoff/pending`` holds its ``plan:`` row.
 
 Review of the plan
 ------------------
@@ -135,6 +135,46 @@ Found while building the op-amp's benches
      - The engine takes p2 as the pole of the second stage, with the bank's gate node that its loop model already had, that falls with CL, the rule the predict bench uses on the simulation.
      - ``tests/test_equations.py`` (without the bank, the cubic's own root and a hand value at tt) and the predicted_p2 row, 4.6 % at worst on the schematic (``doc/predict.md``).
 
+Review of bad design files
+--------------------------
+
+Malformed design files were run through ``agatesizer build`` as a new user would write them, and five of them hung, crashed or were accepted. The rows below are the classes they stand for. Every limit and range is given once, with its reason, in ``agatesizer/limits.py``, and ``design.load`` and ``sizing.load_sized`` hold every value to it before anything is swept, drawn or simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - A count that no drawing can take reached the tiler (``ibias = "10 A"`` is two million bank units), and a design could list any number of corners, each of which adds sizing points and table sweeps.
+     - hangs the tool
+     - Ibias may be at most 96 bank units (480 µA), the limit of a bank group, and a design at most 16 corners. In sized.json every group is held to its array's unit limit and to an even count, and the bank's three groups to one length and finger width.
+     - ``tests/test_design_limits.py`` and ``tests/test_cli.py``, with the cases just past and just inside each limit in ``tests/cases/design_limits.toml`` and ``tests/cases/sized_limits.toml``.
+   * - I2
+     - Values outside what the quantity can physically take were accepted (``load = "1e999 pF"``, ``dc_gain = "-66 dB"``), and a length in the wrong unit reached klayout as a traceback.
+     - wrong output
+     - Load from 0.1 pF to 1 nF, supply above 0 and up to the tables' 4 V, temperatures within the kit's −40 to 125 °C, targets above zero, phase margin below 90°, swing and both offsets below the lower supply. Lengths and finger widths in sized.json lie within the kit model's bins (L 0.5 to 100 µm, W 0.42 to 100 µm) and on the 5 nm grid. A supply that the first cut cannot bias is named as ``supply`` with the point.
+     - The same tests, and ``test_garbled_value_names_its_key``, which puts nine kinds of wrong value into every line of the default design.
+   * - I3
+     - ``agatesizer build`` drew whatever sized.json held, even when the design file asked for another load, supply, temperature range or Ibias.
+     - wrong output
+     - ``build`` refuses a sized.json whose recorded conditions differ from the design file's and asks for ``agatesizer size``.
+     - ``test_build_refuses_a_sized_design_of_other_conditions`` in ``tests/test_design_limits.py``.
+   * - I4
+     - A TOML error named the file twice, and a sized.json error was prefixed with the design file instead of its own.
+     - unclear message
+     - The readers name the key and the command names the file the key belongs to.
+     - ``test_command_names_a_garbled_file_once`` in ``tests/test_design.py`` and the prefix checks in ``tests/test_cli.py``.
+   * - I5
+     - A test that needs ngspice or the kit must fail when they are missing, never skip.
+     - blocks CI
+     - Every such test calls ``pytest.fail`` with the missing tool named.
+     - ``tests/test_missing_tools.py`` runs one mirror bench test and one loop bench test without ngspice on PATH and without PDK_ROOT, and expects each to fail.
+
 Review of the changes made while building the bias bank
 -------------------------------------------------------
 
@@ -219,7 +259,7 @@ Building the bank showed that m7 at L = 0.5 µm loses much of the tail current a
    * - 13
      - With a long-L unit, m5 becomes 64 units and one dropped unit moves I_inv by −1.56 %, inside ±2 %, so the minv_finger fault would never be caught.
      - blocks CI
-     - Moot at L = 0.5 µm with 5 µA units. The sized m5 is 14 units, so one unit is −7.1 %. The comment at ``BANK_UNIT_CURRENT`` in ``agatesizer/sizing.py`` asks for one m5 unit above 2 % of I_inv plus the clean error whenever the unit changes.
+     - Moot at L = 0.5 µm with 5 µA units. The sized m5 is 14 units, so one unit is −7.1 %. The comment at ``BANK_UNIT_CURRENT`` in ``agatesizer/limits.py`` asks for one m5 unit above 2 % of I_inv plus the clean error whenever the unit changes.
      - ``[[fault]] minv_finger`` in every sign-off run.
    * - 14
      - A long-L bank is 12,545 µm² at L = 2 µm and 46,110 µm² at 4 µm, the second above the 40,000 µm² area row by itself.

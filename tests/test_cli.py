@@ -1,6 +1,7 @@
 import json
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -50,59 +51,55 @@ def test_unit_limit_just_inside(tmp_path):
     assert sizing.load_sized(path)["groups"]["m5"]["units"] == sizing.BANK_UNITS_LIMIT
 
 
-def _sized_variant(tmp_path, change):
+SIZED_CASES = tomllib.loads(open("tests/cases/sized_limits.toml").read())["case"]
+
+
+def _sized_variant(tmp_path, edits):
     sized = json.loads(open("tests/cases/sized_bank.json").read())
-    change(sized)
+    for dotted, value in edits:
+        table = sized
+        *path, last = dotted.split(".")
+        for key in path:
+            table = table[key]
+        table[last] = value
     path = tmp_path / "sized_variant.json"
     path.write_text(json.dumps(sized))
     return path
 
 
-def _set(*keys, value):
-    def change(sized):
-        table = sized
-        for key in keys[:-1]:
-            table = table[key]
-        table[keys[-1]] = value
-    return change
-
-
-@pytest.mark.parametrize("change, key", [
-    (_set("groups", "m1", "units", value=49), "groups.m1.units"),
-    (_set("groups", "m3", "units", value=49), "groups.m3.units"),
-    (_set("groups", "m6", "units", value=97), "groups.m6.units"),
-    (_set("groups", "m2", "length_um", value=2.0), "groups.m2.length_um"),
-    (_set("groups", "m4", "drain", value="D1"), "groups.m4.drain"),
-    (_set("groups", "m6", "device", value="pfet_g5v0d10v5"), "groups.m6.device"),
-    (_set("groups", "m1", "finger_width_um", value=100.01), "groups.m1.finger_width_um"),
-    (_set("cc", "units", value=401), "cc.units"),
-    (_set("cc", "units", value=0), "cc.units"),
-    (_set("cc", "unit_side_um", value=40.01), "cc.unit_side_um"),
-    (_set("cc", "top", value="OUT"), "cc.top"),
-    (_set("rc", "width_um", value=5.0), "rc.width_um"),
-    (_set("rc", "length_um", value=200.01), "rc.length_um"),
-    (_set("rc", "length_um", value=0.99), "rc.length_um"),
-    (_set("rc", "ends", value=["X", "N1"]), "rc.ends"),
-    (_set("conditions", "load_f", value=0), "conditions.load_f"),
-    (_set("conditions", "load_f", value="5 pF"), "conditions.load_f"),
-])
-def test_bad_core_writes_nothing(tmp_path, change, key):
-    path = _sized_variant(tmp_path, change)
+@pytest.mark.parametrize("case", [pytest.param(case, id=f"{case['key']}-{index}")
+                                  for index, case in enumerate(SIZED_CASES)])
+def test_sized_past_the_limit_writes_nothing(tmp_path, case):
+    path = _sized_variant(tmp_path, case["past"])
     out = tmp_path / "out"
     result = _build(str(path), out)
 
     assert result.returncode == 2
-    assert len(result.stderr.strip().splitlines()) == 1
-    assert key in result.stderr
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith(f"agatesizer: {path}: {case['key']}")
     assert not out.exists()
 
 
-def test_core_limits_just_inside(tmp_path):
-    def change(sized):
-        sized["groups"]["m1"]["units"] = sized["groups"]["m2"]["units"] = 48
-        sized["groups"]["m6"]["units"] = 96
-        sized["cc"]["units"] = 400
-        sized["rc"]["length_um"] = 200.0
-    sized = sizing.load_sized(_sized_variant(tmp_path, change))
+@pytest.mark.parametrize("case", [pytest.param(case, id=f"{case['key']}-{index}")
+                                  for index, case in enumerate(SIZED_CASES) if "inside" in case])
+def test_sized_just_inside_the_limit_loads(tmp_path, case):
+    path = _sized_variant(tmp_path, case["inside"])
+    sized = sizing.load_sized(path)
 
-    assert sized["cc"]["units"] == 400 and sized["groups"]["m6"]["units"] == 96
+    for dotted, value in case["inside"]:
+        table = sized
+        for key in dotted.split("."):
+            table = table[key]
+        assert table == value
+
+
+@pytest.mark.parametrize("case", [pytest.param(case, id=f"{case['key']}-{index}")
+                                  for index, case in enumerate(SIZED_CASES)
+                                  if "inside" in case and not case["key"].startswith("conditions.")])
+def test_sized_just_inside_the_limit_builds(tmp_path, case):
+    out = tmp_path / "out"
+    result = _build(str(_sized_variant(tmp_path, case["inside"])), out)
+
+    assert result.returncode == 0, result.stderr
+    assert (out / "miller" / "miller_opamp.spice").is_file()

@@ -19,11 +19,14 @@ def test_default_design_matches_the_specification():
 @pytest.mark.parametrize("case, key", [
     ("design_load_20pf", "load"),
     ("design_supply_2v7", "supply"),
-    ("design_temperature_150c", "temperature"),
+    ("design_temperature_85c", "temperature"),
 ])
 def test_other_conditions_are_refused(case, key):
     problems = _problems(f"tests/cases/{case}.toml")
-    assert len(problems) == 1 and problems[0].startswith(key + ":")
+    assert problems[0].startswith(key + ":")
+    # a narrower temperature range also moves the corners at its ends
+    assert all(problem.startswith("corner.") for problem in problems[1:])
+    assert len(problems) == 1 or key == "temperature"
 
 
 def test_load_just_past_the_specification(tmp_path):
@@ -33,20 +36,30 @@ def test_load_just_past_the_specification(tmp_path):
     assert [problem.split(":")[0] for problem in _problems(path)] == ["load"]
 
 
-@pytest.mark.parametrize("supply, temperature, refused", [
-    ('["2.9695 V", "3.63 V"]', '["-40 C", "125 C"]', []),
-    ('["2.9685 V", "3.63 V"]', '["-40 C", "125 C"]', ["supply"]),
-    ('["2.97 V", "3.6315 V"]', '["-40 C", "125 C"]', ["supply"]),
-    ('["2.97 V", "3.63 V"]', '["-40.05 C", "125 C"]', []),
-    ('["2.97 V", "3.63 V"]', '["-40 C", "125.15 C"]', ["temperature"]),
+@pytest.mark.parametrize("supply, refused", [
+    ('["2.9695 V", "3.63 V"]', []),
+    ('["2.9685 V", "3.63 V"]', ["supply"]),
+    ('["2.97 V", "3.6315 V"]', ["supply"]),
 ])
-def test_range_tolerance(tmp_path, supply, temperature, refused):
+def test_supply_tolerance(tmp_path, supply, refused):
     text = open("designs/miller.toml").read()
     text = text.replace('supply = ["2.97 V", "3.63 V"]', f"supply = {supply}")
-    text = text.replace('temperature = ["-40 C", "125 C"]', f"temperature = {temperature}")
     path = tmp_path / "miller.toml"
     path.write_text(text)
     assert [problem.split(":")[0] for problem in _problems(path)] == refused
+
+
+# the specification spans the kit's whole temperature range, so a rounded
+# design can only lie inside it, with its corners moved along
+@pytest.mark.parametrize("temperature, refused", [
+    ("-39.95", set()),
+    ("-39.85", {"temperature", "corner"}),
+])
+def test_temperature_tolerance(tmp_path, temperature, refused):
+    text = open("designs/miller.toml").read().replace('"-40 C"', f'"{temperature} C"')
+    path = tmp_path / "miller.toml"
+    path.write_text(text)
+    assert {problem.split(":")[0].split(".")[0] for problem in _problems(path)} == refused
 
 
 @pytest.mark.parametrize("limits", ["limits_two_loads", "limits_no_load", "limits_no_points"])

@@ -11,7 +11,7 @@ CASES = [
     ("design_supply_in_amps", "supply"),
     ("design_load_no_unit", "load"),
     ("design_load_infinite", "load"),
-    ("design_garbled", "design_garbled.toml"),
+    ("design_garbled", "not a TOML file"),
     ("design_unknown_target", "targets.bandwidth"),
     ("design_offset_systematic_missing", "targets.offset_systematic"),
     ("design_phase_margin_90", "targets.phase_margin"),
@@ -22,6 +22,7 @@ CASES = [
     ("design_corner_process_nokit", "corner.tt.process"),
     ("design_corner_vdd_outside", "corner.tt.vdd"),
     ("design_corner_twice", "corner.sf.name"),
+    ("design_temperature_150c", "temperature"),
 ]
 
 # these load, but no sizing can reach them; refused before any table is swept
@@ -47,8 +48,8 @@ def test_bad_design_names_the_key(case, key):
         design.load(f"tests/cases/{case}.toml")
 
 
-def test_missing_file_named(tmp_path):
-    with pytest.raises(design.DesignError, match="absent.toml"):
+def test_missing_file_refused(tmp_path):
+    with pytest.raises(design.DesignError, match="cannot be read"):
         design.load(tmp_path / "absent.toml")
 
 
@@ -72,5 +73,13 @@ def test_command_refuses_missing_file(tmp_path):
     result = _size(tmp_path / "absent.toml", tmp_path / "out")
 
     assert result.returncode == 2
-    assert "absent.toml" in result.stderr
+    assert result.stderr.count("absent.toml") == 1
     assert not (tmp_path / "out").exists()
+
+
+def test_command_names_a_garbled_file_once(tmp_path):
+    result = _size("tests/cases/design_garbled.toml", tmp_path)
+
+    assert result.returncode == 2
+    assert result.stderr.count("design_garbled.toml") == 1
+    assert not any(tmp_path.iterdir())

@@ -9,10 +9,11 @@ from dataclasses import dataclass
 
 from klayout import db
 
+from ...limits import LENGTH_UM
 from ..rules import RULES, snap
 
 IMPLANT = "psdm"
-MIN_LENGTH = 500
+MIN_LENGTH = round(LENGTH_UM[0] * 1000)
 
 
 class UnitSizeError(ValueError):
