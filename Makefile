@@ -7,7 +7,7 @@ NAME := $(basename $(notdir $(DESIGN)))
 BUILD := build/$(NAME)
 TABLES := build/tables
 SOURCES := $(shell find agatesizer -name '*.py') pyproject.toml
-SIZING := $(addprefix agatesizer/,design.py equations.py sizing.py tables.py cli.py) pyproject.toml
+SIZING := $(addprefix agatesizer/,design.py equations.py limits.py sizing.py tables.py cli.py) pyproject.toml
 
 .PHONY: all install size build conditions signoff results test clean
 

@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import sys
+from dataclasses import asdict
 from pathlib import Path
 
 from . import block, conditions, design, layout, netlist, sizing, tables
@@ -36,17 +37,35 @@ CONDITIONS = (("load", "load_f", 1e-12, "pF"), ("ibias", "ibias_a", 1e-6, "uA"),
 
 
 def _same_conditions(spec, sized, sized_path):
-    """Refuse a sized.json that was sized for other conditions than the design file asks for."""
-    for key, recorded, scale, unit in CONDITIONS:
+    """Refuse a sized.json that was sized for another design than the design file asks for."""
+    again = f"that {sized_path} was sized for; run agatesizer size first"
+    if sized["name"] != spec.name:
+        raise design.DesignError(f"name: {spec.name} is not the design {sized['name']!r} {again}")
+    recorded = sized["conditions"]
+    for key, field, scale, unit in CONDITIONS:
         asked = getattr(spec, key)
         asked = asked if isinstance(asked, tuple) else (asked,)
-        value = sized["conditions"][recorded]
+        value = recorded[field]
         value = value if isinstance(value, list) else [value]
-        if any(abs(have - want) > 1e-6 * max(abs(want), scale) for have, want in zip(value, asked)):
+        if any(not _close(have, want, scale) for have, want in zip(value, asked)):
             shown = " to ".join(f"{item / scale:g}" for item in asked)
             had = " to ".join(f"{item / scale:g}" for item in value)
-            raise design.DesignError(f"{key}: {shown} {unit} is not the {had} {unit} that {sized_path} was "
-                                     "sized for; run agatesizer size first")
+            raise design.DesignError(f"{key}: {shown} {unit} is not the {had} {unit} {again}")
+    for key, value in spec.targets.items():
+        if not _close(recorded["targets"][key], value, value):
+            raise design.DesignError(f"targets.{key}: {value:g} is not the {recorded['targets'][key]:g} {again}")
+    corners = [asdict(corner) for corner in spec.corners]
+    for index, (have, want) in enumerate(zip(recorded["corners"] + [None] * len(corners), corners)):
+        same = have is not None and all(
+            _close(have[key], want[key], 1.0) if key in ("vdd", "temp") else have[key] == want[key] for key in want)
+        if not same:
+            raise design.DesignError(f"corner.{want['name']}: differs from corner {index + 1} {again}")
+    if len(recorded["corners"]) != len(corners):
+        raise design.DesignError(f"corner: {len(corners)} corners are not the {len(recorded['corners'])} {again}")
+
+
+def _close(have, want, scale):
+    return abs(have - want) <= 1e-6 * max(abs(want), scale)
 
 
 def build(design_path, out_root, sized_path=None):
@@ -95,6 +114,9 @@ def main(argv=None):
     conditions_parser.add_argument("design")
     conditions_parser.add_argument("limits")
     args = parser.parse_args(argv)
+    if getattr(args, "jobs", None) is not None and args.jobs < 1:
+        print(f"agatesizer: --jobs: {args.jobs} is not a positive whole number", file=sys.stderr)
+        return 2
     try:
         if args.command == "conditions":
             problems = conditions.check(design.load(args.design), args.limits)

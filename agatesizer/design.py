@@ -19,14 +19,16 @@ PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k
 UNITS = {"F": "capacitance", "A": "current", "V": "voltage", "C": "temperature",
          "Hz": "frequency", "deg": "angle", "dB": "ratio", "m": "length"}
 
-QUANTITY = re.compile(r"^\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*([fpnumkMG]?)(F|A|V|C|Hz|deg|dB|m)\s*$")
+QUANTITY = re.compile(r"[ \t]*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)[ \t]*([fpnumkMG]?)(F|A|V|C|Hz|deg|dB|m)[ \t]*",
+                      re.ASCII)
+NAME = re.compile(r"[a-z][a-z0-9_]{0,63}", re.ASCII)
 
 
 def parse_quantity(key, text, unit):
     """Return the value of '5 pF' in base units, or stop naming the key."""
     if not isinstance(text, str):
         raise DesignError(f"{key}: expected a value with its unit in {unit}, as in \"5 {unit}\", got {text!r}")
-    match = QUANTITY.match(text)
+    match = QUANTITY.fullmatch(text)
     if not match:
         raise DesignError(f"{key}: cannot read {text!r} as a number with a unit in {unit}")
     number, prefix, symbol = match.groups()
@@ -76,6 +78,11 @@ PASSIVE_CORNERS = ("low", "nom", "high")
 CORNER_KEYS = {"name", "process", "res", "cap", "vdd", "temp"}
 
 
+def _shown(key):
+    """A key as typed, quoted when it holds anything but letters, digits and underscores."""
+    return key if re.fullmatch(r"\w+", key, re.ASCII) else repr(key)
+
+
 def _require(table, key, where):
     if key not in table:
         raise DesignError(f"{where}{key}: missing")
@@ -110,29 +117,35 @@ def _within(key, value, bounds, unit, scale=1.0, open_low=False):
 def load(path):
     """Read and check a design file; DesignError names the key, or the problem with the file."""
     path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"cannot be read ({'no such file' if not path.exists() else 'not a regular file'})")
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8-sig")
     except OSError as error:
         raise DesignError(f"cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise DesignError("not a TOML file (not UTF-8 text)") from None
     try:
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"not a TOML file ({error})") from None
+    except (ValueError, RecursionError) as error:
+        raise DesignError(f"not a TOML file ({type(error).__name__})") from None
 
     name = _require(table, "name", "")
-    if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
-        raise DesignError(f"name: expected a lower-case identifier, got {name!r}")
+    if not isinstance(name, str) or not NAME.fullmatch(name):
+        raise DesignError(f"name: expected a lower-case identifier of at most 64 characters, got {name!r}")
 
     targets_table = _table(_require(table, "targets", ""), "targets")
     targets = {key: parse_quantity(f"targets.{key}", _require(targets_table, key, "targets."), unit)
                for key, unit in TARGETS.items()}
     unknown = sorted(set(targets_table) - set(TARGETS))
     if unknown:
-        raise DesignError(f"targets.{unknown[0]}: unknown key")
+        raise DesignError(f"targets.{_shown(unknown[0])}: unknown key")
 
     unknown = sorted(set(table) - {"name", "load", "supply", "temperature", "ibias", "targets", "corner"})
     if unknown:
-        raise DesignError(f"{unknown[0]}: unknown key")
+        raise DesignError(f"{_shown(unknown[0])}: unknown key")
 
     design = Design(
         name=name,
@@ -147,7 +160,7 @@ def load(path):
 
     for key, value in (("load", design.load), ("ibias", design.ibias)):
         if value <= 0:
-            raise DesignError(f"{key}: {table[key]} must lie above zero")
+            raise DesignError(f"{key}: {table[key]!r} must lie above zero")
     _within("load", design.load, LOAD_F, "pF", scale=1e-12)
     for index, value in enumerate(design.supply):
         _within(f"supply[{index}]", value, SUPPLY_V, "V", open_low=True)
@@ -155,12 +168,12 @@ def load(path):
         _within(f"temperature[{index}]", value, TEMPERATURE_C, "C")
     for key, value in design.targets.items():
         if value <= 0:
-            raise DesignError(f"targets.{key}: {targets_table[key]} must lie above zero")
+            raise DesignError(f"targets.{key}: {targets_table[key]!r} must lie above zero")
     if design.targets["phase_margin"] >= 90:
-        raise DesignError(f"targets.phase_margin: {targets_table['phase_margin']} must lie below 90 deg")
+        raise DesignError(f"targets.phase_margin: {targets_table['phase_margin']!r} must lie below 90 deg")
     for key in ("swing", "offset_sigma", "offset_systematic"):
         if design.targets[key] >= design.supply[0]:
-            raise DesignError(f"targets.{key}: {targets_table[key]} must lie below the lower supply "
+            raise DesignError(f"targets.{key}: {targets_table[key]!r} must lie below the lower supply "
                               f"of {design.supply[0]:g} V")
     for corner in design.corners:
         if not design.supply[0] <= corner.vdd <= design.supply[1]:
@@ -190,12 +203,13 @@ def _corners(table):
         raise DesignError(f"corner: {len(entries)} corners, over the {CORNERS_LIMIT} a design may have")
     corners, names = [], set()
     for index, entry in enumerate(entries):
-        where = f"corner.{entry.get('name', index)}."
+        name = entry.get("name")
+        where = f"corner.{name}." if isinstance(name, str) and NAME.fullmatch(name) else f"corner[{index}]."
         unknown = sorted(set(entry) - CORNER_KEYS)
         if unknown:
-            raise DesignError(f"{where}{unknown[0]}: unknown key")
+            raise DesignError(f"{where}{_shown(unknown[0])}: unknown key")
         name = _require(entry, "name", where)
-        if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+        if not isinstance(name, str) or not NAME.fullmatch(name):
             raise DesignError(f"{where}name: expected a lower-case identifier, got {name!r}")
         if name in names:
             raise DesignError(f"{where}name: {name} appears twice")

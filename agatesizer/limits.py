@@ -28,10 +28,13 @@ LIMITS = {
 # within it, so Ibias stays at or below 96 units (480 uA)
 BANK_UNITS_LIMIT = 96
 
-# These bound every array too. The largest is the bank at 3 x 96 units, about
-# 14000 um2 at the 49.5 um2 a unit of the drawn bank (2 x 20 um with ring and
-# tracks), a third of the area row. The arrays a cell are set by block.py, one
-# for the bank and three for the op-amp, and no input changes them.
+# The arrays a cell are set by block.py, one for the bank and three for the
+# op-amp, and no input changes them.
+
+# the specification's area row for the op-amp with its bank. The gate area of
+# every finger and the MIM area of Cc are a floor under the drawn area, so a
+# sized design whose floor passes it can never be drawn within the row.
+AREA_UM2 = 40000.0
 
 # corners a design file; every corner adds four sizing points and up to two
 # temperatures to sweep. The specification has seven.

@@ -9,9 +9,11 @@ whose worst row margins are largest, then the cheapest one.
 
 import math
 from dataclasses import asdict, dataclass, replace
+from pathlib import Path
 
 from . import equations, tables
-from .limits import (BANK_UNIT_CURRENT, BANK_UNITS_LIMIT, FINGER_UM, GRID_UM, LENGTH_UM,
+from .design import CORNER_KEYS, TARGETS
+from .limits import (AREA_UM2, BANK_UNIT_CURRENT, BANK_UNITS_LIMIT, CORNERS_LIMIT, FINGER_UM, GRID_UM, LENGTH_UM,
                      LIMITS, LOAD_F, SUPPLY_V, TEMPERATURE_C)
 from .tables import TableError
 
@@ -628,7 +630,9 @@ def record(design, candidate, table, evaluated):
         "design": str(design.path),
         "name": design.name,
         "conditions": {"load_f": design.load, "supply_v": list(design.supply),
-                       "temperature_c": list(design.temperature), "ibias_a": design.ibias},
+                       "temperature_c": list(design.temperature), "ibias_a": design.ibias,
+                       "targets": dict(design.targets),
+                       "corners": [asdict(corner) for corner in design.corners]},
         "bank_unit_current_a": BANK_UNIT_CURRENT,
         "m_diff": choice.m_diff,
         "m_inv": choice.m_inv,
@@ -686,27 +690,79 @@ def _even(units, where):
         raise SizedError(f"{where}units: the odd count {units} cannot be centred in its array")
 
 
+def _on_grid(value, key):
+    if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
+        raise SizedError(f"{key}: {value!r} is off the {GRID_UM * 1000:g} nm grid")
+
+
 def _dimension(group, key, where, bounds):
     value = _field(group, key, where, float)
     low, high = bounds
     if not low <= value <= high:
         raise SizedError(f"{where}{key}: {value!r} lies outside the kit model's {low:g} to {high:g} um")
-    if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
-        raise SizedError(f"{where}{key}: {value!r} is off the {GRID_UM * 1000:g} nm grid")
+    _on_grid(value, where + key)
     return value
+
+
+def _check_design_record(conditions):
+    """The targets and corners that sized.json was sized for, so that build can compare them."""
+    targets = _field(conditions, "targets", "conditions.", dict)
+    for key in TARGETS:
+        _field(targets, key, "conditions.targets.", float)
+    unknown = sorted(set(targets) - set(TARGETS))
+    if unknown:
+        raise SizedError(f"conditions.targets.{unknown[0]!r}: unknown key")
+    corners = _field(conditions, "corners", "conditions.", list)
+    if not 1 <= len(corners) <= CORNERS_LIMIT:
+        raise SizedError(f"conditions.corners: {len(corners)} corners, expected 1 to {CORNERS_LIMIT}")
+    for index, corner in enumerate(corners):
+        where = f"conditions.corners[{index}]."
+        if not isinstance(corner, dict):
+            raise SizedError(f"conditions.corners[{index}]: expected a table, got {corner!r}")
+        for key in ("name", "process", "res", "cap"):
+            _field(corner, key, where, str)
+        for key in ("vdd", "temp"):
+            _field(corner, key, where, float)
+        if set(corner) != CORNER_KEYS:
+            raise SizedError(f"{where[:-1]}: expected the keys {', '.join(sorted(CORNER_KEYS))}")
+
+
+SIZED_KEYS = {"generated", "design", "name", "conditions", "bank_unit_current_a", "m_diff", "m_inv", "groups",
+              "cc", "rc", "candidates", "rows", "unmet", "points", "single_points"}
+
+
+def _unique_keys(pairs):
+    table = {}
+    for key, value in pairs:
+        if key in table:
+            raise SizedError(f"{key}: given twice")
+        table[key] = value
+    return table
 
 
 def _read_sized(path):
     import json
+    if not Path(path).is_file():
+        reason = "no such file" if not Path(path).exists() else "not a regular file"
+        raise SizedError(f"cannot be read ({reason})")
     try:
-        with open(path) as handle:
-            sized = json.load(handle)
+        with open(path, encoding="utf-8") as handle:
+            sized = json.load(handle, object_pairs_hook=_unique_keys)
     except OSError as error:
         raise SizedError(f"cannot be read ({error.strerror})") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise SizedError(f"not a JSON file ({getattr(error, 'msg', error)})") from None
+    except json.JSONDecodeError as error:
+        raise SizedError(f"not a JSON file ({error.msg} at line {error.lineno})") from None
+    except (UnicodeDecodeError, ValueError, RecursionError) as error:
+        raise SizedError(f"not a JSON file ({type(error).__name__})") from None
     if not isinstance(sized, dict):
         raise SizedError("not a sized design (expected a JSON object)")
+    unknown = sorted(set(sized) - SIZED_KEYS)
+    if unknown:
+        raise SizedError(f"{unknown[0]!r}: unknown key")
+    unit = _field(sized, "bank_unit_current_a", "", float)
+    if unit != BANK_UNIT_CURRENT:
+        raise SizedError(f"bank_unit_current_a: {unit!r} is not the bank's {BANK_UNIT_CURRENT:g} A unit")
+    _field(sized, "name", "", str)
 
     for key in ("m_diff", "m_inv"):
         value = _field(sized, key, "", int)
@@ -726,13 +782,19 @@ def _read_sized(path):
                                       and low <= value <= high for value in pair) or pair[0] > pair[1]):
             raise SizedError(f"conditions.{key}: expected two values from {low:g} to {high:g}, lowest first, "
                              f"got {pair!r}")
+    _check_design_record(conditions)
     groups = _field(sized, "groups", "", dict)
+    unknown = sorted(set(groups) - set(GROUP_NETS))
+    if unknown:
+        raise SizedError(f"groups.{unknown[0]!r}: unknown group")
     for name in ("m8", "m7", "m5"):
         group = _field(groups, name, "groups.", dict)
         where = f"groups.{name}."
         device = _field(group, "device", where, str)
         if device != PFET:
             raise SizedError(f"{where}device: the bank is drawn from {PFET}, got {device!r}")
+        if _field(group, "array", where, str) != "bank":
+            raise SizedError(f"{where}array: {name} lies in the bank, got {group['array']!r}")
         units = _field(group, "units", where, int)
         if not 1 <= units <= BANK_UNITS_LIMIT:
             raise SizedError(f"{where}units: {units} lies outside 1 to {BANK_UNITS_LIMIT}")
@@ -768,6 +830,8 @@ def _check_core(sized, groups):
         if _field(group, "device", where, str) != device:
             raise SizedError(f"{where}device: {name} is drawn from {device}, got {group['device']!r}")
         array, gate, drain, source, body = GROUP_NETS[name]
+        if _field(group, "array", where, str) != array:
+            raise SizedError(f"{where}array: {name} lies in the {array} array, got {group['array']!r}")
         for key, net in (("gate", gate), ("drain", drain), ("source", source), ("body", body)):
             if _field(group, key, where, str) != net:
                 raise SizedError(f"{where}{key}: {name} has its {key} on {net}, got {group[key]!r}")
@@ -785,6 +849,8 @@ def _check_core(sized, groups):
                                  f"{groups[first][key]!r}, and the two share one array")
 
     cc = _field(sized, "cc", "", dict)
+    if _field(cc, "device", "cc.", str) != "cap_mim_m3_1":
+        raise SizedError(f"cc.device: Cc is drawn from cap_mim_m3_1, got {cc['device']!r}")
     units = _field(cc, "units", "cc.", int)
     low, high = LIMITS["cc_units"]
     if not low <= units <= high:
@@ -793,11 +859,14 @@ def _check_core(sized, groups):
     if not tables.MIM_SIDE_FIRST <= side <= tables.MIM_SIDE_LAST:
         raise SizedError(f"cc.unit_side_um: {side!r} lies outside the tables' {tables.MIM_SIDE_FIRST:g} to "
                          f"{tables.MIM_SIDE_LAST:g} um")
+    _on_grid(side, "cc.unit_side_um")
     for key, net in (("top", "X"), ("bottom", "OUT")):
         if _field(cc, key, "cc.", str) != net:
             raise SizedError(f"cc.{key}: Cc has its {key} plate on {net}, got {cc[key]!r}")
 
     rc = _field(sized, "rc", "", dict)
+    if _field(rc, "device", "rc.", str) != "res_xhigh_po":
+        raise SizedError(f"rc.device: Rc is drawn from res_xhigh_po, got {rc['device']!r}")
     width = _field(rc, "width_um", "rc.", float)
     if width not in RC_WIDTHS:
         raise SizedError(f"rc.width_um: {width!r} is not a kit width ({', '.join(f'{w:g}' for w in RC_WIDTHS)} um)")
@@ -805,8 +874,18 @@ def _check_core(sized, groups):
     low, high = tables.XHIGH_PO_LENGTHS[0], tables.XHIGH_PO_LENGTHS[-1]
     if not low <= length <= high:
         raise SizedError(f"rc.length_um: {length!r} lies outside the tables' {low:g} to {high:g} um")
+    _on_grid(length, "rc.length_um")
     if rc.get("ends") != ["N1", "X"]:
         raise SizedError(f"rc.ends: Rc joins N1 and X, got {rc.get('ends')!r}")
+
+    # gate and MIM area alone, a floor under the drawn area
+    area = units * side ** 2
+    for name in GROUP_NETS:
+        group = groups[name]
+        area += group["units"] * 2 * group["finger_width_um"] * group["length_um"]
+    if area > AREA_UM2:
+        raise SizedError(f"groups: the gates and Cc alone take {area:.0f} um2, over the {AREA_UM2:g} um2 of the "
+                         "area row")
 
 
 # whole flow

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and the plan was changed as each row says. A later reading of the plan found three more cases, building the bias bank found one, building the op-amp's benches found three, and a run of bad design files found five. Each row names the test or run that covers it. Where that part is not built yet, the row says so and ``signoff/pending`` holds its ``plan:`` row.
+The plan was reviewed before any design work by reviewers who had no part in it, and the plan was changed as each row says. A later reading of the plan found three more cases, building the bias bank found one, building the op-amp's benches found three, and runs of bad design files found six. Each row names the test or run that covers it. Where that part is not built yet, the row says so and ``signoff/pending`` holds its ``plan:`` row.
 
 Review of the plan
 ------------------
@@ -152,17 +152,17 @@ Malformed design files were run through ``agatesizer build`` as a new user would
    * - I1
      - A count that no drawing can take reached the tiler (``ibias = "10 A"`` is two million bank units), and a design could list any number of corners, each of which adds sizing points and table sweeps.
      - hangs the tool
-     - Ibias may be at most 96 bank units (480 µA), the limit of a bank group, and a design at most 16 corners. In sized.json every group is held to its array's unit limit and to an even count, and the bank's three groups to one length and finger width.
+     - Ibias may be at most 96 bank units (480 µA), the limit of a bank group, and a design at most 16 corners. In sized.json every group is held to its array's unit limit and to an even count, the bank's three groups to one length and finger width, and the gate area of every finger with Cc's MIM area to the 40000 µm² area row, which they can only fall below when drawn.
      - ``tests/test_design_limits.py`` and ``tests/test_cli.py``, with the cases just past and just inside each limit in ``tests/cases/design_limits.toml`` and ``tests/cases/sized_limits.toml``.
    * - I2
      - Values outside what the quantity can physically take were accepted (``load = "1e999 pF"``, ``dc_gain = "-66 dB"``), and a length in the wrong unit reached klayout as a traceback.
      - wrong output
-     - Load from 0.1 pF to 1 nF, supply above 0 and up to the tables' 4 V, temperatures within the kit's −40 to 125 °C, targets above zero, phase margin below 90°, swing and both offsets below the lower supply. Lengths and finger widths in sized.json lie within the kit model's bins (L 0.5 to 100 µm, W 0.42 to 100 µm) and on the 5 nm grid. A supply that the first cut cannot bias is named as ``supply`` with the point.
+     - Load from 0.1 pF to 1 nF, supply above 0 and up to the tables' 4 V, temperatures within the kit's −40 to 125 °C, targets above zero, phase margin below 90°, swing and both offsets below the lower supply. Lengths and finger widths in sized.json lie within the kit model's bins (L 0.5 to 100 µm, W 0.42 to 100 µm), and they, Cc's side and Rc's length lie on the 5 nm grid. A supply that the first cut cannot bias is named as ``supply`` with the point.
      - The same tests, and ``test_garbled_value_names_its_key``, which puts nine kinds of wrong value into every line of the default design.
    * - I3
-     - ``agatesizer build`` drew whatever sized.json held, even when the design file asked for another load, supply, temperature range or Ibias.
+     - ``agatesizer build`` drew whatever sized.json held, even when the design file asked for another name, load, supply, temperature range, Ibias, target or corner list.
      - wrong output
-     - ``build`` refuses a sized.json whose recorded conditions differ from the design file's and asks for ``agatesizer size``.
+     - sized.json records the design's targets and corners beside its conditions, and ``build`` refuses a sized.json that differs from the design file in any of them and asks for ``agatesizer size``.
      - ``test_build_refuses_a_sized_design_of_other_conditions`` in ``tests/test_design_limits.py``.
    * - I4
      - A TOML error named the file twice, and a sized.json error was prefixed with the design file instead of its own.
@@ -174,6 +174,11 @@ Malformed design files were run through ``agatesizer build`` as a new user would
      - blocks CI
      - Every such test calls ``pytest.fail`` with the missing tool named.
      - ``tests/test_missing_tools.py`` runs one mirror bench test and one loop bench test without ngspice on PATH and without PDK_ROOT, and expects each to fail.
+   * - I6
+     - A probe of 177 further bad inputs found 29 that broke the rule. A newline inside a value, a key or a corner name split the message over two lines, a 300-letter name ended in a traceback from the output folder, a FIFO in place of the design file hung the reader, a 5000-digit number or lists nested 100000 deep in sized.json ended in a traceback, a non-ASCII digit was read as a number, and sized.json keys given twice, unknown groups and keys, and wrong devices, arrays and bank unit were taken without a word.
+     - hangs the tool or wrong output
+     - Values are echoed quoted, keys that are not plain words are quoted, names are at most 64 characters, only regular files are read, quantities take ASCII digits only, and the JSON reader refuses repeated keys, unknown keys and groups, and catches every parse error. sized.json's devices, arrays and bank unit are checked. A byte-order mark is read past, and ``--jobs`` below 1 names the option.
+     - The cases added to ``tests/cases/design_limits.toml`` and ``tests/cases/sized_limits.toml``, ``tests/cases/sized_key_twice.json``, and the FIFO, byte-order mark, ``--jobs`` and unreadable sized.json tests in ``tests/test_design.py`` and ``tests/test_cli.py``. A gain target past what the block can reach (``1000 dB``) is still sized, and the row is reported unmet with its best figure, as every unreachable row is.
 
 Review of the changes made while building the bias bank
 -------------------------------------------------------

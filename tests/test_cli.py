@@ -32,6 +32,7 @@ def test_builds_from_sized_design(tmp_path):
     ("sized_units_text", "groups.m7.units"),
     ("sized_m8_odd", "groups"),
     ("sized_garbled", "sized_garbled.json"),
+    ("sized_key_twice", "m_diff: given twice"),
     ("sized_absent", "sized_absent.json"),
 ])
 def test_bad_sized_design_writes_nothing(tmp_path, case, key):
@@ -60,7 +61,7 @@ def _sized_variant(tmp_path, edits):
         table = sized
         *path, last = dotted.split(".")
         for key in path:
-            table = table[key]
+            table = table[int(key)] if isinstance(table, list) else table[key]
         table[last] = value
     path = tmp_path / "sized_variant.json"
     path.write_text(json.dumps(sized))
@@ -103,3 +104,21 @@ def test_sized_just_inside_the_limit_builds(tmp_path, case):
 
     assert result.returncode == 0, result.stderr
     assert (out / "miller" / "miller_opamp.spice").is_file()
+
+
+@pytest.mark.parametrize("text, reason", [
+    ('{"m_diff": ' + "7" * 5000 + "}", "ValueError"),
+    ('{"x": ' + "[" * 100000 + "]" * 100000 + "}", "RecursionError"),
+    ("[1, 2]", "expected a JSON object"),
+    ("NaN", "expected a JSON object"),
+])
+def test_unreadable_sized_design_writes_nothing(tmp_path, text, reason):
+    path = tmp_path / "sized.json"
+    path.write_text(text)
+    out = tmp_path / "out"
+    result = _build(str(path), out)
+
+    assert result.returncode == 2
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert result.stderr.startswith(f"agatesizer: {path}: ") and reason in result.stderr
+    assert not out.exists()

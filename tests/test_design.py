@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 
@@ -12,6 +13,7 @@ CASES = [
     ("design_load_no_unit", "load"),
     ("design_load_infinite", "load"),
     ("design_garbled", "not a TOML file"),
+    ("design_not_utf8", "not a TOML file"),
     ("design_unknown_target", "targets.bandwidth"),
     ("design_offset_systematic_missing", "targets.offset_systematic"),
     ("design_phase_margin_90", "targets.phase_margin"),
@@ -82,4 +84,32 @@ def test_command_names_a_garbled_file_once(tmp_path):
 
     assert result.returncode == 2
     assert result.stderr.count("design_garbled.toml") == 1
+    assert not any(tmp_path.iterdir())
+
+
+def test_byte_order_mark_is_read(tmp_path):
+    path = tmp_path / "miller.toml"
+    path.write_bytes(b"\xef\xbb\xbf" + open("designs/miller.toml", "rb").read())
+
+    assert design.load(path).name == "miller"
+
+
+def test_fifo_is_refused_without_reading(tmp_path):
+    # a FIFO with no writer would block any reader
+    path = tmp_path / "design.toml"
+    os.mkfifo(path)
+    result = _size(path, tmp_path / "out")
+
+    assert result.returncode == 2
+    assert result.stderr == f"agatesizer: {path}: cannot be read (not a regular file)\n"
+    assert not (tmp_path / "out").exists()
+
+
+def test_jobs_below_one_names_the_option(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "agatesizer.cli", "size", "designs/miller.toml", "--jobs", "0",
+                             "--out", str(tmp_path / "build"), "--tables", str(tmp_path / "tables")],
+                            capture_output=True, text=True)
+
+    assert result.returncode == 2
+    assert result.stderr == "agatesizer: --jobs: 0 is not a positive whole number\n"
     assert not any(tmp_path.iterdir())

@@ -2,6 +2,7 @@ import json
 import subprocess
 import sys
 import tomllib
+from dataclasses import asdict
 
 import pytest
 
@@ -36,8 +37,10 @@ def _run(*args):
 def _matched_sized(tmp_path, spec):
     """sized_bank.json with the conditions and bank of the design file, as `agatesizer size` would record them."""
     sized = json.loads(open(SIZED).read())
+    sized["name"] = spec.name
     sized["conditions"].update(load_f=spec.load, ibias_a=spec.ibias, supply_v=list(spec.supply),
-                               temperature_c=list(spec.temperature))
+                               temperature_c=list(spec.temperature), targets=dict(spec.targets),
+                               corners=[asdict(corner) for corner in spec.corners])
     groups = sized["groups"]
     groups["m8"]["units"] = round(spec.ibias / BANK_UNIT_CURRENT)
     if groups["m8"]["units"] * max(sized["m_diff"], sized["m_inv"]) > BANK_UNITS_LIMIT:
@@ -76,20 +79,28 @@ def test_just_inside_the_limit_builds(tmp_path, case):
     result = _run("build", path, "--out", out, "--sized", _matched_sized(tmp_path, spec))
 
     assert result.returncode == 0, result.stderr
-    assert (out / "miller" / "bias_bank.gds").is_file()
-    assert (out / "miller" / "miller_opamp.spice").is_file()
+    assert (out / spec.name / "bias_bank.gds").is_file()
+    assert (out / spec.name / "miller_opamp.spice").is_file()
 
 
 def test_every_limit_has_a_case_just_inside():
     # the open lower bounds of supply and load sign, and the garbled files, have none
     keys = {case["key"] for case in CASES if "inside" in case}
-    assert {"ibias", "corner", "load", "supply[1]", "temperature[0]", "targets.dc_gain", "targets.phase_margin",
+    assert {"name", "ibias", "corner", "load", "supply[1]", "temperature[0]", "targets.dc_gain", "targets.phase_margin",
             "targets.swing", "targets.gbw", "targets.quiescent_current", "targets.offset_sigma",
             "targets.offset_systematic"} <= keys
 
 
 OTHER_CONDITIONS = [
     ("load", {"load_f": 6e-12}, {}),
+    ("targets.gbw", {"targets": {**design.load(DEFAULT).targets, "gbw": 6e6}}, {}),
+    ("corner.ff", {"corners": [asdict(corner) for corner in design.load(DEFAULT).corners[:2]]
+                   + [dict(asdict(design.load(DEFAULT).corners[2]), temp=27.0)]
+                   + [asdict(corner) for corner in design.load(DEFAULT).corners[3:]]}, {}),
+    ("corner.ff_rc_high", {"corners": [asdict(corner) for corner in design.load(DEFAULT).corners[:-1]]}, {}),
+    ("corner", {"corners": [asdict(corner) for corner in design.load(DEFAULT).corners]
+                + [dict(asdict(design.load(DEFAULT).corners[0]), name="extra")]}, {}),
+    ("name", {}, {}),
     ("ibias", {"ibias_a": 2e-5}, {"m8": 4, "m7": 12, "m5": 32}),
     ("supply", {"supply_v": [2.97, 3.6]}, {}),
     ("temperature", {"temperature_c": [-30.0, 125.0]}, {}),
@@ -100,6 +111,8 @@ OTHER_CONDITIONS = [
 def test_build_refuses_a_sized_design_of_other_conditions(tmp_path, key, conditions, units):
     sized = json.loads(open(SIZED).read())
     sized["conditions"].update(conditions)
+    if key == "name":
+        sized["name"] = "miller_20pf"
     for name, count in units.items():
         sized["groups"][name]["units"] = count
     path = tmp_path / "sized.json"

@@ -132,3 +132,26 @@ past = [['[targets]', 'targets = "fast"'], ['gbw = "5 MHz"', ''], ['phase_margin
 [[case]]
 key = "first_cut"
 past = [['ibias = "10 uA"', "ibias = \"10 uA\"\nfirst_cut = { m_inv = 100000 }"]]
+
+# text that would break the one-line message or the output folder
+
+[[case]]
+key = "load"
+past = [['load = "5 pF"', 'load = "0 pF\n"']]
+
+[[case]]
+key = "load"
+past = [['load = "5 pF"', 'load = "٥ pF"']]
+
+[[case]]
+key = "'vdd\\nmax'"
+past = [['ibias = "10 uA"', "ibias = \"10 uA\"\n\"vdd\\nmax\" = 1"]]
+
+[[case]]
+key = "corner[0].name"
+past = [['name = "tt"', 'name = "t\nt"']]
+
+[[case]]
+key = "name"
+past = [['name = "miller"', 'name = "mmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmm"']]
+inside = [['name = "miller"', 'name = "mmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmmm"']]

@@ -48,7 +48,7 @@ inside = [["groups.m8.length_um", 0.505], ["groups.m7.length_um", 0.505], ["grou
 [[case]]
 key = "groups.m1.length_um"
 past = [["groups.m1.length_um", 100.005], ["groups.m2.length_um", 100.005]]
-inside = [["groups.m1.length_um", 100.0], ["groups.m2.length_um", 100.0]]
+inside = [["groups.m1.length_um", 100.0], ["groups.m2.length_um", 100.0], ["groups.m1.units", 2], ["groups.m2.units", 2]]
 
 [[case]]
 key = "groups.m1.finger_width_um"
@@ -71,7 +71,28 @@ past = [["groups.m2.length_um", 2.0]]
 [[case]]
 key = "cc.unit_side_um"
 past = [["cc.unit_side_um", 40.01]]
-inside = [["cc.unit_side_um", 40.0]]
+inside = [["cc.unit_side_um", 40.0], ["cc.units", 20]]
+
+[[case]]
+key = "cc.unit_side_um"
+past = [["cc.unit_side_um", 8.0013]]
+inside = [["cc.unit_side_um", 8.005]]
+
+[[case]]
+key = "rc.length_um"
+past = [["rc.length_um", 2.7013]]
+inside = [["rc.length_um", 2.705]]
+
+# area: the gates (1560 um2 here) and Cc alone within the 40000 um2 row
+
+[[case]]
+key = "groups"
+past = [["cc.unit_side_um", 10.0], ["cc.units", 385]]
+inside = [["cc.unit_side_um", 10.0], ["cc.units", 384]]
+
+[[case]]
+key = "groups"
+past = [["groups.m8.length_um", 100.0], ["groups.m7.length_um", 100.0], ["groups.m5.length_um", 100.0]]
 
 [[case]]
 key = "rc.length_um"
@@ -137,3 +158,45 @@ past = [["conditions.ibias_a", 2e-5]]
 [[case]]
 key = "conditions"
 past = [["conditions", "tt"]]
+
+[[case]]
+key = "conditions.targets.gbw"
+past = [["conditions.targets.gbw", "5 MHz"]]
+
+[[case]]
+key = "conditions.corners"
+past = [["conditions.corners", []]]
+
+[[case]]
+key = "conditions.corners[0].vdd"
+past = [["conditions.corners.0.vdd", "3.3 V"]]
+
+# devices, arrays and keys that the writers would not read
+
+[[case]]
+key = "cc.device"
+past = [["cc.device", "res_xhigh_po"]]
+
+[[case]]
+key = "rc.device"
+past = [["rc.device", "cap_mim_m3_1"]]
+
+[[case]]
+key = "groups.m3.array"
+past = [["groups.m3.array", "pair"]]
+
+[[case]]
+key = "groups.'m9'"
+past = [["groups.m9", {device = "pfet_g5v0d10v5"}]]
+
+[[case]]
+key = "'m_dif'"
+past = [["m_dif", 3]]
+
+[[case]]
+key = "bank_unit_current_a"
+past = [["bank_unit_current_a", 1e-6]]
+
+[[case]]
+key = "name"
+past = [["name", 7]]

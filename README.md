@@ -15,7 +15,7 @@ make test   # installs, sizes, builds and runs the tests
 
 `make size` alone runs `agatesizer size designs/miller.toml`, which prints the predicted figures at every point with the worst of each row marked, and names any row that the equations cannot meet with its best predicted figure. `DESIGN=designs/miller_20pf.toml make size` sizes another design into `build/miller_20pf/`. The first run sweeps the device tables into `build/tables/` (39 ngspice runs, about 35 s of CPU time), and later runs reuse them until the kit's model files change.
 
-A design file is checked before anything is swept or drawn. A missing key, a value in the wrong unit or outside what the block can take stops the tool with exit status 2 and one line that names the key, and nothing is written. `agatesizer/limits.py` gives every count and range with its reason, and `agatesizer build` also refuses a `sized.json` that was sized for another load, supply, temperature range or Ibias than the design file asks for.
+A design file is checked before anything is swept or drawn. A missing key, a value in the wrong unit or outside what the block can take stops the tool with exit status 2 and one line that names the key, and nothing is written. `agatesizer/limits.py` gives every count and range with its reason, and `agatesizer build` also refuses a `sized.json` that was sized from another design file, one that differs in name, load, supply, temperatures, Ibias, targets or corners.
 
 Both expect the EDA tools of the SKY130 machine image on `PATH` (ngspice, Magic, Netgen, KLayout) and the kit under `$PDK_ROOT`. The Python packages (klayout, numpy, sympy and pytest, pinned in `pyproject.toml`) come from PyPI, which serves every package the requirements name. `doc/sizing.md` explains the sizing with the default design as its example, `doc/bias_bank.md` describes the first block, `doc/schematic_results.md` gives the op-amp's figures on the schematic, `doc/predict.md` says how the predict bench takes its figures and `doc/design_review.rst` keeps the design review. Test cases that fail and stay in are listed in `tests/misses.md`.
 
