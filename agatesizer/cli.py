@@ -20,6 +20,7 @@ def _write_atomic(path, text):
 
 def size(design_path, out_root, tables_folder, jobs=None, report=print):
     spec = design.load(design_path)
+    _check_outputs(Path(out_root) / spec.name, ("sized.json", "sized.json.part"))
     sizing.precheck(spec)
     library = tables.ensure(spec.temperatures, folder=tables_folder, jobs=jobs)
     result = sizing.size(spec, library)
@@ -54,26 +55,34 @@ def _same_conditions(spec, sized, sized_path):
     for key, value in spec.targets.items():
         if not _close(recorded["targets"][key], value, value):
             raise design.DesignError(f"targets.{key}: {value:g} is not the {recorded['targets'][key]:g} {again}")
-    corners = [asdict(corner) for corner in spec.corners]
-    for index, (have, want) in enumerate(zip(recorded["corners"] + [None] * len(corners), corners)):
-        same = have is not None and all(
-            _close(have[key], want[key], 1.0) if key in ("vdd", "temp") else have[key] == want[key] for key in want)
-        if not same:
-            raise design.DesignError(f"corner.{want['name']}: differs from corner {index + 1} {again}")
-    if len(recorded["corners"]) != len(corners):
-        raise design.DesignError(f"corner: {len(corners)} corners are not the {len(recorded['corners'])} {again}")
+    recorded_corners = {corner["name"]: corner for corner in recorded["corners"]}
+    for corner in spec.corners:
+        want, have = asdict(corner), recorded_corners.get(corner.name)
+        if have is None:
+            raise design.DesignError(f"corner.{corner.name}: is not among the corners {again}")
+        if not all(_close(have[key], want[key], 1.0) if key in ("vdd", "temp") else have[key] == want[key]
+                   for key in want):
+            raise design.DesignError(f"corner.{corner.name}: differs from the corner of that name {again}")
+    extra = sorted(set(recorded_corners) - {corner.name for corner in spec.corners})
+    if extra:
+        raise design.DesignError(f"corner: {extra[0]} is among the corners {again}, and not in the design file")
 
 
 def _close(have, want, scale):
     return abs(have - want) <= 1e-6 * max(abs(want), scale)
 
 
+OUTPUTS = ("bias_bank.gds", "placement.json", "bias_bank.spice", "miller_opamp.spice", "miller_opamp.params",
+           "bias_bank.params")
+
+
 def build(design_path, out_root, sized_path=None):
     spec = design.load(design_path)
     out = Path(out_root) / spec.name
-    sized_path = Path(sized_path) if sized_path else out / "sized.json"
+    sized_path = Path(sized_path) if sized_path is not None else out / "sized.json"
     sized = sizing.load_sized(sized_path)
     _same_conditions(spec, sized, sized_path)
+    _check_outputs(out, OUTPUTS)
     bank = block.bias_bank(sized)
 
     # draw first, so that a pattern that cannot be drawn stops before anything is written
@@ -96,8 +105,49 @@ def build(design_path, out_root, sized_path=None):
     return out
 
 
+class UsageError(Exception):
+    """A command-line option that cannot be used; the message names the option."""
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        # one line, as every other refusal
+        self.exit(2, f"agatesizer: {message}\n")
+
+
+def _check_paths(args):
+    """Refuse empty paths, control characters, and outputs that are folders or files of the wrong kind."""
+    for option in ("design", "limits", "out", "sized", "tables"):
+        value = getattr(args, option, None)
+        name = option if option in ("design", "limits") else f"--{option}"
+        if value is None:
+            continue
+        if value == "":
+            raise UsageError(f"{name}: the path is empty")
+        if any(ord(character) < 32 or ord(character) == 127 for character in value):
+            raise UsageError(f"{name}: {value!r} holds a control character")
+    for option in ("out", "tables"):
+        value = getattr(args, option, None)
+        if value is None:
+            continue
+        for folder in (Path(value), *Path(value).parents):
+            if folder.exists():
+                if not folder.is_dir():
+                    raise UsageError(f"--{option}: {folder} is not a folder")
+                break
+
+
+def _check_outputs(out, names):
+    if out.exists() and not out.is_dir():
+        raise UsageError(f"--out: {out} exists and is not a folder")
+    for name in names:
+        path = out / name
+        if path.exists() and not path.is_file():
+            raise UsageError(f"--out: {path} exists and is not a file")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="agatesizer")
+    parser = _Parser(prog="agatesizer")
     commands = parser.add_subparsers(dest="command", required=True)
     size_parser = commands.add_parser("size", help="size a design file from the device tables into sized.json")
     size_parser.add_argument("design")
@@ -114,8 +164,12 @@ def main(argv=None):
     conditions_parser.add_argument("design")
     conditions_parser.add_argument("limits")
     args = parser.parse_args(argv)
-    if getattr(args, "jobs", None) is not None and args.jobs < 1:
-        print(f"agatesizer: --jobs: {args.jobs} is not a positive whole number", file=sys.stderr)
+    try:
+        if getattr(args, "jobs", None) is not None and args.jobs < 1:
+            raise UsageError(f"--jobs: {args.jobs} is not a positive whole number")
+        _check_paths(args)
+    except UsageError as error:
+        print(f"agatesizer: {error}", file=sys.stderr)
         return 2
     try:
         if args.command == "conditions":
@@ -132,11 +186,14 @@ def main(argv=None):
             print(f"agatesizer: wrote {path}")
             return 0
         out = build(args.design, args.out, args.sized)
-    except sizing.SizedError as error:
+    except (sizing.SizedError, conditions.ConditionsError, UsageError) as error:
         print(f"agatesizer: {error}", file=sys.stderr)
         return 2
-    except (design.DesignError, conditions.ConditionsError, sizing.SizingError, tables.TableError) as error:
+    except (design.DesignError, sizing.SizingError, tables.TableError) as error:
         print(f"agatesizer: {args.design}: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"agatesizer: {error.filename}: cannot be written ({error.strerror})", file=sys.stderr)
         return 2
     print(f"agatesizer: wrote {out}")
     return 0

@@ -23,11 +23,15 @@ def _values(at, key):
 
 def _specification(path):
     path = Path(path)
+    if not path.is_file():
+        raise ConditionsError(f"{path}: cannot be read ({'no such file' if not path.exists() else 'not a regular file'})")
     try:
         text = path.read_text()
         table = tomllib.loads(text)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ConditionsError(f"{path}: cannot be read ({error})") from None
+    except OSError as error:
+        raise ConditionsError(f"{path}: cannot be read ({error.strerror})") from None
+    except (UnicodeDecodeError, ValueError, RecursionError) as error:
+        raise ConditionsError(f"{path}: not a TOML file ({type(error).__name__})") from None
 
     loads = {float(value) * 1e-12 for value in LOAD.findall(text)}
     if len(loads) != 1:
@@ -35,17 +39,28 @@ def _specification(path):
         raise ConditionsError(f"{path}: expected one load written as 'CL = N pF', found {found}")
 
     supplies, temperatures = set(), set()
-    for row in table.get("spec", []):
+    rows = table.get("spec", [])
+    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+        raise ConditionsError(f"{path}: spec: expected [[spec]] tables")
+    for row in rows:
         if row.get("stretch"):
             continue
         at = row.get("at", {})
-        supplies.update(_values(at, "vdd"))
-        temperatures.update(_values(at, "temp"))
+        if not isinstance(at, dict):
+            raise ConditionsError(f"{path}: spec.{row.get('name', '?')}.at: expected a table")
+        for key, found in (("vdd", supplies), ("temp", temperatures)):
+            values = _values(at, key)
+            if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in values):
+                raise ConditionsError(f"{path}: spec.{row.get('name', '?')}.at.{key}: expected numbers")
+            found.update(values)
     if not supplies or not temperatures:
         raise ConditionsError(f"{path}: no binding row gives its supply and temperature points")
 
     corners = {}
-    for entry in table.get("corner", []):
+    entries = table.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise ConditionsError(f"{path}: corner: expected [[corner]] tables")
+    for entry in entries:
         try:
             corners[entry["name"]] = (entry["process"], entry.get("res", "nom"), entry.get("cap", "nom"),
                                       float(entry["vdd"]), float(entry["temp"]))

@@ -78,7 +78,7 @@ PASSIVE_CORNERS = ("low", "nom", "high")
 CORNER_KEYS = {"name", "process", "res", "cap", "vdd", "temp"}
 
 
-def _shown(key):
+def shown_key(key):
     """A key as typed, quoted when it holds anything but letters, digits and underscores."""
     return key if re.fullmatch(r"\w+", key, re.ASCII) else repr(key)
 
@@ -141,11 +141,11 @@ def load(path):
                for key, unit in TARGETS.items()}
     unknown = sorted(set(targets_table) - set(TARGETS))
     if unknown:
-        raise DesignError(f"targets.{_shown(unknown[0])}: unknown key")
+        raise DesignError(f"targets.{shown_key(unknown[0])}: unknown key")
 
     unknown = sorted(set(table) - {"name", "load", "supply", "temperature", "ibias", "targets", "corner"})
     if unknown:
-        raise DesignError(f"{_shown(unknown[0])}: unknown key")
+        raise DesignError(f"{shown_key(unknown[0])}: unknown key")
 
     design = Design(
         name=name,
@@ -207,7 +207,7 @@ def _corners(table):
         where = f"corner.{name}." if isinstance(name, str) and NAME.fullmatch(name) else f"corner[{index}]."
         unknown = sorted(set(entry) - CORNER_KEYS)
         if unknown:
-            raise DesignError(f"{where}{_shown(unknown[0])}: unknown key")
+            raise DesignError(f"{where}{shown_key(unknown[0])}: unknown key")
         name = _require(entry, "name", where)
         if not isinstance(name, str) or not NAME.fullmatch(name):
             raise DesignError(f"{where}name: expected a lower-case identifier, got {name!r}")

@@ -12,7 +12,7 @@ from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 from . import equations, tables
-from .design import CORNER_KEYS, TARGETS
+from .design import CORNER_KEYS, NAME, TARGETS, shown_key
 from .limits import (AREA_UM2, BANK_UNIT_CURRENT, BANK_UNITS_LIMIT, CORNERS_LIMIT, FINGER_UM, GRID_UM, LENGTH_UM,
                      LIMITS, LOAD_F, SUPPLY_V, TEMPERATURE_C)
 from .tables import TableError
@@ -664,14 +664,33 @@ def _field(table, key, where, kind):
         raise SizedError(f"{where}{key}: missing")
     value = table[key]
     if kind is int and (not isinstance(value, int) or isinstance(value, bool)):
-        raise SizedError(f"{where}{key}: expected a whole number, got {value!r}")
-    if kind is float and (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)):
-        raise SizedError(f"{where}{key}: expected a finite number, got {value!r}")
+        raise SizedError(f"{where}{key}: expected a whole number, got {_short(value)}")
+    if kind is float and (isinstance(value, bool) or not isinstance(value, (int, float)) or not _finite(value)):
+        raise SizedError(f"{where}{key}: expected a finite number, got {_short(value)}")
     if kind is str and not isinstance(value, str):
-        raise SizedError(f"{where}{key}: expected a name, got {value!r}")
+        raise SizedError(f"{where}{key}: expected a name, got {_short(value)}")
     if kind in (dict, list) and not isinstance(value, kind):
-        raise SizedError(f"{where}{key}: expected a {'table' if kind is dict else 'list'}, got {value!r}")
+        raise SizedError(f"{where}{key}: expected a {'table' if kind is dict else 'list'}, got {_short(value)}")
     return value
+
+
+def _finite(value):
+    try:
+        return math.isfinite(value)
+    except OverflowError:
+        return False
+
+
+def _short(value):
+    """A value for a one-line message, cut to 60 characters."""
+    text = repr(value)
+    return text if len(text) <= 60 else text[:57] + "..."
+
+
+def _known(table, keys, where):
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise SizedError(f"{where}{shown_key(unknown[0])}: unknown key")
 
 
 def load_sized(path):
@@ -683,6 +702,16 @@ def load_sized(path):
         return _read_sized(path)
     except SizedError as error:
         raise SizedError(f"{path}: {error}") from None
+
+
+GROUP_KEYS = ("device", "array", "length_um", "finger_width_um", "units", "gate", "drain", "source", "body")
+
+
+def _nets(group, name, where):
+    array, gate, drain, source, body = GROUP_NETS[name]
+    for key, net in (("array", array), ("gate", gate), ("drain", drain), ("source", source), ("body", body)):
+        if _field(group, key, where, str) != net:
+            raise SizedError(f"{where}{key}: {name} has {net} as its {key}, got {_short(group[key])}")
 
 
 def _even(units, where):
@@ -711,7 +740,7 @@ def _check_design_record(conditions):
         _field(targets, key, "conditions.targets.", float)
     unknown = sorted(set(targets) - set(TARGETS))
     if unknown:
-        raise SizedError(f"conditions.targets.{unknown[0]!r}: unknown key")
+        raise SizedError(f"conditions.targets.{shown_key(unknown[0])}: unknown key")
     corners = _field(conditions, "corners", "conditions.", list)
     if not 1 <= len(corners) <= CORNERS_LIMIT:
         raise SizedError(f"conditions.corners: {len(corners)} corners, expected 1 to {CORNERS_LIMIT}")
@@ -725,6 +754,9 @@ def _check_design_record(conditions):
             _field(corner, key, where, float)
         if set(corner) != CORNER_KEYS:
             raise SizedError(f"{where[:-1]}: expected the keys {', '.join(sorted(CORNER_KEYS))}")
+    names = [corner["name"] for corner in corners]
+    if len(set(names)) != len(names):
+        raise SizedError("conditions.corners: a corner name appears twice")
 
 
 SIZED_KEYS = {"generated", "design", "name", "conditions", "bank_unit_current_a", "m_diff", "m_inv", "groups",
@@ -735,7 +767,7 @@ def _unique_keys(pairs):
     table = {}
     for key, value in pairs:
         if key in table:
-            raise SizedError(f"{key}: given twice")
+            raise SizedError(f"{shown_key(key)}: given twice")
         table[key] = value
     return table
 
@@ -758,11 +790,16 @@ def _read_sized(path):
         raise SizedError("not a sized design (expected a JSON object)")
     unknown = sorted(set(sized) - SIZED_KEYS)
     if unknown:
-        raise SizedError(f"{unknown[0]!r}: unknown key")
+        raise SizedError(f"{shown_key(unknown[0])}: unknown key")
+    for key, kind in (("generated", str), ("design", str), ("candidates", int), ("rows", dict), ("unmet", list),
+                      ("points", list), ("single_points", list)):
+        if key in sized:
+            _field(sized, key, "", kind)
     unit = _field(sized, "bank_unit_current_a", "", float)
     if unit != BANK_UNIT_CURRENT:
         raise SizedError(f"bank_unit_current_a: {unit!r} is not the bank's {BANK_UNIT_CURRENT:g} A unit")
-    _field(sized, "name", "", str)
+    if not NAME.fullmatch(_field(sized, "name", "", str)):
+        raise SizedError(f"name: expected a lower-case identifier of at most 64 characters, got {_short(sized['name'])}")
 
     for key in ("m_diff", "m_inv"):
         value = _field(sized, key, "", int)
@@ -770,6 +807,7 @@ def _read_sized(path):
         if not low <= value <= high:
             raise SizedError(f"{key}: {value} lies outside {low} to {high}")
     conditions = _field(sized, "conditions", "", dict)
+    _known(conditions, ("load_f", "supply_v", "temperature_c", "ibias_a", "targets", "corners"), "conditions.")
     for key in ("ibias_a", "load_f"):
         if not _field(conditions, key, "conditions.", float) > 0:
             raise SizedError(f"conditions.{key}: must be positive, got {conditions[key]!r}")
@@ -786,15 +824,15 @@ def _read_sized(path):
     groups = _field(sized, "groups", "", dict)
     unknown = sorted(set(groups) - set(GROUP_NETS))
     if unknown:
-        raise SizedError(f"groups.{unknown[0]!r}: unknown group")
+        raise SizedError(f"groups.{shown_key(unknown[0])}: unknown group")
     for name in ("m8", "m7", "m5"):
         group = _field(groups, name, "groups.", dict)
         where = f"groups.{name}."
         device = _field(group, "device", where, str)
         if device != PFET:
             raise SizedError(f"{where}device: the bank is drawn from {PFET}, got {device!r}")
-        if _field(group, "array", where, str) != "bank":
-            raise SizedError(f"{where}array: {name} lies in the bank, got {group['array']!r}")
+        _known(group, GROUP_KEYS, where)
+        _nets(group, name, where)
         units = _field(group, "units", where, int)
         if not 1 <= units <= BANK_UNITS_LIMIT:
             raise SizedError(f"{where}units: {units} lies outside 1 to {BANK_UNITS_LIMIT}")
@@ -829,12 +867,9 @@ def _check_core(sized, groups):
         where = f"groups.{name}."
         if _field(group, "device", where, str) != device:
             raise SizedError(f"{where}device: {name} is drawn from {device}, got {group['device']!r}")
-        array, gate, drain, source, body = GROUP_NETS[name]
-        if _field(group, "array", where, str) != array:
-            raise SizedError(f"{where}array: {name} lies in the {array} array, got {group['array']!r}")
-        for key, net in (("gate", gate), ("drain", drain), ("source", source), ("body", body)):
-            if _field(group, key, where, str) != net:
-                raise SizedError(f"{where}{key}: {name} has its {key} on {net}, got {group[key]!r}")
+        _known(group, GROUP_KEYS, where)
+        array = GROUP_NETS[name][0]
+        _nets(group, name, where)
         units = _field(group, "units", where, int)
         low, high = LIMITS[f"{array}_units"]
         if not low <= units <= high:
@@ -849,6 +884,7 @@ def _check_core(sized, groups):
                                  f"{groups[first][key]!r}, and the two share one array")
 
     cc = _field(sized, "cc", "", dict)
+    _known(cc, ("device", "unit_side_um", "units", "top", "bottom", "nominal_f", "phase_margin_target_deg"), "cc.")
     if _field(cc, "device", "cc.", str) != "cap_mim_m3_1":
         raise SizedError(f"cc.device: Cc is drawn from cap_mim_m3_1, got {cc['device']!r}")
     units = _field(cc, "units", "cc.", int)
@@ -865,6 +901,7 @@ def _check_core(sized, groups):
             raise SizedError(f"cc.{key}: Cc has its {key} plate on {net}, got {cc[key]!r}")
 
     rc = _field(sized, "rc", "", dict)
+    _known(rc, ("device", "width_um", "length_um", "ends", "nominal_ohm", "sized_at"), "rc.")
     if _field(rc, "device", "rc.", str) != "res_xhigh_po":
         raise SizedError(f"rc.device: Rc is drawn from res_xhigh_po, got {rc['device']!r}")
     width = _field(rc, "width_um", "rc.", float)
@@ -879,13 +916,15 @@ def _check_core(sized, groups):
         raise SizedError(f"rc.ends: Rc joins N1 and X, got {rc.get('ends')!r}")
 
     # gate and MIM area alone, a floor under the drawn area
-    area = units * side ** 2
+    parts = {"cc.units": units * side ** 2}
     for name in GROUP_NETS:
         group = groups[name]
-        area += group["units"] * 2 * group["finger_width_um"] * group["length_um"]
+        parts[f"groups.{name}.units"] = group["units"] * 2 * group["finger_width_um"] * group["length_um"]
+    area = sum(parts.values())
     if area > AREA_UM2:
-        raise SizedError(f"groups: the gates and Cc alone take {area:.0f} um2, over the {AREA_UM2:g} um2 of the "
-                         "area row")
+        largest = max(parts, key=parts.get)
+        raise SizedError(f"{largest}: the gates and Cc alone take {area:.0f} um2, {parts[largest]:.0f} of it here, "
+                         f"over the {AREA_UM2:g} um2 of the area row")
 
 
 # whole flow

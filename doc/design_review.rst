@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and the plan was changed as each row says. A later reading of the plan found three more cases, building the bias bank found one, building the op-amp's benches found three, and runs of bad design files found six. Each row names the test or run that covers it. Where that part is not built yet, the row says so and ``signoff/pending`` holds its ``plan:`` row.
+The plan was reviewed before any design work by reviewers who had no part in it, and the plan was changed as each row says. A later reading of the plan found three more cases, building the bias bank found one, building the op-amp's benches found three, and two probes of bad design files found seven. Each row names the test or run that covers it. Where that part is not built yet, the row says so and ``signoff/pending`` holds its ``plan:`` row.
 
 Review of the plan
 ------------------
@@ -175,10 +175,15 @@ Malformed design files were run through ``agatesizer build`` as a new user would
      - Every such test calls ``pytest.fail`` with the missing tool named.
      - ``tests/test_missing_tools.py`` runs one mirror bench test and one loop bench test without ngspice on PATH and without PDK_ROOT, and expects each to fail.
    * - I6
-     - A probe of 177 further bad inputs found 29 that broke the rule. A newline inside a value, a key or a corner name split the message over two lines, a 300-letter name ended in a traceback from the output folder, a FIFO in place of the design file hung the reader, a 5000-digit number or lists nested 100000 deep in sized.json ended in a traceback, a non-ASCII digit was read as a number, and sized.json keys given twice, unknown groups and keys, and wrong devices, arrays and bank unit were taken without a word.
+     - A probe of 177 further bad inputs found 31 that broke the rule. A newline inside a value, a key or a corner name split the message over two lines, a 300-letter name ended in a traceback from the output folder, a FIFO in place of the design file hung the reader, a 5000-digit number or lists nested 100000 deep in sized.json ended in a traceback, a non-ASCII digit was read as a number, and sized.json keys given twice, unknown groups and keys, and wrong devices, arrays and bank unit were taken without a word.
      - hangs the tool or wrong output
-     - Values are echoed quoted, keys that are not plain words are quoted, names are at most 64 characters, only regular files are read, quantities take ASCII digits only, and the JSON reader refuses repeated keys, unknown keys and groups, and catches every parse error. sized.json's devices, arrays and bank unit are checked. A byte-order mark is read past, and ``--jobs`` below 1 names the option.
-     - The cases added to ``tests/cases/design_limits.toml`` and ``tests/cases/sized_limits.toml``, ``tests/cases/sized_key_twice.json``, and the FIFO, byte-order mark, ``--jobs`` and unreadable sized.json tests in ``tests/test_design.py`` and ``tests/test_cli.py``. A gain target past what the block can reach (``1000 dB``) is still sized, and the row is reported unmet with its best figure, as every unreachable row is.
+     - Values are echoed quoted, keys that are not plain words are quoted, names are at most 64 characters, only regular files are read, quantities take ASCII digits only, and the JSON reader refuses repeated keys, unknown keys and groups, and catches every parse error. sized.json's devices, arrays, nets and bank unit are checked. A byte-order mark is read past in a design file.
+     - The cases added to ``tests/cases/design_limits.toml`` and ``tests/cases/sized_limits.toml``, ``tests/cases/sized_key_twice.json``, and the FIFO, byte-order mark and unreadable sized.json tests in ``tests/test_design.py`` and ``tests/test_cli.py``.
+   * - I7
+     - A second probe of 250 inputs, the first probe's again and 71 new ones, found 26 that broke the rule. Numbers past the float range in sized.json, an output folder that is a file, an output file that is a folder and a bad specification given to ``agatesizer conditions`` ended in tracebacks. An empty ``--out`` wrote into the working folder, an empty ``--sized`` was taken as no option, a newline in the ``--sized`` path reached the netlist header as a live SPICE line, argparse wrote two lines, and unknown keys inside sized.json's tables and wrong bank nets were taken.
+     - wrong output
+     - Paths may be neither empty nor hold a control character, output folders and files are checked before any sizing or drawing, every write error is one line, argparse errors are one line, and every table of sized.json refuses unknown keys. The comparison with the design file takes the corners by name.
+     - ``tests/test_cli.py`` (options, output paths, numbers past the float range, the specification given to ``conditions``) and the cases added to ``tests/cases/sized_limits.toml``. A gain target past what the block can reach (``1000 dB``) is still sized, and the row is reported unmet with its best figure, as every unreachable row is.
 
 Review of the changes made while building the bias bank
 -------------------------------------------------------

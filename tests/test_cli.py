@@ -122,3 +122,75 @@ def test_unreadable_sized_design_writes_nothing(tmp_path, text, reason):
     assert len(result.stderr.strip().splitlines()) == 1
     assert result.stderr.startswith(f"agatesizer: {path}: ") and reason in result.stderr
     assert not out.exists()
+
+
+@pytest.mark.parametrize("dotted", ["conditions.ibias_a", "conditions.targets.gbw", "bank_unit_current_a",
+                                    "conditions.corners.0.vdd"])
+def test_number_past_float_range_names_its_key(tmp_path, dotted):
+    path = _sized_variant(tmp_path, [[dotted, 7]])
+    huge = "7" * 401
+    path.write_text(path.read_text().replace(f'{dotted.split(".")[-1]}": 7', f'{dotted.split(".")[-1]}": {huge}'))
+    out = tmp_path / "out"
+    result = _build(str(path), out)
+
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    key = dotted.replace(".0.", "[0].")
+    assert len(lines) == 1 and lines[0].startswith(f"agatesizer: {path}: {key}: ")
+    assert not out.exists()
+
+
+def _command(*args, cwd=None):
+    return subprocess.run([sys.executable, "-m", "agatesizer.cli", *map(str, args)], capture_output=True, text=True,
+                          cwd=cwd)
+
+
+@pytest.mark.parametrize("args, message", [
+    (["build", "designs/miller.toml", "--out", ""], "agatesizer: --out: the path is empty"),
+    (["build", "designs/miller.toml", "--sized", ""], "agatesizer: --sized: the path is empty"),
+    (["build", "designs/miller.toml", "--sized", "a\n.include evil.lib\n/sized.json"],
+     "agatesizer: --sized: 'a\\n.include evil.lib\\n/sized.json' holds a control character"),
+    (["build", "designs/mil\nler.toml"], "agatesizer: design: 'designs/mil\\nler.toml' holds a control character"),
+    (["size", "designs/miller.toml", "--jobs", "abc"], "agatesizer: argument --jobs: invalid int value: 'abc'"),
+    (["build", "designs/miller.toml", "--force"], "agatesizer: unrecognized arguments: --force"),
+])
+def test_bad_option_is_one_line(tmp_path, args, message):
+    result = _command(*args, cwd=tmp_path) if "--out" in args else _command(*args, "--out", tmp_path / "out")
+
+    assert result.returncode == 2
+    assert result.stderr == message + "\n"
+
+
+def test_output_folder_that_is_a_file(tmp_path):
+    blocker = tmp_path / "build"
+    blocker.write_text("")
+    for command in (["build", "designs/miller.toml", "--sized", "tests/cases/sized_bank.json"],
+                    ["size", "designs/miller.toml", "--tables", tmp_path / "tables"]):
+        result = _command(*command, "--out", blocker)
+
+        assert result.returncode == 2
+        assert result.stderr == f"agatesizer: --out: {blocker} is not a folder\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["build"]
+
+
+def test_output_file_that_is_a_folder(tmp_path):
+    (tmp_path / "miller" / "miller_opamp.spice").mkdir(parents=True)
+    result = _build("tests/cases/sized_bank.json", tmp_path)
+
+    assert result.returncode == 2
+    assert result.stderr == f"agatesizer: --out: {tmp_path}/miller/miller_opamp.spice exists and is not a file\n"
+    assert sorted(path.name for path in (tmp_path / "miller").iterdir()) == ["miller_opamp.spice"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (b'# CL = 5 pF\nspec = "none"\n', "spec: expected [[spec]] tables"),
+    (b"\xff\xfe", "not a TOML file (UnicodeDecodeError)"),
+    (b'# CL = 5 pF\n[[spec]]\nname = "gain"\nat = { vdd = "3.3 V", temp = 27 }\n', "spec.gain.at.vdd: expected numbers"),
+])
+def test_conditions_refuses_a_bad_specification(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_bytes(text)
+    result = _command("conditions", "designs/miller.toml", path)
+
+    assert result.returncode == 2
+    assert result.stderr == f"agatesizer: {path}: {message}\n"

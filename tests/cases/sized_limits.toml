@@ -86,12 +86,12 @@ inside = [["rc.length_um", 2.705]]
 # area: the gates (1560 um2 here) and Cc alone within the 40000 um2 row
 
 [[case]]
-key = "groups"
+key = "cc.units"
 past = [["cc.unit_side_um", 10.0], ["cc.units", 385]]
 inside = [["cc.unit_side_um", 10.0], ["cc.units", 384]]
 
 [[case]]
-key = "groups"
+key = "groups.m5.units"
 past = [["groups.m8.length_um", 100.0], ["groups.m7.length_um", 100.0], ["groups.m5.length_um", 100.0]]
 
 [[case]]
@@ -186,11 +186,11 @@ key = "groups.m3.array"
 past = [["groups.m3.array", "pair"]]
 
 [[case]]
-key = "groups.'m9'"
+key = "groups.m9"
 past = [["groups.m9", {device = "pfet_g5v0d10v5"}]]
 
 [[case]]
-key = "'m_dif'"
+key = "m_dif"
 past = [["m_dif", 3]]
 
 [[case]]
@@ -200,3 +200,35 @@ past = [["bank_unit_current_a", 1e-6]]
 [[case]]
 key = "name"
 past = [["name", 7]]
+
+[[case]]
+key = "conditions.vdd_nominal"
+past = [["conditions.vdd_nominal", 3.3]]
+
+[[case]]
+key = "groups.m1.fingers"
+past = [["groups.m1.fingers", 4]]
+
+[[case]]
+key = "cc.unit"
+past = [["cc.unit", 41]]
+
+[[case]]
+key = "rc.length"
+past = [["rc.length", 2.7]]
+
+[[case]]
+key = "groups.m7.drain"
+past = [["groups.m7.drain", "VSS"]]
+
+[[case]]
+key = "groups.m8.gate"
+past = [["groups.m8.gate", 5]]
+
+[[case]]
+key = "rows"
+past = [["rows", "garbage"]]
+
+[[case]]
+key = "conditions.corners"
+past = [["conditions.corners.1.name", "tt"]]
