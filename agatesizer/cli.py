@@ -116,7 +116,7 @@ class _Parser(argparse.ArgumentParser):
 
 
 def _check_paths(args):
-    """Refuse empty paths, control characters, and outputs that are folders or files of the wrong kind."""
+    """Refuse empty paths, control characters, and output folders that are files."""
     for option in ("design", "limits", "out", "sized", "tables"):
         value = getattr(args, option, None)
         name = option if option in ("design", "limits") else f"--{option}"
@@ -168,10 +168,6 @@ def main(argv=None):
         if getattr(args, "jobs", None) is not None and args.jobs < 1:
             raise UsageError(f"--jobs: {args.jobs} is not a positive whole number")
         _check_paths(args)
-    except UsageError as error:
-        print(f"agatesizer: {error}", file=sys.stderr)
-        return 2
-    try:
         if args.command == "conditions":
             problems = conditions.check(design.load(args.design), args.limits)
             for problem in problems:
@@ -193,7 +189,8 @@ def main(argv=None):
         print(f"agatesizer: {args.design}: {error}", file=sys.stderr)
         return 2
     except OSError as error:
-        print(f"agatesizer: {error.filename}: cannot be written ({error.strerror})", file=sys.stderr)
+        # reads of the design and sized.json are checked above, so this is mostly a write or a table file
+        print(f"agatesizer: {error.filename or args.design}: {error.strerror or error}", file=sys.stderr)
         return 2
     print(f"agatesizer: wrote {out}")
     return 0

@@ -194,3 +194,15 @@ def test_conditions_refuses_a_bad_specification(tmp_path, text, message):
 
     assert result.returncode == 2
     assert result.stderr == f"agatesizer: {path}: {message}\n"
+
+
+def test_write_error_is_one_line(tmp_path, monkeypatch, capsys):
+    from agatesizer import cli
+
+    def refuse(block_cell, path, source):
+        raise PermissionError(13, "Permission denied", str(path))
+    monkeypatch.setattr(cli.netlist, "write", refuse)
+    code = cli.main(["build", "designs/miller.toml", "--out", str(tmp_path), "--sized", "tests/cases/sized_bank.json"])
+
+    assert code == 2
+    assert capsys.readouterr().err == f"agatesizer: {tmp_path}/miller/bias_bank.spice: Permission denied\n"
