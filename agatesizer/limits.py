@@ -48,8 +48,9 @@ SUPPLY_V = (0.0, min(tables.VGS_TOP, tables.VDS_TOP))
 TEMPERATURE_C = (-40.0, 125.0)
 
 # a load under 0.1 pF is less than the output node's own drains (0.17 to
-# 0.19 pF in the default design). Above 1 nF no Cc within cc_units comes near
-# the 0.3 CL that the phase-margin quadratic gave at 20 pF.
+# 0.19 pF at the 28 points of the default design's sized.json, by the
+# engine). Above 1 nF no Cc within cc_units comes near the 0.3 CL that the
+# sizing of designs/miller_20pf.toml gave (45 units, 5.98 pF).
 LOAD_F = (0.1e-12, 1e-9)
 
 # the kit's g5v0d10v5 model bins run from L = 0.5 to 100 um and W = 0.42 to
