@@ -74,6 +74,18 @@ RULES = {
     "via2.5": 85,         # met2 enclosure of via2 on two adjacent edges
     "m3.2": 300,
     "m3.4": 65,           # met3 enclosure of via2
+    # via3, met4 and MIM
+    "via3.1": 200,
+    "via3.2": 200,
+    "via3.5": 90,         # met3 enclosure of via3 on two adjacent edges
+    "m4.1": 300,
+    "m4.2": 300,
+    "m4.3": 65,           # met4 enclosure of via3
+    "capm.1": 1000,
+    "capm.2a": 840,
+    "capm.3": 140,        # met3 enclosure of capm
+    "capm.4": 140,        # capm enclosure of via3
+    "capm.11": 1340,      # capm to unrelated met3, Magic's value (the KLayout deck asks 500)
     # implants and wells
     "psd.5a": 125,        # psdm enclosure of diffusion
     "nsd.5a": 125,
