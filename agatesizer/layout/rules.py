@@ -57,6 +57,17 @@ RULES = {
     "licon.9": 235,       # poly contact to p-diffusion (with psdm.5a)
     "licon.11": 55,       # diffusion contact to gate
     "npc.enclosure": 100, # npc around a poly contact, as Magic writes it
+    # poly resistor
+    "licon.1b": 190,      # resistor contact slot width
+    "licon.1c": 2000,     # resistor contact slot length
+    "licon.2b": 350,      # slot ends facing each other
+    "xpc.slot_space": 520,  # slots side by side, as Magic writes them for the contact count
+    "P+ poly.1a": 350,    # uhrpoly width, in both directions
+    "poly.9": 480,        # resistor to diffusion or tap
+    "rpm.3": 200,         # urpm enclosure of the resistor
+    "rpm.4": 110,         # psdm enclosure of the resistor
+    "rpm.5": 95,          # npc enclosure of the resistor
+    "urpm.1a": 1270,
     # local interconnect
     "li.5": 80,
     # mcon and met1
