@@ -9,7 +9,7 @@ TABLES := build/tables
 SOURCES := $(shell find agatesizer -name '*.py') pyproject.toml
 SIZING := $(addprefix agatesizer/,design.py equations.py limits.py sizing.py tables.py cli.py) pyproject.toml
 
-.PHONY: all install size build conditions signoff results test clean
+.PHONY: all install size build conditions signoff results arrays-doc test clean
 
 all: signoff
 
@@ -25,9 +25,12 @@ size: $(BUILD)/sized.json
 $(BUILD)/sized.json: $(VENV)/installed $(DESIGN) $(SIZING)
 	$(PY) -m agatesizer.cli size $(DESIGN) --tables $(TABLES)
 
-build: $(BUILD)/bias_bank.gds $(BUILD)/miller_opamp.spice
+CELLS := bias_bank miller_pair miller_load miller_driver miller_cc miller_rc
+LAYOUTS := $(CELLS:%=$(BUILD)/%.gds)
 
-$(BUILD)/bias_bank.gds $(BUILD)/miller_opamp.spice &: $(BUILD)/sized.json $(SOURCES)
+build: $(LAYOUTS) $(BUILD)/miller_opamp.spice
+
+$(LAYOUTS) $(BUILD)/miller_opamp.spice &: $(BUILD)/sized.json $(SOURCES)
 	$(PY) -m agatesizer.cli build $(DESIGN)
 
 conditions: $(VENV)/installed
@@ -41,6 +44,11 @@ RUN ?= the last local sign-off run
 results: $(VENV)/installed
 	$(PY) -m agatesizer.results signoff/miller.limits.toml build/signoff/miller/spec/values.csv \
 		doc/schematic_results.md --run "$(RUN)"
+
+# pattern, area and wiring of every drawn cell, with a picture of each
+arrays-doc: $(VENV)/installed
+	$(PY) -m agatesizer.arrays_doc build/miller/placement.json build/signoff/miller/report.json \
+		doc/core_arrays.md --pictures doc/core_arrays --run "$(RUN)"
 
 test: build
 	$(PY) -m pytest -q tests

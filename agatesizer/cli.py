@@ -8,8 +8,6 @@ from dataclasses import asdict
 from pathlib import Path
 
 from . import block, conditions, design, layout, netlist, sizing, tables
-from .layout.array import LatchUpError, PatternError
-from .layout.cells.pfet_g5v0d10v5 import UnitSizeError
 
 
 def _write_atomic(path, text):
@@ -72,8 +70,9 @@ def _close(have, want, scale):
     return abs(have - want) <= 1e-6 * max(abs(want), scale)
 
 
-OUTPUTS = ("bias_bank.gds", "placement.json", "bias_bank.spice", "miller_opamp.spice", "miller_opamp.params",
-           "bias_bank.params")
+CELLS = ("bias_bank", "miller_pair", "miller_load", "miller_driver", "miller_cc", "miller_rc")
+OUTPUTS = tuple(f"{cell}.{kind}" for cell in CELLS for kind in ("gds", "spice")) + (
+    "placement.json", "miller_opamp.spice", "miller_opamp.params", "bias_bank.params")
 
 
 def build(design_path, out_root, sized_path=None):
@@ -83,25 +82,27 @@ def build(design_path, out_root, sized_path=None):
     sized = sizing.load_sized(sized_path)
     _same_conditions(spec, sized, sized_path)
     _check_outputs(out, OUTPUTS)
-    bank = block.bias_bank(sized)
+    cells = (block.bias_bank(sized), *block.core_cells(sized))
 
-    # draw first, so that a pattern that cannot be drawn stops before anything is written
-    try:
-        drawn, record = layout.draw(bank)
-    except LatchUpError as error:
-        raise sizing.SizedError(f"{sized_path}: groups.m8.finger_width_um: {error}") from None
-    except UnitSizeError as error:
-        key = "finger_width_um" if error.dimension == "finger" else "length_um"
-        raise sizing.SizedError(f"{sized_path}: groups.m8.{key}: {error}") from None
-    except PatternError as error:
-        raise sizing.SizedError(f"{sized_path}: groups: {error}") from None
+    # draw every cell first, so that a pattern that cannot be drawn stops before anything is written
+    drawn = []
+    for cell in cells:
+        try:
+            drawn.append((cell, *layout.draw(cell)))
+        except layout.DrawError as error:
+            raise sizing.SizedError(f"{sized_path}: {error}") from None
     out.mkdir(parents=True, exist_ok=True)
-    layout.write(drawn, record, out / f"{bank.name}.gds", out / "placement.json")
-    netlist.write(bank, out / f"{bank.name}.spice", sized_path)
+    records = []
+    for cell, cell_layout, record in drawn:
+        gds = out / f"{cell.name}.gds"
+        layout.write_gds(cell_layout, gds)
+        records.append(dict(record, gds=str(gds)))
+        netlist.write(cell, out / f"{cell.name}.spice", sized_path)
+    layout.write_placement(records, out / "placement.json")
     opamp = block.miller_opamp(sized)
     netlist.write(opamp, out / f"{opamp.name}.spice", sized_path)
     netlist.write_opamp_parameters(sized, out / f"{opamp.name}.params", sized_path)
-    netlist.write_bank_parameters(sized, out / f"{bank.name}.params", sized_path)
+    netlist.write_bank_parameters(sized, out / "bias_bank.params", sized_path)
     return out
 
 

@@ -17,8 +17,9 @@ def test_builds_from_sized_design(tmp_path):
     result = _build("tests/cases/sized_bank.json", tmp_path)
     assert result.returncode == 0, result.stderr
     names = sorted(path.name for path in (tmp_path / "miller").iterdir())
-    assert names == ["bias_bank.gds", "bias_bank.params", "bias_bank.spice", "miller_opamp.params",
-                     "miller_opamp.spice", "placement.json"]
+    cells = ["bias_bank", "miller_cc", "miller_driver", "miller_load", "miller_pair", "miller_rc"]
+    assert names == sorted([f"{cell}.{kind}" for cell in cells for kind in ("gds", "spice")]
+                           + ["bias_bank.params", "miller_opamp.params", "miller_opamp.spice", "placement.json"])
 
 
 @pytest.mark.parametrize("case, key", [
@@ -100,8 +101,17 @@ def test_sized_just_inside_the_limit_loads(tmp_path, case):
                                   if "inside" in case and not case["key"].startswith("conditions.")])
 def test_sized_just_inside_the_limit_builds(tmp_path, case):
     out = tmp_path / "out"
-    result = _build(str(_sized_variant(tmp_path, case["inside"])), out)
+    path = _sized_variant(tmp_path, case["inside"])
+    result = _build(str(path), out)
 
+    # a value the reader takes but a unit cell cannot draw is refused at drawing, with its rule
+    if "drawn" in case:
+        assert result.returncode == 2
+        lines = result.stderr.strip().splitlines()
+        assert len(lines) == 1 and lines[0].startswith(f"agatesizer: {path}: {case['key']}: ")
+        assert case["drawn"] in lines[0]
+        assert not out.exists()
+        return
     assert result.returncode == 0, result.stderr
     assert (out / "miller" / "miller_opamp.spice").is_file()
 

@@ -23,7 +23,7 @@ def built(bank_cell, tmp_path_factory):
     out = tmp_path_factory.mktemp("bias_bank")
     layout.build(bank_cell, out / "bias_bank.gds", out / "placement.json")
     netlist.write(bank_cell, out / "bias_bank.spice", SIZED)
-    return json.loads((out / "placement.json").read_text())["arrays"][0], out / "bias_bank.spice"
+    return json.loads((out / "placement.json").read_text())["cells"][0]["arrays"][0], out / "bias_bank.spice"
 
 
 def test_dummy_closes_every_row(built):
@@ -74,13 +74,16 @@ def _compile(array):
     except compiler.PatternError as error:
         refusal = str(error)
 
-    # the ring is drawn before the check, so a refused array still has its shapes
+    # the taps are drawn before the check, so a refused array still has its shapes; tap rows make
+    # the tap a ladder, and each diffusion row sits in one of its holes
     diffusion = db.Region(cell.begin_shapes_rec(layers["diff"])).merged()
     tap = db.Region(cell.begin_shapes_rec(layers["tap"])).merged()
-    hole = (db.Region(tap.bbox()) - tap).bbox()
-    reach = max(min(_axis_reach(box.left, box.right, hole.left, hole.right),
-                    _axis_reach(box.bottom, box.top, hole.bottom, hole.top))
-                for box in (polygon.bbox() for polygon in diffusion.each()))
+    holes = [polygon.bbox() for polygon in (db.Region(tap.bbox()) - tap).each()]
+    reach = 0
+    for box in (polygon.bbox() for polygon in diffusion.each()):
+        hole = next(hole for hole in holes if hole.contains(box.p1) and hole.contains(box.p2))
+        reach = max(reach, min(_axis_reach(box.left, box.right, hole.left, hole.right),
+                               _axis_reach(box.bottom, box.top, hole.bottom, hole.top)))
     return refusal, reach
 
 
@@ -88,7 +91,7 @@ def _compile(array):
 WIDE_GROUPS = (block.Group("ma", 20, drain="DA", gate="G"), block.Group("mb", 20, drain="DB", gate="G"))
 
 
-@pytest.mark.parametrize("finger, wide", [(20, False), (5, False), (20, True), (30, True)])
+@pytest.mark.parametrize("finger, wide", [(20, False), (5, False), (20, True), (30, True), (40, True)])
 def test_two_rows_refused_only_past_reach(bank_cell, finger, wide):
     array = dataclasses.replace(bank_cell.arrays[0], rows=2, finger_width=finger)
     if wide:
@@ -100,10 +103,8 @@ def test_two_rows_refused_only_past_reach(bank_cell, finger, wide):
         assert "LU.3" in refusal
 
 
-@pytest.fixture(scope="module")
-def limit_fingers(bank_cell):
-    """Last finger width (um) the one-row check passes and the first it refuses, on a 10 nm step."""
-    array = bank_cell.arrays[0]
+def _limit_fingers(array):
+    """Last finger width (um) the latch-up check passes and the first it refuses, on a 10 nm step."""
     passed = array.finger_width
     assert _compile(array)[0] is None
     for step in (1.0, 0.1, 0.01):
@@ -115,18 +116,45 @@ def limit_fingers(bank_cell):
     return passed, round(passed + 0.01, 3)
 
 
-def test_finger_past_limit_refused(bank_cell, limit_fingers):
-    refusal, reach = _compile(dataclasses.replace(bank_cell.arrays[0], finger_width=limit_fingers[1]))
+def _arrays_with_a_reach_limit():
+    """The bank in one row and the pair in two, each bounded above and below by taps."""
+    sized = sizing.load_sized(SIZED)
+    return {"bank": block.bias_bank(sized).arrays[0], "pair": block.pair_array(sized)}
 
-    assert "LU.3" in refusal
+
+@pytest.fixture(scope="module", params=["bank", "pair"])
+def limit_fingers(request):
+    array = _arrays_with_a_reach_limit()[request.param]
+    return array, _limit_fingers(array)
+
+
+def test_finger_past_limit_refused(limit_fingers):
+    array, (_, past) = limit_fingers
+    refusal, reach = _compile(dataclasses.replace(array, finger_width=past))
+    rule = "LU.3" if array.device.startswith("pfet") else "LU.2"
+
+    assert rule in refusal
     assert reach > REACH
 
 
-def test_finger_before_limit_within_reach(bank_cell, limit_fingers):
-    refusal, reach = _compile(dataclasses.replace(bank_cell.arrays[0], finger_width=limit_fingers[0]))
+def test_finger_before_limit_within_reach(limit_fingers):
+    array, (passed, _) = limit_fingers
+    refusal, reach = _compile(dataclasses.replace(array, finger_width=passed))
 
     assert refusal is None
-    assert reach <= REACH, f"{limit_fingers[0]} um fingers pass with diffusion {reach / 1000:.3f} um from the taps"
+    assert reach <= REACH, f"{passed} um fingers pass with diffusion {reach / 1000:.3f} um from the taps"
+
+
+def test_nfet_finger_past_lu2_refused():
+    sized = sizing.load_sized(SIZED)
+    # eight units in one row, so that the ring's sides are out of reach of the middle
+    driver = dataclasses.replace(block.driver_array(sized), groups=(block.Group("m6", 40, drain="OUT", gate="N1"),))
+    passed, past = _limit_fingers(driver)
+    refusal, reach = _compile(dataclasses.replace(driver, finger_width=past))
+
+    assert "LU.2" in refusal and reach > REACH
+    refusal, reach = _compile(dataclasses.replace(driver, finger_width=passed))
+    assert refusal is None and reach <= REACH
 
 
 @pytest.mark.parametrize("box, expected", [

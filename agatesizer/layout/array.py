@@ -4,10 +4,10 @@ import math
 
 from klayout import db
 
-from .cells import pfet_g5v0d10v5, tap_ring
+from .cells import nfet_g5v0d10v5, pfet_g5v0d10v5, tap_ring
 from .rules import RULES
 
-UNIT_CELLS = {"pfet_g5v0d10v5": pfet_g5v0d10v5}
+UNIT_CELLS = {"pfet_g5v0d10v5": pfet_g5v0d10v5, "nfet_g5v0d10v5": nfet_g5v0d10v5}
 
 
 class PatternError(ValueError):
@@ -93,15 +93,17 @@ RING_MARGIN = 500
 assert RING_MARGIN >= max(RULES["difftap.15b"], RULES["m1.2"])
 
 
-def latch_up_distance(box, ring):
-    """Largest distance from a point of `box` to the nearest side of the ring's inner edge.
+def latch_up_distance(box, hole):
+    """Largest distance from a point of `box` to the nearest side of the tap hole round it.
 
-    The distance to the nearest side is min(x - left, right - x, y - bottom,
-    top - y). Its x and y parts are independent, so the worst point takes each
-    coordinate as near the ring's centre line as the box allows.
+    The hole is bounded by the ring's sides and by the tap rows or ring sides
+    above and below. The distance to the nearest side is min(x - left,
+    right - x, y - bottom, top - y). Its x and y parts are independent, so the
+    worst point takes each coordinate as near the hole's centre line as the box
+    allows.
     """
     x0, y0, x1, y1 = box
-    left, bottom, right, top = ring
+    left, bottom, right, top = hole
     x = min(max((left + right) / 2, x0), x1)
     y = min(max((bottom + top) / 2, y0), y1)
     return min(x - left, right - x, y - bottom, top - y)
@@ -124,7 +126,7 @@ def _via2(cell, layers, x, y):
 
 
 def compile_array(cell, layers, array, origin=(0, 0)):
-    """Draw `array` (a block.Array) into `cell`; returns its placement record and net shapes."""
+    """Draw `array` (a block.Array) into `cell`; returns its placement record, net shapes and ring box."""
     unit = UNIT_CELLS[array.device]
     geometry = unit.UnitGeometry(finger=round(array.finger_width * 1000), length=round(array.length * 1000))
     grid = pattern([(group.name, group.units) for group in array.groups], array.rows)
@@ -225,26 +227,33 @@ def compile_array(cell, layers, array, origin=(0, 0)):
              xt + TRUNK_WIDTH // 2, max(ys) + TRUNK_WIDTH // 2)
         net_shapes[net] = ("met3", (xt, (min(ys) + max(ys)) // 2))
 
-    # implant over the rows, the ring, well and thick-oxide marker
-    implant = RULES["psd.5a"]
+    # implant over the rows
+    implant = RULES["psd.5a"] if unit.IMPLANT == "psdm" else RULES["nsd.5a"]
     for x0, y0, x1, y1 in diffusion_boxes:
         _box(cell, layers[unit.IMPLANT], x0 - implant, y0 - implant, x1 + implant, y1 + implant)
+
+    # ring, and a tap row under every strap between rows; the straps carry the source, which is the body
     left = min(list(trunk_x.values()) + [row_left]) - TRUNK_WIDTH // 2 - RING_MARGIN
     inner = (left, y_origin - RING_MARGIN, row_right + RING_MARGIN, top + RING_MARGIN)
     for bottom, top_edge in strap_boxes:
         _box(cell, layers["met1"], inner[0], bottom, inner[2], top_edge)
-    outer = tap_ring.draw(cell, layers, inner, "n")
-    well = RULES["difftap.19"]
-    _box(cell, layers["nwell"], outer[0] - well, outer[1] - well, outer[2] + well, outer[3] + well)
+    tap_rows = [tap_ring.draw_row(cell, layers, inner[0], inner[2], (bottom + top_edge) // 2, unit.TAP)
+                for bottom, top_edge in strap_boxes[:-1]]
+    outer = tap_ring.draw(cell, layers, inner, unit.TAP)
+    if unit.WELL:
+        well = RULES["difftap.19"]
+        _box(cell, layers[unit.WELL], outer[0] - well, outer[1] - well, outer[2] + well, outer[3] + well)
     net_shapes[array.body] = ("met1", ((outer[0] + outer[2]) // 2, outer[1] + tap_ring.WIDTH // 2))
 
-    # latch-up: every diffusion point within reach of the ring's taps
-    reach = RULES["LU.3"]
+    # latch-up: every diffusion point within reach of a tap, in the hole between the taps round its row
+    reach = RULES[unit.LATCH_UP]
     for box in diffusion_boxes:
-        worst = latch_up_distance(box, inner)
+        below = max([inner[1]] + [tap[3] for tap in tap_rows if tap[3] <= box[1]])
+        above = min([inner[3]] + [tap[1] for tap in tap_rows if tap[1] >= box[3]])
+        worst = latch_up_distance(box, (inner[0], below, inner[2], above))
         if worst > reach:
-            raise LatchUpError(f"array {array.name}: diffusion lies {worst / 1000:.3f} um from the ring's taps, "
-                               f"over the {reach / 1000:g} um of LU.3; use fewer rows or shorter fingers")
+            raise LatchUpError(f"array {array.name}: diffusion lies {worst / 1000:.3f} um from the nearest tap, "
+                               f"over the {reach / 1000:g} um of {unit.LATCH_UP}; use shorter fingers")
 
     # centre of the grid of group units, which the pattern makes every centroid
     centre = [(min(u["centre"][axis] for u in units) + max(u["centre"][axis] for u in units)) / 2
@@ -260,7 +269,8 @@ def compile_array(cell, layers, array, origin=(0, 0)):
                    for group in array.groups},
         "units": units,
         "dummies": dummies,
-        "ring": {"kind": "n", "net": array.body,
+        "tap_rows": [[value / 1000 for value in box] for box in tap_rows],
+        "ring": {"kind": unit.TAP, "net": array.body,
                  "outline": [outer[0] / 1000, outer[1] / 1000, outer[2] / 1000, outer[3] / 1000]},
     }
     return placement, net_shapes, outer

@@ -61,7 +61,7 @@ RULES = {
     "licon.1b": 190,      # resistor contact slot width
     "licon.1c": 2000,     # resistor contact slot length
     "licon.2b": 350,      # slot ends facing each other
-    "xpc.slot_space": 520,  # slots side by side, as Magic writes them for the contact count
+    "licon.2c": 510,      # slots side by side
     "P+ poly.1a": 350,    # uhrpoly width, in both directions
     "poly.9": 480,        # resistor to diffusion or tap
     "rpm.3": 200,         # urpm enclosure of the resistor
@@ -101,6 +101,7 @@ RULES = {
     "psd.5a": 125,        # psdm enclosure of diffusion
     "nsd.5a": 125,
     # latch-up
+    "LU.2": 15000,        # n-diffusion to the nearest p-tap
     "LU.3": 15000,        # p-diffusion to the nearest n-tap
 }
 

@@ -54,11 +54,20 @@ inside = [["groups.m1.length_um", 100.0], ["groups.m2.length_um", 100.0], ["grou
 key = "groups.m1.finger_width_um"
 past = [["groups.m1.finger_width_um", 100.01], ["groups.m2.finger_width_um", 100.01]]
 inside = [["groups.m1.finger_width_um", 100.0], ["groups.m2.finger_width_um", 100.0]]
+# the reader takes the model bin's 100 um, and the pair's unit cell then refuses it
+drawn = "LU.3"
 
 [[case]]
 key = "groups.m3.finger_width_um"
 past = [["groups.m3.finger_width_um", 20.001], ["groups.m4.finger_width_um", 20.001]]
 inside = [["groups.m3.finger_width_um", 20.005], ["groups.m4.finger_width_um", 20.005]]
+
+# drawing limits: the longest pair finger whose diffusion stays within LU.3 of a tap
+
+[[case]]
+key = "groups.m1.finger_width_um"
+past = [["groups.m1.finger_width_um", 26.615], ["groups.m2.finger_width_um", 26.615]]
+inside = [["groups.m1.finger_width_um", 26.61], ["groups.m2.finger_width_um", 26.61]]
 
 [[case]]
 key = "groups.m7.length_um"

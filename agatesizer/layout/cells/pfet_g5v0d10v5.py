@@ -13,6 +13,9 @@ from ...limits import LENGTH_UM
 from ..rules import RULES, snap
 
 IMPLANT = "psdm"
+WELL = "nwell"
+TAP = "n"
+LATCH_UP = "LU.3"
 MIN_LENGTH = round(LENGTH_UM[0] * 1000)
 
 

@@ -67,7 +67,7 @@ def draw(cell, layers, width, length, x0=0, y0=0):
     # slots across the width, long edge along the current
     slot = RULES["licon.1b"]
     slot_ys = _contact_positions(y0 + RULES["licon.8a"], y1 - RULES["licon.8a"], slot,
-                                 slot + RULES["xpc.slot_space"])
+                                 slot + RULES["licon.2c"])
     ends = []
     for slot_x in (x0 + RULES["licon.8a"], x1 - RULES["licon.8a"] - RULES["licon.1c"]):
         for y in slot_ys:

@@ -52,3 +52,27 @@ def draw(cell, layers, inner, kind):
     for x in centre_x:
         cell.shapes(layers["li"]).insert(db.Box(x - half, y0 + end, x + half, y1 - end))
     return outer
+
+
+def draw_row(cell, layers, left, right, centre_y, kind):
+    """Tap row across a ring's hole, abutting both sides, contacted up to met1; returns its box."""
+    half_width = WIDTH // 2
+    box = (left, centre_y - half_width, right, centre_y + half_width)
+    cell.shapes(layers["tap"]).insert(db.Box(*box))
+    implant = RULES["nsd.5a"] if kind == "n" else RULES["psd.5a"]
+    cell.shapes(layers["nsdm" if kind == "n" else "psdm"]).insert(
+        db.Box(left - implant, box[1] - implant, right + implant, box[3] + implant))
+
+    # contacts clear of the ring's own contact columns at both ends
+    size = RULES["licon.1"]
+    half = size // 2
+    margin = WIDTH // 2 + RULES["ct.2"]
+    for via_layer, pitch in (("licon", size + RULES["licon.2"]), ("mcon", size + RULES["ct.2"])):
+        for x in _contact_positions(left + margin, right - margin, size, pitch):
+            cell.shapes(layers[via_layer]).insert(db.Box(x, centre_y - half, x + size, centre_y + half))
+
+    # li runs into the ring's li columns, met1 over the whole tap
+    cell.shapes(layers["li"]).insert(db.Box(left - half_width - half, centre_y - half,
+                                            right + half_width + half, centre_y + half))
+    cell.shapes(layers["met1"]).insert(db.Box(left, box[1], right, box[3]))
+    return box

@@ -2,7 +2,7 @@
 
 AgateSizer sizes a two-stage Miller op-amp on SKY130 thick-oxide devices, draws it as common-centroid arrays of unit devices, and proves it in ngspice before and after extraction. A design file in `designs/` holds what changes from one week to the next (load, supply, temperature range, targets and the bias current), and `make` turns it into netlists, a GDS and a sign-off report.
 
-The sizing engine comes first. It sweeps its own gm/ID tables of the kit's thick-oxide devices in ngspice, sizes the op-amp from the closed-form Miller equations at every corner, supply and temperature point of the specification, and writes `build/miller/sized.json`. The first block drawn from it is the bias bank, the pMOS mirror that turns the IBIAS input into the tail current I_diff and the output-stage current I_inv. The op-amp itself is written as a schematic netlist from the same file and is signed off on that schematic until its layout exists. The op-amp's layout and the hand-over views follow, and `signoff/pending` lists what is not built or not met yet.
+The sizing engine comes first. It sweeps its own gm/ID tables of the kit's thick-oxide devices in ngspice, sizes the op-amp from the closed-form Miller equations at every corner, supply and temperature point of the specification, and writes `build/miller/sized.json`. The first block drawn from it is the bias bank, the pMOS mirror that turns the IBIAS input into the tail current I_diff and the output-stage current I_inv. The op-amp's core is drawn as five cells of its own (input pair, mirror load, second-stage driver, Cc and Rc), each signed off for DRC, LVS and extraction. The op-amp itself is written as a schematic netlist from the same file and is signed off on that schematic until its top cell is drawn. The op-amp's layout and the hand-over views follow, and `signoff/pending` lists what is not built or not met yet.
 
 ## Set-up and use
 
@@ -17,7 +17,7 @@ make test   # installs, sizes, builds and runs the tests
 
 A design file is checked before anything is swept or drawn. A missing key, a value in the wrong unit or outside what the block can take stops the tool with exit status 2 and one line that names the key, and nothing is written. `agatesizer/limits.py` gives every count and range with its reason, and `agatesizer build` also refuses a `sized.json` that was sized from another design file, one that differs in name, load, supply, temperatures, Ibias, targets or corners.
 
-Both expect the EDA tools of the SKY130 machine image on `PATH` (ngspice, Magic, Netgen, KLayout) and the kit under `$PDK_ROOT`. The Python packages (klayout, numpy, sympy and pytest, pinned in `pyproject.toml`) come from PyPI, which serves every package the requirements name. `doc/sizing.md` explains the sizing with the default design as its example, `doc/bias_bank.md` describes the first block, `doc/schematic_results.md` gives the op-amp's figures on the schematic, `doc/predict.md` says how the predict bench takes its figures and `doc/design_review.rst` keeps the design review. Test cases that fail and stay in are listed in `tests/misses.md`.
+Both expect the EDA tools of the SKY130 machine image on `PATH` (ngspice, Magic, Netgen, KLayout) and the kit under `$PDK_ROOT`. The Python packages (klayout, numpy, sympy and pytest, pinned in `pyproject.toml`) come from PyPI, which serves every package the requirements name. `doc/sizing.md` explains the sizing with the default design as its example, `doc/bias_bank.md` describes the first block, `doc/core_arrays.md` shows the core cells' patterns, `doc/schematic_results.md` gives the op-amp's figures on the schematic, `doc/predict.md` says how the predict bench takes its figures and `doc/design_review.rst` keeps the design review. Test cases that fail and stay in are listed in `tests/misses.md`.
 
 Build output goes to `build/miller/`:
 
@@ -27,9 +27,14 @@ Build output goes to `build/miller/`:
 | `bias_bank.spice` | schematic netlist, one kit device line a finger |
 | `bias_bank.gds` | layout |
 | `bias_bank.params` | Ibias and the ratios m_diff and m_inv, read by the mirror bench |
+| `miller_pair.gds`, `.spice` | input pair m1 and m2 in their own n-well on TAIL |
+| `miller_load.gds`, `.spice` | mirror load m3 (diode) and m4 |
+| `miller_driver.gds`, `.spice` | second-stage driver m6 |
+| `miller_cc.gds`, `.spice` | Cc as MIM units, bottom plates on OUT, top plates on X |
+| `miller_rc.gds`, `.spice` | Rc between N1 and X |
 | `miller_opamp.spice` | schematic netlist of the op-amp: pair, load and driver one kit device line a finger, Cc as MIM units, Rc, and one bias_bank instance with IINV on OUT |
 | `miller_opamp.params` | Ibias and the load, read by the op-amp benches |
-| `placement.json` | every array's groups, units, dummies and ring outline |
+| `placement.json` | every drawn cell's arrays (groups, units, dummies, tap rows and ring outline), MIM units and resistor |
 
 ## Sign-off
 
@@ -56,4 +61,10 @@ The testbenches are plain ngspice decks in `benches/`, one for each figure of th
 
 ## Layout
 
-The pMOS unit is two 20 µm gate fingers around a shared drain, with sources at both ends, so that the units of a row abut on their sources. The array compiler places the groups of an array in a common-centroid pattern, closes every row with a dummy unit, runs gates and drains on met2 tracks (met3 trunks where a net has more than one track) and puts an n+ tap ring round the array. The cell then gets a p+ substrate ring tied to VSS. The finger width is limited by the latch-up rule LU.3, because no diffusion may lie more than 15 µm from an n-tap, and the compiler refuses an array that breaks it.
+A transistor unit is two 20 µm gate fingers around a shared drain, with sources at both ends, so that the units of a row abut on their sources. The pFET and nFET units share their geometry and differ in implant. The array compiler places the groups of an array in a common-centroid pattern, closes every row with a dummy unit, runs gates and drains on met2 tracks (met3 trunks where a net has more than one track) and puts a tap ring round the array: n+ in the n-well for pFETs, p+ for nFETs. The input pair and the mirror load take at least two rows, so that their centroids coincide in both directions. A multi-row array has a dummy row top and bottom and a tap row between every two rows, joined to the ring under the row's source strap. An n-well array then gets a p+ substrate ring tied to VSS.
+
+The finger width is limited by the latch-up rules LU.2 and LU.3, because no diffusion may lie more than 15 µm from a tap of the other type, and the compiler refuses an array that breaks them with the sized.json key of the finger width.
+
+Cc is a grid of square MIM units on one met3 sheet (OUT), each with two rows of via3 under a met4 strap, and the straps are joined on met4 (X). Rc is one res_xhigh_po of a kit width. Its sized length is drawn between the contact slots, which is the length that Magic extracts. Both passives have a p+ ring to VSS.
+
+`make arrays-doc RUN="..."` writes `doc/core_arrays.md` and its pictures from `placement.json` and the last sign-off report.
