@@ -92,6 +92,10 @@ def _capacitor_lines(placement, where):
     return lines
 
 
+def _count(number, noun):
+    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
+
+
 def render(cells, figures, run, pictures=None):
     lines = [
         "# Core arrays",
@@ -118,14 +122,15 @@ def render(cells, figures, run, pictures=None):
             where = f"cells[{index}].arrays[{number}]."
             groups = ", ".join(f"{group} {info['units']} units (gate {info['gate']}, drain {info['drain']})"
                                for group, info in placement["groups"].items())
-            lines.append(f"{placement['device']}, {placement['rows']} rows of {placement['columns']} units at a "
-                         f"{placement['pitch_um']:g} µm pitch, {len(placement.get('tap_rows', []))} tap rows, "
+            taps = len(placement.get("tap_rows", []))
+            lines.append(f"{placement['device']}, {_count(placement['rows'], 'row')} of {placement['columns']} "
+                         f"units at a {placement['pitch_um']:g} µm pitch, {_count(taps, 'tap row')}, "
                          f"{placement['ring']['kind']}+ ring on {placement['ring']['net']}. Groups: {groups}.")
             lines += ["", "```", *_grid_lines(placement, where), "```"]
         for number, placement in enumerate(record.get("capacitors", [])):
             where = f"cells[{index}].capacitors[{number}]."
-            lines.append(f"{placement['units']} MIM units of {placement['unit_side_um']:g} µm in {placement['rows']} "
-                         f"rows, p+ ring on {placement['ring']['net']}.")
+            lines.append(f"{_count(placement['units'], 'MIM unit')} of {placement['unit_side_um']:g} µm in "
+                         f"{_count(placement['rows'], 'row')}, p+ ring on {placement['ring']['net']}.")
             lines += ["", "```", *_capacitor_lines(placement, where), "```"]
         for placement in record.get("resistors", []):
             lines.append(f"res_xhigh_po {placement['width_um']:g} µm wide and {placement['length_um']:g} µm long "

@@ -61,3 +61,11 @@ def test_odd_count_names_the_group():
 def test_zero_count_or_repeated_name_refused(counts):
     with pytest.raises(PatternError):
         pattern(counts, 1)
+
+
+@pytest.mark.parametrize("counts", [[("a", 8), ("b", 8)], [("b", 4), ("a", 4)], [("a", 2), ("b", 2)]])
+def test_equal_groups_alternate_along_every_row(counts):
+    grid = pattern(counts, 2)
+
+    for row in grid:
+        assert all(left != right for left, right in zip(row, row[1:])), grid

@@ -54,14 +54,24 @@ def pattern(counts, rows):
                 pairs.append((distance, (r, c), partner))
     pairs.sort()
 
-    # proportional hand-out: the group furthest behind its share goes next
+    # proportional hand-out: the group furthest behind its share goes next, and
+    # of groups equally far behind, the one whose nearest unit is furthest away,
+    # so that equal groups alternate instead of filling half a row each
     wanted = {name: units // 2 for name, units in counts}
     given = {name: 0 for name in wanted}
+    placed = {name: [] for name in wanted}
     grid = [[None] * columns for _ in range(rows)]
+
+    def rank(name, site):
+        if given[name] >= wanted[name]:
+            return (math.inf, 0, 0)
+        nearest = min((math.dist(site, other) for other in placed[name]), default=math.inf)
+        return ((given[name] + 0.5) / wanted[name], -nearest, names.index(name))
+
     for _, first, second in pairs[:total // 2]:
-        name = min(wanted, key=lambda n: ((given[n] + 0.5) / wanted[n], names.index(n)) if given[n] < wanted[n]
-                   else (math.inf, 0))
+        name = min(wanted, key=lambda candidate: rank(candidate, first))
         given[name] += 1
+        placed[name] += [first, second]
         grid[first[0]][first[1]] = name
         grid[second[0]][second[1]] = name
     return grid
