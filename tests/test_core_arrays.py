@@ -44,6 +44,16 @@ def test_device_count_matches_placement(built):
         assert fingers == {group: 2 * count for group, count in units.items()}, name
 
 
+def test_passive_count_matches_placement(built):
+    folder, cells = built
+    count = {name: sum(line.startswith("X") for line in (folder / f"{name}.spice").read_text().splitlines())
+             for name in ("miller_cc", "miller_rc")}
+
+    assert count["miller_cc"] == cells["miller_cc"]["capacitors"][0]["units"] == len(
+        cells["miller_cc"]["capacitors"][0]["cells"])
+    assert count["miller_rc"] == len(cells["miller_rc"]["resistors"]) == 1
+
+
 def test_no_multiplier_in_any_netlist(built):
     folder, _ = built
 
@@ -160,3 +170,13 @@ def test_core_value_past_the_unit_cell_names_its_key(tmp_path, edits, key):
         cli.build("designs/miller.toml", out, _core_case(tmp_path, edits))
 
     assert not out.exists()
+
+
+def test_source_other_than_body_refused():
+    array = block.Array("probe", "nfet_g5v0d10v5", finger_width=5.0, length=1.0, source="S", body="VSS",
+                        groups=(block.Group("ma", 2, drain="D", gate="G"),))
+    target = db.Layout()
+    cell = target.create_cell("probe")
+
+    with pytest.raises(compiler.PatternError, match="source S and body VSS"):
+        compiler.compile_array(cell, {name: target.layer(*pair) for name, pair in LAYERS.items()}, array)

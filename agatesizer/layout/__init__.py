@@ -5,7 +5,7 @@ import json
 from klayout import db
 
 from . import array as array_compiler
-from .cells import tap_ring
+from .cells import cap_mim_m3_1, res_xhigh_po, tap_ring
 from .cells.pfet_g5v0d10v5 import UnitSizeError
 from .rules import LAYERS, RULES
 
@@ -38,16 +38,14 @@ RES_KEYS = {"width": "width_um", "length": "length_um"}
 def _items(block_cell):
     """Every drawable item with the sized.json key prefix that names it."""
     for item in block_cell.arrays:
-        yield (f"groups.{item.groups[0].name}.", MOS_KEYS, "finger",
+        yield (f"groups.{item.groups[0].name}.", MOS_KEYS,
                lambda cell, layers, origin, item=item: array_compiler.compile_array(cell, layers, item, origin))
     for item in block_cell.capacitors:
-        from .cells import cap_mim_m3_1
-        yield (f"{item.name}.", CAP_KEYS, "side",
+        yield (f"{item.name}.", CAP_KEYS,
                lambda cell, layers, origin, item=item: cap_mim_m3_1.compile_array(
                    cell, layers, item, ring_net=block_cell.substrate, origin=origin))
     for item in block_cell.resistors:
-        from .cells import res_xhigh_po
-        yield (f"{item.name}.", RES_KEYS, "length",
+        yield (f"{item.name}.", RES_KEYS,
                lambda cell, layers, origin, item=item: res_xhigh_po.compile_resistor(
                    cell, layers, item, ring_net=block_cell.substrate, origin=origin))
 
@@ -65,13 +63,13 @@ def draw(block_cell):
     placements = {"arrays": [], "capacitors": [], "resistors": []}
     labels, outer_boxes = {}, []
     x = 0
-    for prefix, keys, reach_key, compile_item in _items(block_cell):
+    for prefix, keys, compile_item in _items(block_cell):
         try:
             placement, net_shapes, outer = compile_item(cell, layers, (x, 0))
         except UnitSizeError as error:
             raise DrawError(prefix + keys.get(error.dimension, error.dimension), str(error)) from None
         except array_compiler.LatchUpError as error:
-            raise DrawError(prefix + keys[reach_key], str(error)) from None
+            raise DrawError(prefix + MOS_KEYS["finger"], str(error)) from None
         except array_compiler.PatternError as error:
             raise DrawError(prefix.split(".")[0], str(error)) from None
         kind = {"pfet_g5v0d10v5": "arrays", "nfet_g5v0d10v5": "arrays", "cap_mim_m3_1": "capacitors",

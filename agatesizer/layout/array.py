@@ -137,6 +137,10 @@ def _via2(cell, layers, x, y):
 
 def compile_array(cell, layers, array, origin=(0, 0)):
     """Draw `array` (a block.Array) into `cell`; returns its placement record, net shapes and ring box."""
+    # the source straps run onto the ring and the tap rows, so source and body are one net
+    if array.source != array.body:
+        raise PatternError(f"array {array.name}: source {array.source} and body {array.body} differ, and the "
+                           "compiler ties the source straps to the ring")
     unit = UNIT_CELLS[array.device]
     geometry = unit.UnitGeometry(finger=round(array.finger_width * 1000), length=round(array.length * 1000))
     grid = pattern([(group.name, group.units) for group in array.groups], array.rows)
