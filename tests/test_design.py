@@ -5,6 +5,7 @@ import sys
 import pytest
 
 from agatesizer import design
+from tolerance import past, within
 
 CASES = [
     ("design_missing_load", "load"),
@@ -32,16 +33,24 @@ IMPOSSIBLE = [
     ("design_gbw_impossible", "targets.gbw"),
 ]
 
+LOAD = 5e-12  # F
+LOAD_TOLERANCE = 1e-6
+
 
 def test_default_design_loads():
     spec = design.load("designs/miller.toml")
 
     assert spec.name == "miller"
-    assert spec.load == pytest.approx(5e-12)
+    assert spec.load == within(LOAD, LOAD_TOLERANCE)
     assert spec.supply == pytest.approx((2.97, 3.63))
     assert spec.ibias == pytest.approx(10e-6)
     assert [corner.name for corner in spec.corners] == ["tt", "ss", "ff", "sf", "fs", "ss_rc_low", "ff_rc_high"]
     assert spec.temperatures == (-40, 27, 125)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_load_just_past_tolerance(direction):
+    assert past(LOAD, LOAD_TOLERANCE, direction) != within(LOAD, LOAD_TOLERANCE)
 
 
 @pytest.mark.parametrize("case, key", CASES)

@@ -9,6 +9,7 @@ import pytest
 
 import opamp_deck
 from agatesizer import sizing, tables
+from tolerance import past, within
 
 # AGATESIZER_SIZED points the checks at another sized.json, such as a saved first cut
 SIZED = Path(os.environ.get("AGATESIZER_SIZED", "build/miller/sized.json"))
@@ -407,12 +408,22 @@ def test_deck_passives_load_and_bias():
     assert any(line.endswith("parameters_fet_sf.spice") for line in lines)
 
 
+# 20 units at the high corner, 0.2 pF above the nominal corner
+HIGH_CC = 20 * 0.14e-12
+CC_TOLERANCE = 1e-6
+
+
 def test_compensation_from_passive_tables():
     point = dict(SAMPLE_POINT, res="low", cap="high")
     capacitance, resistance = opamp_deck.compensation(_sample(), point, FakePassives())
 
-    assert capacitance == pytest.approx(20 * 0.14e-12)
+    assert capacitance == within(HIGH_CC, CC_TOLERANCE)
     assert resistance == 600.0
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_compensation_just_past_tolerance(direction):
+    assert past(HIGH_CC, CC_TOLERANCE, direction) != within(HIGH_CC, CC_TOLERANCE)
 
 
 def test_compensation_refuses_other_temperature():

@@ -5,8 +5,10 @@ from collections import Counter
 import pytest
 
 from agatesizer import block, netlist, sizing
+from tolerance import past, within
 
 SIZED = "tests/cases/sized_bank.json"
+REFERENCE_TOLERANCE = 1e-9
 
 
 @pytest.fixture(scope="module")
@@ -52,6 +54,14 @@ def test_params_match_sized_design(written):
     param_line = next(line for line in params.splitlines() if line.startswith(".param "))
     values = dict(item.split("=") for item in param_line.split()[1:])
 
-    assert float(values["i_ref"]) == pytest.approx(sized["conditions"]["ibias_a"], rel=1e-9)
+    assert float(values["i_ref"]) == within(sized["conditions"]["ibias_a"], REFERENCE_TOLERANCE)
     assert int(values["m_diff"]) == sized["m_diff"]
     assert int(values["m_inv"]) == sized["m_inv"]
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_reference_just_past_tolerance(direction):
+    with open(SIZED) as handle:
+        current = json.load(handle)["conditions"]["ibias_a"]
+
+    assert past(current, REFERENCE_TOLERANCE, direction) != within(current, REFERENCE_TOLERANCE)

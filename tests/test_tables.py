@@ -10,6 +10,7 @@ import pytest
 
 from agatesizer import tables
 from agatesizer.block import KIT_DEVICES
+from tolerance import past, within
 
 TABLES = Path(__file__).resolve().parents[1] / "build" / "tables"
 TEMPERATURES = (-40, 27, 125)
@@ -160,12 +161,22 @@ def test_vgs_for_current_round_trip(library, device, length, vgs, vds):
     assert table.vgs_for_current(length, id_w, vds) == pytest.approx(vgs, abs=1e-6)
 
 
+DIODE_POINTS = [(0.5, 1e-7), (1.0, 1e-6), (4.0, 1e-5)]  # um, A/um
+DIAGONAL_TOLERANCE = 1e-6
+
+
 @pytest.mark.parametrize("device", tables.DEVICES)
-@pytest.mark.parametrize("length, id_w", [(0.5, 1e-7), (1.0, 1e-6), (4.0, 1e-5)])
+@pytest.mark.parametrize("length, id_w", DIODE_POINTS)
 def test_diode_is_on_the_diagonal(library, device, length, id_w):
     table = library.device(device, "tt", 27)
     voltage = table.diode(length, id_w)
-    assert table.point(length, voltage, voltage).id_w == pytest.approx(id_w, rel=1e-6)
+    assert table.point(length, voltage, voltage).id_w == within(id_w, DIAGONAL_TOLERANCE)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+@pytest.mark.parametrize("length, id_w", DIODE_POINTS)
+def test_diagonal_just_past_tolerance(length, id_w, direction):
+    assert past(id_w, DIAGONAL_TOLERANCE, direction) != within(id_w, DIAGONAL_TOLERANCE)
 
 
 @pytest.mark.parametrize("device", tables.DEVICES)
@@ -345,9 +356,18 @@ def test_xhigh_po_by_hand(library, width):
     assert resistance == pytest.approx(_xhigh_po(width, 10.0), rel=PASSIVE_TOLERANCE)
 
 
+def _mim(side):
+    return MIM_AREA * (side + MIM_GROWTH) ** 2
+
+
 def test_mim_by_hand(library):
     capacitance = library.passives(27).mim(8.0, "nom")
-    assert capacitance == pytest.approx(MIM_AREA * (8.0 + MIM_GROWTH) ** 2, rel=PASSIVE_TOLERANCE)
+    assert capacitance == within(_mim(8.0), PASSIVE_TOLERANCE)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_mim_just_past_tolerance(direction):
+    assert past(_mim(8.0), PASSIVE_TOLERANCE, direction) != within(_mim(8.0), PASSIVE_TOLERANCE)
 
 
 @pytest.mark.parametrize("width", tables.XHIGH_PO_WIDTHS)
