@@ -28,10 +28,26 @@ let tloop = -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
 let tdb = db(tloop)
 let tph = 180 / pi * cph(tloop)
 meas ac gain_db find tdb at=10
-meas ac ugf_hz when tdb=0 fall=1
-meas ac phase_deg find tph at=ugf_hz
-let ugf_mhz = ugf_hz / 1e6
-let pm_deg = 180 + phase_deg
+
+* crossings of 0 dB over the sweep
+let points = length(tdb)
+let above = tdb gt 0
+let steps = above[1,points-1] - above[0,points-2]
+* ngspice has no sum(), so we take the mean step times the number of steps
+let crossings = floor(mean(abs(steps)) * (points - 1) + 0.5)
+
+* A loop gain that comes back above 0 dB has no single margin, so we print 0 for both figures
+* and skip the measures, which would report the first crossing as if it were the only one.
+if crossings > 1
+  echo loop gain crosses 0 dB $&crossings times and has no single crossover
+  let ugf_mhz = 0
+  let pm_deg = 0
+else
+  meas ac ugf_hz when tdb=0 fall=1
+  meas ac phase_deg find tph at=ugf_hz
+  let ugf_mhz = ugf_hz / 1e6
+  let pm_deg = 180 + phase_deg
+end
 echo ugf_mhz = $&ugf_mhz
 echo pm_deg = $&pm_deg
 .endc

@@ -44,7 +44,7 @@ The testbenches are plain ngspice decks in `benches/`, one for each figure of th
 
 | Bench | Figures | Set-up |
 |---|---|---|
-| `loop.sp` | gain_db, ugf_mhz, pm_deg | unity-gain follower at VDD/2, loop gain from Tian's probe between OUT and INN (two AC runs) |
+| `loop.sp` | gain_db, ugf_mhz, pm_deg | unity-gain follower at VDD/2, loop gain from Tian's probe between OUT and INN (two AC runs). A loop gain that crosses 0 dB more than once in the sweep gets 0 for ugf_mhz and pm_deg, and a line giving the count |
 | `swing.sp` | swing_vpp | a servo on the differential input holds OUT at each target, the common mode stays at VDD/2, and the window ends where dVout/dVid falls to half its mid-supply value |
 | `supply.sp` | iq_ua | follower at VDD/2, supply current plus the Ibias source |
 | `offset.sp` | vos_mv | differential input that puts OUT at VDD/2, found by a servo; the same deck serves the σ row (40 samples) and the systematic row |
