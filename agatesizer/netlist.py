@@ -1,10 +1,19 @@
 """Netlist writer: one device line a finger, repeated for every unit."""
 
 from .block import KIT_DEVICES, KIT_PASSIVES
+from .layout.array import UNIT_CELLS
 
 
 def _number(value):
     return f"{value:.6g}"
+
+
+def junctions(item):
+    """ad, as, pd and ps of one finger of an array (um^2 and um), from the unit cell that draws it."""
+    geometry = UNIT_CELLS[item.device].UnitGeometry(round(item.finger_width * 1000), round(item.length * 1000))
+    area, perimeter = geometry.junction
+    area, perimeter = area / 1e6, perimeter / 1e3
+    return f"ad={_number(area)} as={_number(area)} pd={_number(perimeter)} ps={_number(perimeter)}"
 
 
 def cell_lines(block_cell, source):
@@ -12,11 +21,12 @@ def cell_lines(block_cell, source):
              f".subckt {block_cell.name} {' '.join(block_cell.ports)}"]
     for item in block_cell.arrays:
         model = KIT_DEVICES[item.device]
+        diffusion = junctions(item)
         for group in item.groups:
             for unit in range(1, group.units + 1):
                 for finger in "ab":
                     lines.append(f"X{group.name}_{unit}{finger} {group.drain} {group.gate} {item.source} {item.body} "
-                                 f"{model} W={_number(item.finger_width)} L={_number(item.length)}")
+                                 f"{model} W={_number(item.finger_width)} L={_number(item.length)} {diffusion}")
     for capacitor in block_cell.capacitors:
         model = KIT_PASSIVES["cap_mim_m3_1"]
         for unit in range(1, capacitor.units + 1):

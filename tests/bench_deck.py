@@ -12,6 +12,7 @@ from agatesizer import block, netlist, sizing
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("low", "high")
 
 
 def kit_library():
@@ -35,11 +36,37 @@ def build(sized_path, folder):
     return sized
 
 
-def run(bench, folder, process="tt", vdd=3.3, temp=27.0, text=None):
+def models(library, process, passives=None):
+    """The kit library's section for process, with its resistors and capacitors moved to passives ("low" or "high")."""
+    if passives is None:
+        return [f".lib {library} {process}"]
+    if passives not in PASSIVES:
+        raise ValueError(f"passives {passives!r} is not one of {', '.join(PASSIVES)}")
+    text = library.read_text()
+    match = re.search(rf"^\.lib {process}\s*$(.*?)^\.endl {process}\s*$", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ValueError(f"{library}: no section {process}")
+    lines = []
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if words[:1] != [".include"]:
+            lines.append(line)
+            continue
+        name = (words[1].replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
+                .replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}"))
+        path = library.parent / name
+        if not path.is_file():
+            raise ValueError(f"{library}: section {process} names {name}, which the kit does not have")
+        lines.append(f".include {path}")
+    return lines
+
+
+def run(bench, folder, process="tt", vdd=3.3, temp=27.0, text=None, passives=None):
     """Run one bench deck at one point on the netlists that build() wrote into folder.
 
     Returns ngspice's exit code, what it printed and the figures. text replaces the deck's own
-    text, for a deck changed by a test.
+    text, for a deck changed by a test. passives moves the resistors and capacitors to their low
+    or high corner, as sign-off's corners pair them with a process.
     """
     if process not in PROCESSES:
         raise ValueError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
@@ -50,7 +77,7 @@ def run(bench, folder, process="tt", vdd=3.3, temp=27.0, text=None):
 
     deck_text = Path(bench).read_text() if text is None else text
     title, body = deck_text.replace("$ROOT", str(folder)).split("\n", 1)
-    header = [title, f".lib {library} {process}", f".param vdd={vdd:g}", f".temp {temp:g}",
+    header = [title, *models(library, process, passives), f".param vdd={vdd:g}", f".temp {temp:g}",
               *(f".include {Path(cell).resolve()}" for cell in cells)]
     deck = folder / Path(bench).name
     deck.write_text("\n".join(header) + "\n" + body)

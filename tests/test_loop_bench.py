@@ -26,8 +26,7 @@ def built(tmp_path_factory):
     return folder
 
 
-@pytest.fixture(scope="module")
-def plain(built):
+def _plain(built):
     code, output, figures = bench_deck.run(BENCH, built)
     assert code == 0, output[-2000:]
     return output, figures
@@ -55,8 +54,9 @@ def _inductor_break():
                            "wrdata ac.txt v(out) v(inn)\n") + text[end:]
 
 
-def test_margin_against_inductor_break(built, plain):
-    output, figures = plain
+def test_margin_against_inductor_break(built):
+    # the bench runs inside the test, so that a missing tool fails it rather than its set-up
+    output, figures = _plain(built)
     code, broken_output, _ = bench_deck.run(BENCH, built, text=_inductor_break())
     assert code == 0, broken_output[-2000:]
 
@@ -73,7 +73,8 @@ def test_margin_against_inductor_break(built, plain):
     assert figures["gain_db"] == pytest.approx(gain, abs=0.1)
 
 
-def test_second_crossing_fails_both_figures(built, plain):
+def test_second_crossing_fails_both_figures(built):
+    plain = _plain(built)
     code, output, figures = bench_deck.run(BENCH, built, text=_written(_peaked(Path(BENCH).read_text())))
     assert code == 0, output[-2000:]
 

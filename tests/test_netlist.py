@@ -65,3 +65,26 @@ def test_reference_just_past_tolerance(direction):
         current = json.load(handle)["conditions"]["ibias_a"]
 
     assert past(current, REFERENCE_TOLERANCE, direction) != within(current, REFERENCE_TOLERANCE)
+
+
+# 0.29 um source and drain strips, each shared by two fingers: half of 0.29 x 20 um, and half of the
+# strip's whole perimeter 2 x (20 + 0.29) um
+HAND_JUNCTIONS = {"ad": 2.9, "as": 2.9, "pd": 20.29, "ps": 20.29}
+
+
+def _junctions(line):
+    return {key: float(value) for key, value in re.findall(r"\b(ad|as|pd|ps)=(\S+)", line)}
+
+
+def test_every_finger_carries_its_junctions(spec):
+    for cell in (block.bias_bank(spec), *block.core_cells(spec)):
+        fingers = [line for line in netlist.cell_lines(cell, SIZED) if "_g5v0d10v5 " in line]
+        assert len(fingers) == 2 * sum(group.units for item in cell.arrays for group in item.groups), cell.name
+        for line in fingers:
+            assert _junctions(line) == HAND_JUNCTIONS, (cell.name, line)
+
+
+@pytest.mark.parametrize("device", ["pfet_g5v0d10v5", "nfet_g5v0d10v5"])
+def test_junctions_follow_the_finger(device):
+    item = block.Array("bank", device, finger_width=10.0, length=0.5, source="VDD", body="VDD", groups=())
+    assert _junctions(netlist.junctions(item)) == {"ad": 1.45, "as": 1.45, "pd": 10.29, "ps": 10.29}

@@ -11,6 +11,7 @@ import opamp_deck  # noqa: E402
 SIZED = "build/miller/sized.json"
 BENCH = "benches/swing.sp"
 POINT = ("ss", 2.97, 125.0)  # the narrowest window of the 28 points
+PASSIVES = "high"  # the ss corner's resistors and capacitors
 SPAN = 1.5e-3  # V of differential input each side of the offset
 STEP = 0.5e-6  # V
 
@@ -31,6 +32,19 @@ def _transfer(offset):
     return text[:start] + (f"option reltol=1e-7 vntol=1e-13 abstol=1e-16\n"
                            f"dc vdif {offset - SPAN:.9g} {offset + SPAN:.9g} {STEP:.9g}\n"
                            "set wr_singlescale\nset numdgt=12\nwrdata transfer.txt v(out)\n") + text[end:]
+
+
+def _start_at(text, volts):
+    """The bench with Rc's far end X started at volts, which puts gmin stepping in Rc's false solution past 25 V."""
+    line = next(line for line in text.splitlines() if line.startswith(".nodeset"))
+    return text.replace(line, f"{line} v(xdut.x)={volts:g}")
+
+
+def _servo_shift(text, volts):
+    """The bench with the servo aiming volts above the target that the operating-point check reads."""
+    servo = "bservo servo 0 v = 0.5 * tanh(200 * (v(target) - v(out)))"
+    assert servo in text
+    return text.replace(servo, f"bservo servo 0 v = 0.5 * tanh(200 * (v(target) + {volts:g} - v(out)))")
 
 
 def window(inputs, outputs, vdd):
@@ -69,3 +83,50 @@ def test_no_window_prints_zero(built, change):
 
     assert figures["swing_vpp"] == 0
     assert "swing_low_v" not in figures
+
+
+@pytest.fixture(scope="module")
+def plain(built):
+    process, vdd, temp = POINT
+    code, output, figures = bench_deck.run(BENCH, built, process, vdd, temp, passives=PASSIVES)
+    assert code == 0, output[-2000:]
+    return figures
+
+
+def test_false_start_is_solved_again(built, plain):
+    # every target's first start lands in Rc's false solution, with OUT at a rail and a gain near zero
+    process, vdd, temp = POINT
+    text = _start_at(Path(BENCH).read_text(), -30)
+    code, output, figures = bench_deck.run(BENCH, built, process, vdd, temp, text=text, passives=PASSIVES)
+
+    assert code == 0, output[-2000:]
+    assert "swing: start 0 at" in output
+    assert "swing: start 1 at" not in output
+    assert figures["swing_low_v"] == pytest.approx(plain["swing_low_v"], abs=1e-4)
+    assert figures["swing_high_v"] == pytest.approx(plain["swing_high_v"], abs=1e-4)
+
+
+def test_unsolved_target_prints_no_window(built):
+    # a start far out in the false solution defeats all three starts at the middle
+    process, vdd, temp = POINT
+    text = _start_at(Path(BENCH).read_text(), -1e6)
+    code, output, figures = bench_deck.run(BENCH, built, process, vdd, temp, text=text, passives=PASSIVES)
+
+    assert "swing: start 2 at" in output
+    assert f"no operating point holds OUT at {vdd / 2:g} V after 3 starts" in output
+    assert figures["swing_vpp"] == 0
+    assert "swing_low_v" not in figures and "middle_gain" not in figures
+
+
+@pytest.mark.parametrize("shift, solved", [(0.95e-3, True), (1.05e-3, False)])
+def test_held_output_limit(built, plain, shift, solved):
+    process, vdd, temp = POINT
+    text = _servo_shift(Path(BENCH).read_text(), shift)
+    code, output, figures = bench_deck.run(BENCH, built, process, vdd, temp, text=text, passives=PASSIVES)
+
+    if solved:
+        assert "swing: start" not in output
+        assert figures["swing_vpp"] == pytest.approx(plain["swing_vpp"], abs=1e-3)
+    else:
+        assert "no operating point holds OUT" in output
+        assert figures["swing_vpp"] == 0

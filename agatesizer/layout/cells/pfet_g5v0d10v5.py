@@ -54,6 +54,17 @@ class UnitGeometry:
         return snap(RULES["licon.1"] + 2 * max(RULES["licon.11"], RULES["licon.5c"]))
 
     @property
+    def junction(self):
+        """Area (nm^2) and perimeter (nm) of one finger's drain junction, and of its source junction.
+
+        Every drain and source strip is sd wide and shared by two fingers: the drain by the unit's two,
+        a source by this unit's finger and its neighbour's (a dummy's at a row end). Each finger takes
+        half of the strip's area and half of its whole perimeter, gate edges included, as Magic's
+        extraction gives them.
+        """
+        return self.sd * self.finger // 2, self.finger + self.sd
+
+    @property
     def pitch(self):
         return 2 * (self.sd + self.length)
 

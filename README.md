@@ -36,6 +36,8 @@ Build output goes to `build/miller/`:
 | `miller_opamp.params` | Ibias and the load, read by the op-amp benches |
 | `placement.json` | every drawn cell's arrays (groups, units, dummies, tap rows and ring outline), MIM units and resistor |
 
+Every finger in the netlists carries the drain and source junctions of the unit cell that draws it (ad, as, pd and ps from `UnitGeometry.junction`), so the schematic benches see the diffusion capacitance that extraction will add. At 20 µm fingers these are 2.9 µm² and 20.29 µm, the values Magic extracts from the bank. The kit's netgen setup drops these properties, so LVS neither checks nor needs them, and `tests/test_netlist.py` holds them to the hand values.
+
 ## Sign-off
 
 Sign-off is the `signoff` command, which the project needs and does not ship. `make signoff` runs `signoff run signoff/miller.toml`, which checks DRC, LVS and extraction, simulates every row of the specification (`signoff/miller.limits.toml`, a copy of the locked file) on the extracted netlists and plants the faults listed in `signoff/miller.toml`. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -45,7 +47,7 @@ The testbenches are plain ngspice decks in `benches/`, one for each figure of th
 | Bench | Figures | Set-up |
 |---|---|---|
 | `loop.sp` | gain_db, ugf_mhz, pm_deg | unity-gain follower at VDD/2, loop gain from Tian's probe between OUT and INN (two AC runs). A loop gain that crosses 0 dB more than once in the sweep gets 0 for ugf_mhz and pm_deg, and a line giving the count |
-| `swing.sp` | swing_vpp | a servo on the differential input holds OUT at each target, the common mode stays at VDD/2, and the window ends where dVout/dVid falls to half its mid-supply value |
+| `swing.sp` | swing_vpp | a servo on the differential input holds OUT at each target, the common mode stays at VDD/2, and the window ends where dVout/dVid falls to half its mid-supply value. A target whose operating point does not hold OUT within 1 mV is solved again with source stepping and then from the nearest solved target; if all three starts miss, swing_vpp is 0 with a line naming the target |
 | `supply.sp` | iq_ua | follower at VDD/2, supply current plus the Ibias source |
 | `offset.sp` | vos_mv | differential input that puts OUT at VDD/2, found by a servo; the same deck serves the σ row (40 samples) and the systematic row |
 | `mirror.sp` | idiff_err_pct, iinv_err_pct | the bank alone, both outputs held at the m8 diode's voltage |
