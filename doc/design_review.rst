@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and the plan was changed as each row says. A later reading of the plan found three more cases, building the bias bank found one, building the op-amp's benches found three, and two probes of bad design files found seven. Each row names the test or run that covers it. Where that part is not built yet, the row says so and ``signoff/pending`` holds its ``plan:`` row.
+The plan was reviewed before any design work by reviewers who had no part in it, and the plan was changed as each row says. A later reading of the plan found three more cases, building the bias bank found one, building the op-amp's benches found three, two probes of bad design files found seven, and a second simulation before the top cell found five. Each row names the test or run that covers it. Where that part is not built yet, the row says so and ``signoff/pending`` holds its ``plan:`` row.
 
 Review of the plan
 ------------------
@@ -276,3 +276,43 @@ Building the bank showed that m7 at L = 0.5 µm loses much of the tail current a
      - wrong prediction
      - Moot at L = 0.5 µm.
      - The area row once the top cell is drawn (``plan:spec:area``).
+
+Found by a second simulation before the top cell
+------------------------------------------------
+
+Before the top cell was drawn, the op-amp was simulated again as a new user would, with the junctions of the drawn units on the schematic and the bank's extracted netlist in place of its schematic. That run found the loop bench's gain, UGF and margin within 0.5 % and 0.4° of an inductor-capacitor loop break and of a voltage injection, and it found the five cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The netlist writer gave no ad, as, pd or ps, so every drain and source junction was near zero on the schematic, and the schematic figures were optimistic by what the layout's diffusion adds.
+     - wrong prediction
+     - Every finger carries the junctions of the unit that draws it, from ``UnitGeometry.junction``: each 0.29 µm strip is shared by two fingers, which gives 2.9 µm² and 20.29 µm at 20 µm, as Magic extracts from the bank. The kit's netgen setup deletes these properties, and a bank netlist with ad = 9 µm² still passed LVS, so LVS neither checks them nor is changed by them.
+     - ``tests/test_netlist.py`` (the hand values on every finger of the bank and the core cells, and 1.45 µm² and 10.29 µm at 10 µm for both devices), LVS of every drawn cell in every sign-off run, and ``doc/schematic_results.md``. The phase margin's worst point moved by about 0.5° and the UGF's by about 0.2 %.
+   * - S2
+     - With the junctions and the extracted bank at ss, 2.97 V, 125 °C, the swing bench read a gain of 3e-5 to 6e-5 at targets of 0.785 to 0.792 V and printed 2.040 Vpp. Gmin stepping had settled in a false operating point: Rc's far end X, which has no other DC path, ran off to about −2.5e15 V where the kit's body expression passes almost no current, N1 and TAIL rose above VDD, and OUT sat at a rail with the servo clamped.
+     - blocks a binding row
+     - OUT must sit within 1 mV of the target at each AC run's operating point (``keepopinfo``). A target that misses is solved again with source stepping, then from a start of OUT at the nearest solved target. If all three starts miss, the bench prints swing_vpp = 0 and the target, never a narrower window. The sign-off deck of that point with the bank's extracted netlist now gives 2.627 Vpp.
+     - ``tests/test_swing_bench.py``: a start of X at −30 V puts every target's first start in the false solution under the ss corner's high passives, and the window comes out within 0.1 mV of the plain run. A start at −1e6 V defeats all three starts and prints 0. A servo aimed 0.95 mV off the checked target keeps the window and 1.05 mV off prints 0. The old bench fails all of these but the 0.95 mV case.
+   * - S3
+     - ``tests/misses.md`` listed the pfet gds miss but not the 20 pF slew-edge miss, although both are xfail.
+     - blocks CI
+     - Each xfail has its row with its figure and the run that gave it. CI prints the file.
+     - ``tests/misses.md`` and ``.ci/run``.
+   * - S4
+     - pytest.approx keeps an absolute tolerance of 1e-12, so a ``rel=`` comparison of farads or amperes near 1e-13 always passed. Five comparisons were affected: the design's load, Cc at its high corner, the MIM hand value, the diode's current density and Ibias.
+     - blocks CI
+     - Those comparisons use ``abs=0`` through ``tests/tolerance.py`` with their own relative tolerance, and each has a case just past it in both directions that must fail.
+     - ``tests/test_design.py``, ``tests/test_engine_simulation.py``, ``tests/test_tables.py`` and ``tests/test_netlist.py``.
+   * - S5
+     - The loop bench took the first falling crossing of 0 dB, so a loop that rises again above 0 dB would have printed the first crossing's margin.
+     - blocks a binding row
+     - The bench counts the crossings over the sweep. More than one prints ugf_mhz = 0 and pm_deg = 0 with the count.
+     - ``tests/test_loop_bench.py``: a feedback path peaked by a series resonance near 30 MHz crosses three times and gives 0, and a sweep stopped on the peak crosses twice and gives 0. One crossing keeps the figures of the inductor loop break.
