@@ -24,7 +24,7 @@ Review of the plan
      - Phase margin is worst at 125 °C with res and cap low. Rc falls to 0.68 of nominal while 1/gm11 rises, the zero moves into the right half-plane, and the first cut gives 50 to 52°.
      - blocks a binding row
      - Rc = 1/gm11 at 125 °C with res low. The margin model adds the mirror pole and zero and p3. Cc about 4.4 pF.
-     - ``tests/test_equations.py`` (the follower loop model against ngspice), ``tests/test_engine_simulation.py`` (the sized design's margin against an ngspice loop) and ``doc/engine_vs_ngspice.md`` (all 28 points, 60.3° predicted at ss_rc_low, 125 °C). The loop bench runs at all 28 points in every sign-off run and gave 60.3° at ss_rc_low, 2.97 V, 125 °C on the schematic. ``tests/test_loop_bench.py`` holds its margin to 0.5° of an open-loop run with a 1 MH feedback inductor.
+     - ``tests/test_equations.py`` (the follower loop model against ngspice), ``tests/test_engine_simulation.py`` (the sized design's margin against an ngspice loop) and ``doc/engine_vs_ngspice.md`` (all 28 points, 60.3° predicted at ss_rc_low, 125 °C). The loop bench runs at all 28 points in every sign-off run and gave 59.8° at ss_rc_low, 2.97 V, 125 °C on the schematic with the units' junctions (60.3° without them). ``tests/test_loop_bench.py`` holds its margin to 0.5° of an open-loop run with a 1 MH feedback inductor.
    * - 3
      - Dropping one m5 unit cannot fail output_swing, because less I_inv only relaxes m5 and m6.
      - blocks CI
@@ -133,7 +133,7 @@ Found while building the op-amp's benches
      - The predicted p2 was 39 to 42 % below the simulated one. The widely spaced form a1/a2 lies 12 % below the second root of its own cubic at tt, and the bank's IBIAS node, which m5's gate-drain capacitance ties to OUT, raises the simulated p2 by about 24 %.
      - blocks a binding row
      - The engine takes p2 as the pole of the second stage, with the bank's gate node that its loop model already had, that falls with CL, the rule the predict bench uses on the simulation.
-     - ``tests/test_equations.py`` (without the bank, the cubic's own root and a hand value at tt) and the predicted_p2 row, 4.6 % at worst on the schematic (``doc/predict.md``).
+     - ``tests/test_equations.py`` (without the bank, the cubic's own root and a hand value at tt) and the predicted_p2 row, 5.8 % at worst on the schematic with the units' junctions, which the engine leaves out (``doc/predict.md``).
 
 Review of bad design files
 --------------------------

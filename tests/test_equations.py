@@ -195,8 +195,8 @@ def test_output_pole_without_the_bank_is_the_second_root_of_the_cubic():
 
 
 def test_output_pole_at_an_operating_point():
-    # tt, 3.3 V, 27 C of the default design, small-signal values from an ngspice operating point:
-    # a1/a2 gives 46.58 MHz and the second root of the same cubic 52.91 MHz
+    # tt, 3.3 V, 27 C of the default design, small-signal values from an ngspice operating point of
+    # the netlist before the junctions: a1/a2 gives 46.58 MHz and the second root of the same cubic 52.91 MHz
     values = {"gm11": 1.684e-3, "g1": 1.59e-6, "gl": 81.7e-6, "c1": 0.428e-12, "cl": 5.18e-12, "cc": 5.31e-12,
               "rc": 984}
     spaced = equations.poles_and_zero(**values)

@@ -26,8 +26,8 @@ predict = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(predict)
 
 # The hand calculation leaves out the bias bank's IBIAS node, which rides on OUT through Cgd of m5
-# and raised p2 from 53.9 to 65.7 MHz at tt. With IBIAS held in AC the fit and the hand roots
-# agreed to 2 %, so that comparison is the tight one. Both catch a factor of 2.
+# and raised p2 from 53.2 to 64.8 MHz at tt. With IBIAS held in AC the fit and the hand roots
+# agreed to 2.1 %, so that comparison is the tight one. Both catch a factor of 2.
 HAND_RATIO_LIMIT = 1.5
 HELD_TOLERANCE = 0.10
 
@@ -88,7 +88,7 @@ def test_engine_model_poles():
 
 
 def test_poles_like_the_schematic_at_tt():
-    # the fit of the tt schematic: a pair from the mirror and IBIAS nodes, a doublet and a far pole
+    # the fit of the tt schematic before the junctions: a pair from the mirror and IBIAS nodes, a doublet and a far pole
     fixed = [-2.16e3, complex(-21e6, 4.3e6), complex(-21e6, -4.3e6), -230e6, -329e6]
     zeros = [-24.8e6, complex(-40e6, 40.6e6), complex(-40e6, -40.6e6), 1.23e9]
 
