@@ -39,10 +39,9 @@ option reltol=1e-7 vntol=1e-13 abstol=1e-16 keepopinfo
 * that step seven times. State lives in the const plot, and each target's plots are destroyed
 * once read.
 *
-* Gmin stepping can settle in a false operating point where Rc's far end X runs off to
-* thousands of volts (the kit's body expression passes almost no current there, and X has no
-* other DC path), OUT sits at a rail with the servo clamped, and the AC run reads a gain near
-* zero. So OUT must sit within 1 mV of the target at each AC run's operating point. A target
+* Gmin stepping can settle in a false operating point where Rc's far end X runs off to about
+* -1e15 V (the kit's body expression passes almost no current there, and X has no other DC
+* path), OUT sits at a rail with the servo clamped, and the AC run reads a gain near zero. So OUT must sit within 1 mV of the target at each AC run's operating point. A target
 * that misses is solved again with source stepping, then from a start of OUT at the nearest
 * solved target, and a target that none of the three starts solves ends the bench with no window.
 let step = 0.05
