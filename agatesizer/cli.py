@@ -21,7 +21,7 @@ def size(design_path, out_root, tables_folder, jobs=None, report=print):
     _check_outputs(Path(out_root) / spec.name, ("sized.json", "sized.json.part"))
     sizing.precheck(spec)
     library = tables.ensure(spec.temperatures, folder=tables_folder, jobs=jobs)
-    result = sizing.size(spec, library)
+    result = sizing.size(spec, library, jobs=jobs)
     out = Path(out_root) / spec.name
     out.mkdir(parents=True, exist_ok=True)
     _write_atomic(out / "sized.json", json.dumps(result, indent=1) + "\n")

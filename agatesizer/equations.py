@@ -1,5 +1,6 @@
 """Closed-form equations of the two-stage Miller op-amp, in SI units."""
 
+import itertools
 import math
 
 import numpy as np
@@ -10,6 +11,9 @@ BOLTZMANN = 1.380649e-23
 FREQUENCY_RANGE_HZ = (1.0, 1.0e12)
 POINTS_PER_DECADE = 100
 BISECTIONS = 100
+# the follower's crossing is refined on finer grids inside its 100-a-decade cell, to a ratio of 1 + 4e-9
+REFINEMENTS = 3
+REFINEMENT_POINTS = 182
 
 
 # input checks
@@ -419,12 +423,12 @@ def follower_crossover(terms):
 
     index = changes[0]
     lower, upper = frequencies[index], frequencies[index + 1]
-    for _ in range(BISECTIONS):
-        middle = math.sqrt(lower * upper)
-        if abs(_follower_gain(2 * math.pi * middle, values)) >= 1:
-            lower = middle
-        else:
-            upper = middle
+    for _ in range(REFINEMENTS):
+        grid = np.geomspace(lower, upper, REFINEMENT_POINTS)
+        above = np.abs(_follower_gain(2 * np.pi * grid, values)) >= 1
+        last = int(np.flatnonzero(above)[-1]) if above.any() else 0
+        last = min(last, REFINEMENT_POINTS - 2)
+        lower, upper = grid[last], grid[last + 1]
     frequency = math.sqrt(lower * upper)
     phases = np.unwrap(np.angle(np.append(gains[:index + 1], _follower_gain(2 * math.pi * frequency, values))))
     return frequency, 180.0 + math.degrees(phases[-1])
@@ -449,25 +453,63 @@ def _second_stage_poles(values):
     return np.trim_zeros(determinant[::-1], "f")
 
 
+def _roots_at(values, factor):
+    return np.roots(_second_stage_poles(dict(values, cl=values["cl"] * factor)))
+
+
+def _matched(before, after):
+    """after reordered so that after[i] is the root that before[i] moved to, each used once."""
+    if len(before) != len(after) or not len(before):
+        raise ValueError("output pole: the second stage has no poles or changes its order with the load")
+    best = None
+    for order in itertools.permutations(range(len(after))):
+        cost = sum(abs(after[j] - root) / max(abs(after[j]), abs(root)) for root, j in zip(before, order))
+        if best is None or cost < best[0]:
+            best = (cost, order)
+    return np.array([after[j] for j in best[1]])
+
+
+def _members(roots):
+    """Indices of the roots grouped into real poles and complex pairs."""
+    groups, used = [], set()
+    for index, root in enumerate(roots):
+        if index in used:
+            continue
+        used.add(index)
+        if abs(root.imag) > 1e-9 * abs(root):
+            partner = min((other for other in range(len(roots)) if other not in used),
+                          key=lambda other: abs(roots[other] - root.conjugate()), default=None)
+            if partner is None:
+                raise ValueError("output pole: a complex pole of the second stage has no conjugate")
+            used.add(partner)
+            groups.append((index, partner))
+        else:
+            groups.append((index,))
+    return groups
+
+
 def output_pole(terms):
     """The open loop's output pole p2 in rad/s, with the bank's gate node and m6's feedforward beside Cc and Rc.
 
     The second stage of follower_loop_gain with INN held, so m1's gate does not load OUT. Its
     poles are p1, p2, p3 and the bank's gate node, whose pole lies near p2 through m5's
     gate-drain capacitance. p2 is told from the others by how it moves with the load: it falls
-    almost as 1/CL, while the others hardly move. The pole with the steepest fall over a 20 %
-    step of CL is returned, and a ValueError is raised when none falls at least as CL^-0.5.
+    almost as 1/CL, while the others hardly move. Each root at CL is matched to exactly one
+    root at 1.2 CL, and the pole with the steepest fall is returned. At a small CL p2 and the
+    bank's gate pole can form a complex pair. The pair then counts as one pole, whose fall is
+    that of the product of its two roots and whose magnitude is returned. A ValueError is raised
+    when nothing falls at least as CL^-0.5.
     """
     values = _follower_values(dict(terms, gate_load=0.0))
-    roots = [np.roots(_second_stage_poles(dict(values, cl=values["cl"] * step))) for step in (1.0, LOAD_STEP)]
-    if len(roots[0]) != len(roots[1]) or not len(roots[0]):
-        raise ValueError("output pole: the second stage has no poles at one of the two loads")
+    roots = _roots_at(values, 1.0)
+    heavier = _matched(roots, _roots_at(values, LOAD_STEP))
     best = None
-    for root in roots[0]:
-        heavy = min(roots[1], key=lambda other: abs(other - root))
-        sensitivity = math.log(abs(heavy) / abs(root)) / math.log(LOAD_STEP)
+    for members in _members(roots):
+        light = math.prod(abs(roots[index]) for index in members)
+        heavy = math.prod(abs(heavier[index]) for index in members)
+        sensitivity = math.log(heavy / light) / math.log(LOAD_STEP)
         if best is None or sensitivity < best[0]:
-            best = (sensitivity, abs(root))
+            best = (sensitivity, light ** (1 / len(members)))
     if best[0] > LOAD_SENSITIVITY_LIMIT:
         raise ValueError(f"output pole: no pole falls with CL faster than CL^{LOAD_SENSITIVITY_LIMIT:g} "
                          f"(steepest {best[0]:.2f})")

@@ -4,10 +4,13 @@ Every candidate is solved for its operating point from the device tables at
 every point of the design (corner, supply, temperature), with the bank's real
 currents at their own VSD, and its figures come from the closed-form equations.
 A coordinate search over whole units, lengths and ratios keeps the candidate
-whose worst row margins are largest, then the cheapest one.
+that holds every row with its guard at the least quiescent current.
 """
 
 import math
+import multiprocessing
+import os
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
@@ -33,15 +36,31 @@ RC_WIDTHS = tables.XHIGH_PO_WIDTHS
 RC_LENGTH_RANGE = (2.0, 100.0)  # um
 
 SEARCH_PASSES = 40
-COMPENSATION_STEPS = 30
+# steps of one bank unit down in current, and passes that may repair each
+DESCENT_STEPS = 40
+REPAIR_PASSES = 6
+
+# Rc from 1/gm11 to the value whose zero cancels p2, in this many steps
+RC_STEPS = 8
+# the margin is searched at this many worst points, and the rest are checked after each of at most
+# COMPENSATION_ROUNDS rounds
+ACTIVE_POINTS = 3
+COMPENSATION_ROUNDS = 4
+
+# quiescent currents this close count as equal, and margins past this many guards no longer rank
+IQ_STEP_UA = 1.0
+TIE_MARGIN = 2.0
+
+# worker processes of the search; each holds a forked copy of the tables' 730 MB, mostly shared
+WORKERS_LIMIT = 64
 
 # margins the engine keeps from each limit, for the error of its predictions
 # against transistor-level ngspice and for what extraction adds
 GUARD = {
-    "dc_gain": 1.0,              # dB, the first cut's gain agreed to 0.03 dB
+    "dc_gain": 0.3,              # dB, ten times the largest gain error against a transistor-level run (0.02 dB)
     "unity_gain_freq": 0.10,     # of the limit, for wiring capacitance on N1 and OUT
     "phase_margin": 3.0,         # deg, the follower model read 0.2 to 0.9 deg high and junctions cost 0.7 deg
-    "output_swing": 0.03,        # V
+    "output_swing": 0.015,       # V, the engine's window read 2 to 9 mV narrow, and 100 ohm in m5 or m6 takes 8 mV
     "quiescent_current": 0.05,   # of the limit
     "offset_sigma": 0.10,        # of the limit
     "offset_systematic": 0.1,    # mV, the first cut agreed with the servo to 0.4 uV
@@ -279,16 +298,18 @@ def rc_geometry(resistance, passives_hot):
 
 # one candidate at every point
 
-@dataclass
+@dataclass(frozen=True)
 class Compensation:
     cc_units: int
     rc_width: float
     rc_length: float
-    target_deg: float
+    rc_times_gm11: float
 
 
 class Candidate:
-    def __init__(self, design, library, choice):
+    """A choice solved at every point; compensation is found by compensate() unless it is given."""
+
+    def __init__(self, design, library, choice, compensation=None):
         self.design, self.library, self.choice = design, library, choice
         self.reference = round(design.ibias / BANK_UNIT_CURRENT)
         self.points = _binding_points(design)
@@ -296,61 +317,139 @@ class Candidate:
         self.operating = {}
         for point in self.points + self.own:
             self.operating[point] = Operating(choice, point, library, self.reference, design.ibias)
-        self.compensation = self._compensate()
+        self.compensation = compensation
+
+    @property
+    def quiescent_current(self):
+        return max(self.operating[point].quiescent_current for point in self.points)
 
     def _cc(self, units, point):
         return units * self.library.passives(point.temp).mim(MIM_SIDE, point.cap)
 
-    def _rc(self, point):
-        return self.library.passives(point.temp).xhigh_po(self.compensation.rc_width, self.compensation.rc_length,
-                                                           point.res)
+    def _rc(self, compensation, point, simulated=False):
+        passives = self.library.passives(point.temp)
+        if simulated:
+            return passives.xhigh_po_simulated(compensation.rc_width, compensation.rc_length, point.res)
+        return passives.xhigh_po(compensation.rc_width, compensation.rc_length, point.res)
 
-    def loop(self, point, compensation=None):
-        compensation = compensation or self.compensation
+    def _terms(self, point, compensation, simulated=False):
         op = self.operating[point]
         cc = self._cc(compensation.cc_units, point) + op.cgd6
-        rc = self.library.passives(point.temp).xhigh_po(compensation.rc_width, compensation.rc_length, point.res)
-        cl = self.design.load + op.cout
-        ugf, margin = equations.follower_crossover(dict(op.follower, cl=cl, cc=cc, rc=rc))
-        poles = equations.poles_and_zero(op.gm11, op.g1, op.gl, op.c1, cl, cc, rc)
-        poles["p2"] = equations.output_pole(dict(op.follower, cl=cl, cc=cc, rc=rc))
-        return ugf, margin, poles, cc, rc
+        rc = self._rc(compensation, point, simulated)
+        return dict(op.follower, cl=self.design.load + op.cout, cc=cc, rc=rc)
 
-    def margin_rc_shorted(self, point):
-        """The margin with Rc shorted, or None where the loop gain then crosses 1 more than once."""
-        op = self.operating[point]
-        cc = self._cc(self.compensation.cc_units, point) + op.cgd6
+    def loop(self, point, compensation=None, simulated=False):
+        """Crossover in Hz, margin, and the Cc and Rc it was found with; simulated takes Rc as ngspice has it."""
+        terms = self._terms(point, compensation or self.compensation, simulated)
+        ugf, margin = equations.follower_crossover(terms)
+        return ugf, margin, terms["cc"], terms["rc"]
+
+    def output_pole(self, point, simulated=False):
+        """p2 in rad/s, or None where no pole of the second stage follows the load."""
         try:
-            return equations.follower_crossover(dict(op.follower, cl=self.design.load + op.cout, cc=cc, rc=0.0))[1]
+            return equations.output_pole(self._terms(point, self.compensation, simulated))
         except ValueError:
             return None
 
-    def _compensate(self):
-        """Cc from the phase-margin quadratic at its worst point, Rc = 1/gm11 where gm11 is lowest and Rc smallest."""
+    def margin_rc_shorted(self, point):
+        """The margin with Rc shorted, or None where the loop gain then crosses 1 more than once."""
+        terms = dict(self._terms(point, self.compensation), rc=0.0)
+        try:
+            return equations.follower_crossover(terms)[1]
+        except ValueError:
+            return None
+
+    def _margin(self, point, compensation):
+        try:
+            return self.loop(point, compensation)[1]
+        except ValueError:
+            return -math.inf
+
+    def compensate(self):
+        """The fewest MIM units, with the Rc that gives them the most margin, that hold the margin's floor.
+
+        Rc runs from 1/gm11 to the value whose zero lands on p2, sized where gm11 is lowest and
+        Rc smallest (the hottest points at res low). The margin is searched at the few worst
+        points and then checked at every point; a point that falls short joins the search.
+        """
         hot = max(self.design.temperature)
-        gm11 = min(self.operating[point].gm11 for point in self.points if point.temp == hot)
-        width, length = rc_geometry(equations.nulling_resistor(gm11), self.library.passives(hot))
-        limit = self.design.targets["phase_margin"]
-        target = limit + GUARD["phase_margin"]
-        units = LIMITS["cc_units"][0]
-        for _ in range(COMPENSATION_STEPS):
-            units = LIMITS["cc_units"][0]
-            for point in self.points:
-                op = self.operating[point]
-                cl = self.design.load + op.cout
-                ratio = equations.compensation_ratio(op.gm11 / op.gm1, op.c1 / cl, min(target, 89.0))
-                needed = math.ceil(max(0.0, ratio * cl - op.cgd6) / self._cc(1, point))
-                units = max(units, needed)
-            if units > LIMITS["cc_units"][1]:
-                raise SizingError(f"targets.phase_margin: Cc needs {units} MIM units into the load of "
-                                  f"{self.design.load * 1e12:g} pF, more than the {LIMITS['cc_units'][1]} "
-                                  "the array allows")
-            compensation = Compensation(units, width, length, target)
-            worst = min(self.loop(point, compensation)[1] for point in self.points)
-            if worst >= limit + GUARD["phase_margin"] or target >= 89.0:
-                return compensation
-            target += 2.0
-        return compensation
+        passives = self.library.passives(hot)
+        hottest = [point for point in self.points if point.temp == hot]
+        weakest = min(hottest, key=lambda point: self.operating[point].gm11)
+        gm11 = self.operating[weakest].gm11
+        floor = self.design.targets["phase_margin"] + GUARD["phase_margin"]
+        low, high = LIMITS["cc_units"]
+
+        # Cc of the two-pole quadratic with Rc = 1/gm11, where the search for fewer units starts
+        start = low
+        for point in self.points:
+            op = self.operating[point]
+            cl = self.design.load + op.cout
+            ratio = equations.compensation_ratio(op.gm11 / op.gm1, op.c1 / cl, min(floor, 89.0))
+            start = max(start, math.ceil(max(0.0, ratio * cl - op.cgd6) / self._cc(1, point)))
+        start = min(start, high)
+
+        geometries = {}
+
+        def settings(units):
+            op = self.operating[weakest]
+            cc = self._cc(units, weakest) + op.cgd6
+            cl = self.design.load + op.cout
+            top = 1 + (op.c1 + cl) / cc + op.c1 * cl / cc ** 2
+            found = []
+            for step in range(RC_STEPS):
+                times = 1 + (top - 1) * step / (RC_STEPS - 1)
+                key = round(times, 6)
+                if key not in geometries:
+                    try:
+                        geometries[key] = rc_geometry(times / gm11, passives)
+                    except SizingError:
+                        geometries[key] = None
+                if geometries[key] is not None:
+                    found.append(Compensation(units, *geometries[key], key))
+            return found
+
+        known = {}
+
+        def best(units, points):
+            key = (units, tuple(points))
+            if key not in known:
+                known[key] = None
+                for compensation in settings(units):
+                    worst = min(self._margin(point, compensation) for point in points)
+                    if known[key] is None or worst > known[key][0]:
+                        known[key] = (worst, compensation)
+            return known[key]
+
+        def holds(units, points):
+            found = best(units, points)
+            return found is not None and found[0] >= floor
+
+        active = sorted(self.points, key=lambda point: self._margin(point, settings(start)[0]))[:ACTIVE_POINTS]
+        chosen = None
+        for _ in range(COMPENSATION_ROUNDS):
+            top = start
+            while not holds(top, active):
+                if top == high:
+                    raise SizingError(f"targets.phase_margin: {floor - GUARD['phase_margin']:g} deg and its "
+                                      f"{GUARD['phase_margin']:g} deg guard need more than the "
+                                      f"{high} MIM units the array allows into {self.design.load * 1e12:g} pF")
+                top = min(2 * top, high)
+            bottom = low
+            while bottom < top:
+                middle = (bottom + top) // 2
+                if holds(middle, active):
+                    top = middle
+                else:
+                    bottom = middle + 1
+            chosen = best(top, active)[1]
+            short = [point for point in self.points if point not in active
+                     and self._margin(point, chosen) < floor]
+            if not short:
+                break
+            active += sorted(short, key=lambda point: self._margin(point, chosen))[:ACTIVE_POINTS]
+        self.compensation = chosen
+        return chosen
 
 
 # rows
@@ -382,32 +481,48 @@ def _guard(design, row):
     return guard * limit if row in ("unity_gain_freq", "quiescent_current", "offset_sigma") else guard
 
 
-def figures(candidate):
-    """Every predicted figure at every point, as {row: [(point, value), ...]}."""
+def _operating_figures(candidate):
+    """The rows that the operating points alone give."""
     design = candidate.design
-    result = {row: [] for row in ROWS}
-    result.update(tail_headroom=[], tail_share=[], p2_mhz=[], rc_times_gm11=[])
+    result = {name: [] for name in ("dc_gain", "quiescent_current", "offset_systematic", "offset_sigma",
+                                    "tail_headroom", "tail_share")}
     for point in candidate.points:
         op = candidate.operating[point]
-        ugf, margin, poles, cc, rc = candidate.loop(point)
         gain = equations.dc_gain(op.gm1, op.gds1, op.gds3, op.gm11, op.gds11, op.gds12)
-        low, high = op.swing()
         result["dc_gain"].append((point, 20 * math.log10(gain)))
-        result["unity_gain_freq"].append((point, ugf * 1e-6))
-        result["phase_margin"].append((point, margin))
-        result["output_swing"].append((point, high - low))
         result["quiescent_current"].append((point, op.quiescent_current * 1e6))
         result["offset_systematic"].append((point, op.offset * 1e3))
         result["tail_headroom"].append((point, op.tail_headroom))
         result["tail_share"].append((point, op.i7 / (candidate.choice.m_diff * design.ibias)))
-        result["p2_mhz"].append((point, poles["p2"] / (2 * math.pi) * 1e-6))
-        result["rc_times_gm11"].append((point, rc * op.gm11))
     for point in candidate.own:
         op = candidate.operating[point]
         sigma1 = equations.pair_vt_sigma(op.p.avt, op.w1, candidate.choice.pair_length)
         sigma3 = equations.pair_vt_sigma(op.n.avt, op.w3, candidate.choice.load_length)
         result["offset_sigma"].append((point, equations.offset_sigma(sigma1, sigma3, op.gm1, op.gm3) * 1e3))
     return result
+
+
+def _loop_figures(candidate):
+    result = {"unity_gain_freq": [], "phase_margin": [], "rc_times_gm11": []}
+    for point in candidate.points:
+        ugf, margin, _, rc = candidate.loop(point)
+        result["unity_gain_freq"].append((point, ugf * 1e-6))
+        result["phase_margin"].append((point, margin))
+        result["rc_times_gm11"].append((point, rc * candidate.operating[point].gm11))
+    return result
+
+
+def _swing_figures(candidate):
+    result = {"output_swing": []}
+    for point in candidate.points:
+        low, high = candidate.operating[point].swing()
+        result["output_swing"].append((point, high - low))
+    return result
+
+
+def figures(candidate):
+    """Every predicted figure at every point, as {row: [(point, value), ...]}, with Rc as silicon has it."""
+    return {**_operating_figures(candidate), **_loop_figures(candidate), **_swing_figures(candidate)}
 
 
 def _worst(values, sense):
@@ -419,9 +534,11 @@ def _worst(values, sense):
 
 
 def margins(design, table):
-    """Margin of every row at its worst point, in units of the row's guard band."""
+    """Margin of every row in the table at its worst point, in units of the row's guard band; 1 holds the floor."""
     result = {}
     for row in ROWS:
+        if row not in table:
+            continue
         limit, sense = _limit(design, row)
         point, value = _worst(table[row], sense)
         guard = _guard(design, row)
@@ -431,18 +548,40 @@ def margins(design, table):
             result[row] = (limit - value) / guard
         else:
             result[row] = (limit - abs(value)) / guard
-    headroom = min(value for _, value in table["tail_headroom"])
-    result["tail_headroom"] = (headroom - 4 * BOLTZMANN * (KELVIN + max(design.temperature)) / 1.602176634e-19) \
-        / GUARD["tail_headroom"]
+    if "tail_headroom" in table:
+        headroom = min(value for _, value in table["tail_headroom"])
+        result["tail_headroom"] = (headroom - 4 * BOLTZMANN * (KELVIN + max(design.temperature)) / 1.602176634e-19) \
+            / GUARD["tail_headroom"]
     return result
 
 
+def _shortfall(design, table):
+    """The worst margin less one guard, rounded as the score rounds it; not negative where every floor holds."""
+    return min(round(min(margins(design, table).values()) - 1.0, 3), 0.0)
+
+
+def _current_step(amperes):
+    # currents within a step count as equal, so that margins decide between them
+    return round(amperes * 1e6 / IQ_STEP_UA)
+
+
 def score(design, table, choice):
-    clipped = sorted(round(min(value, 1.0), 3) for value in margins(design, table).values())
-    iq = max(value for _, value in table["quiescent_current"])
+    """Rank of a candidate; a higher tuple is better.
+
+    Every row with its guard is a floor. A candidate that holds every floor ranks above one
+    that does not, and then the least quiescent current at its worst point wins, with the
+    margins (capped at TIE_MARGIN guards) and then the gate area breaking ties. A candidate
+    short of a floor ranks by its worst shortfall.
+    """
+    found = margins(design, table)
+    clipped = tuple(sorted(round(min(value, TIE_MARGIN), 3) for value in found.values()))
+    iq = max(value for _, value in table["quiescent_current"]) * 1e-6
     area = (choice.pair_units * choice.pair_length + choice.load_units * choice.load_length) * 2 * UNIT_WIDTH \
         + choice.driver_units * UNIT_WIDTH * DRIVER_LENGTH
-    return (tuple(clipped), -round(iq, 1), -round(area))
+    shortfall = _shortfall(design, table)
+    if shortfall >= 0:
+        return (1, -_current_step(iq), clipped, -round(area))
+    return (0, shortfall, clipped, -_current_step(iq), -round(area))
 
 
 # search
@@ -464,8 +603,8 @@ def _neighbours(choice):
                         ("load_units", (-2, 2, -8, 8)), ("driver_units", (-2, 2, -8, 8))):
         for step in steps:
             moves.append(replace(choice, **{name: getattr(choice, name) + step}))
-    for first, second in (("load_units", "driver_units"), ("m_inv", "driver_units")):
-        scale = 1 if first == "m_inv" else 2
+    for first, second in (("load_units", "driver_units"), ("m_inv", "driver_units"), ("m_diff", "pair_units")):
+        scale = 2 if first == "load_units" else 1
         for one in (-1, 1):
             for other in (-2, 2):
                 moves.append(replace(choice, **{first: getattr(choice, first) + scale * one,
@@ -477,18 +616,88 @@ def _neighbours(choice):
                 continue
             for change in (0, -2, 2):
                 moves.append(replace(choice, **{name: value, units: getattr(choice, units) + change}))
-    return [move for move in moves if within(move)]
+    unique = []
+    for move in moves:
+        if within(move) and move not in unique:
+            unique.append(move)
+    return unique
 
 
-def _evaluate(design, library, choice, cache):
-    if choice not in cache:
+@dataclass(frozen=True)
+class Result:
+    """What the search keeps of one candidate: its rank, compensation and figures."""
+    score: tuple
+    choice: Choice
+    compensation: Compensation
+    table: dict
+
+
+PRUNED = "pruned"
+
+
+def evaluate(design, library, choice, ceiling=None, shortfall=None):
+    """A Result, None where the choice cannot be sized, or PRUNED where it cannot rank above a best whose
+    current steps are ceiling or whose shortfall is shortfall."""
+    try:
+        candidate = Candidate(design, library, choice)
+        if ceiling is not None and _current_step(candidate.quiescent_current) > ceiling:
+            return PRUNED
+        table = _operating_figures(candidate)
+        for part in (_loop_figures, _swing_figures):
+            # the rows still to come can only lower the worst margin
+            if shortfall is not None and _shortfall(design, table) < shortfall:
+                return PRUNED
+            if part is _loop_figures:
+                candidate.compensate()
+            table.update(part(candidate))
+    except (TableError, SizingError, ValueError):
+        return None
+    return Result(score(design, table, choice), choice, candidate.compensation, table)
+
+
+_SHARED = {}
+
+
+def _evaluate_shared(job):
+    choice, ceiling, shortfall = job
+    return evaluate(_SHARED["design"], _SHARED["library"], choice, ceiling, shortfall)
+
+
+class _Pool:
+    """Evaluates a list of choices in worker processes forked with the library, keeping the list's order."""
+
+    def __init__(self, design, library, workers):
+        self.design, self.library, self.workers = design, library, workers
+        self.executor = None
+
+    def __enter__(self):
+        if self.workers > 1:
+            _SHARED.update(design=self.design, library=self.library)
+            context = multiprocessing.get_context("fork")
+            self.executor = ProcessPoolExecutor(max_workers=self.workers, mp_context=context)
+        return self
+
+    def __exit__(self, *exc):
+        if self.executor is not None:
+            self.executor.shutdown(cancel_futures=True)
+            _SHARED.clear()
+
+    def map(self, choices, ceiling, shortfall):
+        if self.executor is None:
+            return [evaluate(self.design, self.library, choice, ceiling, shortfall) for choice in choices]
+        return list(self.executor.map(_evaluate_shared, [(choice, ceiling, shortfall) for choice in choices]))
+
+
+def workers(jobs=None):
+    """Worker processes for the search: jobs, or the cores this process may use."""
+    if jobs is None:
         try:
-            candidate = Candidate(design, library, choice)
-            table = figures(candidate)
-            cache[choice] = (score(design, table, choice), candidate, table)
-        except (TableError, SizingError, ValueError):
-            cache[choice] = None
-    return cache[choice]
+            return max(len(os.sched_getaffinity(0)), 1)
+        except (AttributeError, OSError):
+            return os.cpu_count() or 1
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or not 1 <= jobs <= WORKERS_LIMIT:
+        raise SizingError(f"jobs: expected a whole number from 1 to {WORKERS_LIMIT}, got {jobs!r}")
+    return jobs
 
 
 def _first_cut_failure(design, library, choice):
@@ -501,39 +710,107 @@ def _first_cut_failure(design, library, choice):
             key = "supply" if point.vdd == design.supply[0] else f"corner.{point.corner}"
             return f"{key}: the tables cannot bias the first cut at {point.label} ({error})"
     try:
-        figures(Candidate(design, library, choice))
+        candidate = Candidate(design, library, choice)
+        candidate.compensate()
+        figures(candidate)
     except (TableError, SizingError, ValueError) as error:
         return f"the first cut cannot be sized: {error}"
     return "the first cut cannot be sized"
 
 
-def search(design, library, start=FIRST_CUT, progress=None):
-    """Coordinate search from the first cut; returns the best candidate, its figures and the count tried."""
-    cache = {}
-    best = _evaluate(design, library, start, cache)
-    if best is None:
-        raise SizingError(_first_cut_failure(design, library, start))
-    for _ in range(SEARCH_PASSES):
-        improved = False
-        for choice in _neighbours(best[1].choice):
-            result = _evaluate(design, library, choice, cache)
-            if result is not None and result[0] > best[0]:
-                best, improved = result, True
-        if progress:
-            progress(best[1].choice, best[0], len(cache))
-        if not improved:
-            break
-    return best[1], best[2], len(cache)
+def _shape_moves(choice):
+    """Neighbours that keep m_diff and m_inv, so the bank's currents stay where they are."""
+    return [move for move in _neighbours(choice) if (move.m_diff, move.m_inv) == (choice.m_diff, choice.m_inv)]
+
+
+def _cheaper(choice):
+    """One unit of I_diff or I_inv less, alone and with the pair or driver narrowed beside it."""
+    moves = [replace(choice, m_inv=choice.m_inv - 1), replace(choice, m_inv=choice.m_inv - 1,
+                                                              driver_units=choice.driver_units - 2),
+             replace(choice, m_diff=choice.m_diff - 1), replace(choice, m_diff=choice.m_diff - 1,
+                                                                pair_units=choice.pair_units - 2)]
+    return [move for move in moves if all(LIMITS[name][0] <= getattr(move, name) <= LIMITS[name][1]
+                                          for name in LIMITS if hasattr(move, name))]
+
+
+def _shortfall_of(result):
+    return 0.0 if result.score[0] else result.score[1]
+
+
+class _Search:
+    def __init__(self, design, library, pool, progress):
+        self.design, self.library, self.pool, self.progress = design, library, pool, progress
+        self.cache = {}
+        self.tried = set()
+
+    def results(self, choices, ceiling, shortfall):
+        """Results in the order given; PRUNED ones are not kept, since another bound may need them."""
+        fresh = [choice for choice in dict.fromkeys(choices) if choice not in self.cache]
+        found = dict(zip(fresh, self.pool.map(fresh, ceiling, shortfall)))
+        self.tried.update(fresh)
+        for choice, result in found.items():
+            if result is not PRUNED:
+                self.cache[choice] = result
+        return [self.cache.get(choice, found.get(choice)) for choice in choices]
+
+    def climb(self, best, moves, passes, ceiling=None):
+        """Coordinate ascent; with no ceiling given, a best that holds every floor sets its own."""
+        for _ in range(passes):
+            limit = -best.score[1] if ceiling is None and best.score[0] else ceiling
+            candidates = moves(best.choice)
+            improved = False
+            for result in self.results(candidates, limit, _shortfall_of(best)):
+                if isinstance(result, Result) and result.score > best.score:
+                    best, improved = result, True
+            if self.progress:
+                self.progress(best.choice, best.score, len(self.tried))
+            if not improved or (ceiling is not None and best.score[0]):
+                break
+        return best
+
+    def descend(self, best):
+        """One step of I_diff or I_inv less at a time, each repaired by the shape moves until it holds every floor."""
+        for _ in range(DESCENT_STEPS):
+            ceiling = -best.score[1] - 1
+            starts = [result for result in self.results(_cheaper(best.choice), ceiling, None)
+                      if isinstance(result, Result)]
+            for start in sorted(starts, key=lambda result: result.score, reverse=True):
+                repaired = self.climb(start, _shape_moves, REPAIR_PASSES, ceiling)
+                if repaired.score[0]:
+                    best = self.climb(repaired, _neighbours, SEARCH_PASSES)
+                    break
+            else:
+                return best
+        return best
+
+
+def search(design, library, start=FIRST_CUT, progress=None, jobs=None):
+    """Coordinate search from the first cut, then a descent in current; returns the best Result and the count tried.
+
+    Every neighbour of a pass is evaluated before any is compared, and they are compared in the
+    order the moves are listed, so the outcome does not depend on the number of workers.
+    """
+    with _Pool(design, library, workers(jobs)) as pool:
+        engine = _Search(design, library, pool, progress)
+        first = engine.results([start], None, None)[0]
+        if first is None:
+            raise SizingError(_first_cut_failure(design, library, start))
+        best = engine.climb(first, _neighbours, SEARCH_PASSES)
+        if best.score[0]:
+            best = engine.descend(best)
+    return best, len(engine.tried)
 
 
 # single-point figures: mismatch, noise, slew, rejection and what the predict bench checks
 
 def single_point_figures(candidate):
+    """Figures at the own points of tt, ss and ff, with Rc as ngspice simulates it, for the predict bench."""
     result = []
     design = candidate.design
     for point in candidate.own:
         op = candidate.operating[point]
-        ugf, margin, poles, cc, rc = candidate.loop(point)
+        ugf, margin, cc, _ = candidate.loop(point, simulated=True)
+        p2 = candidate.output_pole(point, simulated=True)
         gain = equations.dc_gain(op.gm1, op.gds1, op.gds3, op.gm11, op.gds11, op.gds12)
         sigma1 = equations.pair_vt_sigma(op.p.avt, op.w1, candidate.choice.pair_length)
         sigma3 = equations.pair_vt_sigma(op.n.avt, op.w3, candidate.choice.load_length)
@@ -548,7 +825,7 @@ def single_point_figures(candidate):
             "gain_db": 20 * math.log10(gain),
             "ugf_mhz": ugf * 1e-6,
             "pm_deg": margin,
-            "p2_mhz": poles["p2"] / (2 * math.pi) * 1e-6,
+            "p2_mhz": None if p2 is None else p2 / (2 * math.pi) * 1e-6,
             "offset_sigma_mv": equations.offset_sigma(sigma1, sigma3, op.gm1, op.gm3) * 1e3,
             "vn_nv": math.sqrt(noise) * 1e9,
             "sr_rise_vus": slew["rise"] * 1e-6,
@@ -620,8 +897,11 @@ def record(design, candidate, table, evaluated):
         entry = _point_record(point)
         entry["figures"] = {name: values[index][1] for name, values in table.items() if name != "offset_sigma"}
         op = candidate.operating[point]
+        p2 = candidate.output_pole(point)
         entry["figures"].update(i_diff_ua=op.i7 * 1e6, i_inv_ua=op.i5 * 1e6, gm1_us=op.gm1 * 1e6,
                                 gm11_us=op.gm11 * 1e6, vgs6_v=op.vgs6, vgs3_v=op.vgs3,
+                                p2_mhz=None if p2 is None else p2 / (2 * math.pi) * 1e-6,
+                                phase_margin_simulated=candidate.loop(point, simulated=True)[1],
                                 pm_rc_shorted_deg=candidate.margin_rc_shorted(point))
         points.append(entry)
 
@@ -640,12 +920,12 @@ def record(design, candidate, table, evaluated):
         "cc": {"device": "cap_mim_m3_1", "unit_side_um": MIM_SIDE, "units": compensation.cc_units,
                "top": "X", "bottom": "OUT",
                "nominal_f": compensation.cc_units * typical.mim(MIM_SIDE, "nom") if typical else None,
-               "phase_margin_target_deg": compensation.target_deg},
+               "phase_margin_target_deg": design.targets["phase_margin"] + GUARD["phase_margin"]},
         "rc": {"device": "res_xhigh_po", "width_um": compensation.rc_width, "length_um": compensation.rc_length,
                "ends": ["N1", "X"],
                "nominal_ohm": typical.xhigh_po(compensation.rc_width, compensation.rc_length, "nom")
                if typical else None,
-               "sized_at": {"res": "low", "temp": hot}},
+               "sized_at": {"res": "low", "temp": hot}, "times_gm11": compensation.rc_times_gm11},
         "candidates": evaluated,
         "rows": rows,
         "unmet": unmet,
@@ -901,7 +1181,7 @@ def _check_core(sized, groups):
             raise SizedError(f"cc.{key}: Cc has its {key} plate on {net}, got {cc[key]!r}")
 
     rc = _field(sized, "rc", "", dict)
-    _known(rc, ("device", "width_um", "length_um", "ends", "nominal_ohm", "sized_at"), "rc.")
+    _known(rc, ("device", "width_um", "length_um", "ends", "nominal_ohm", "sized_at", "times_gm11"), "rc.")
     if _field(rc, "device", "rc.", str) != "res_xhigh_po":
         raise SizedError(f"rc.device: Rc is drawn from res_xhigh_po, got {rc['device']!r}")
     width = _field(rc, "width_um", "rc.", float)
@@ -948,9 +1228,10 @@ def precheck(design):
                           f"{design.load * 1e12:g} pF at {design.targets['phase_margin']:g} deg)")
 
 
-def size(design, library, progress=None):
-    candidate, table, evaluated = search(design, library, progress=progress)
-    return record(design, candidate, table, evaluated)
+def size(design, library, progress=None, jobs=None):
+    best, evaluated = search(design, library, progress=progress, jobs=jobs)
+    candidate = Candidate(design, library, best.choice, best.compensation)
+    return record(design, candidate, best.table, evaluated)
 
 
 def report(sized):
@@ -987,7 +1268,8 @@ def report(sized):
         at = entry["at"]
         bound = {"min": f">= {entry['limit']:g}", "max": f"<= {entry['limit']:g}",
                  "both": f"within +-{entry['limit']:g}"}[entry["sense"]]
-        verdict = "met" if entry["met"] else f"UNMET, best predicted {entry['worst']:.3g} {entry['unit']}"
+        verdict = "met" if entry["met"] else (f"UNMET (targets.{ROWS[row][0]}), best predicted "
+                                              f"{entry['worst']:.3g} {entry['unit']}")
         lines.append(f"  {row:18s} {bound} {entry['unit']:4s} worst {entry['worst']:8.3f} at "
                      f"{at['corner']} {at['vdd']:g} V {at['temp']:g} C  {verdict}")
     return lines

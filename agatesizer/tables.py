@@ -45,7 +45,7 @@ MIM_SIDE_FIRST = 2.0
 MIM_SIDE_LAST = 40.0
 MIM_FREQUENCY = 1e6
 
-FORMAT = 4
+FORMAT = 6
 TOLERANCE = 1e-9
 ROOT_STEPS = 60
 ROOT_TOLERANCE = 1e-9
@@ -197,6 +197,15 @@ def _header_lines(title, params, files, temperature):
     return [title, *params, *(f".include {path}" for path in files), f".temp {_number(temperature)}"]
 
 
+def _junction(device, length):
+    """Drain and source junction of one finger of the drawn unit, in um^2 and um, as the netlists carry it."""
+    from .layout.array import UNIT_CELLS
+
+    geometry = UNIT_CELLS[device].UnitGeometry(round(REFERENCE_WIDTH * 1000), round(length * 1000))
+    area, perimeter = geometry.junction
+    return area / 1e6, perimeter / 1e3
+
+
 def _device_deck(device, process, temperature, params, files):
     model = KIT_DEVICES[device]
     sign = -1 if device.startswith("pfet") else 1
@@ -204,8 +213,10 @@ def _device_deck(device, process, temperature, params, files):
                           params, files, temperature)
     lines += ["vg g 0 dc 0 ac 1", f"vd d 0 dc {_number(sign * VDS_BOTTOM)}"]
     for index, length in enumerate(LENGTHS, 1):
+        area, perimeter = _junction(device, length)
         lines.append(f"vm{index} d d{index} 0")
-        lines.append(f"xm{index} d{index} g 0 0 {model} w={_number(REFERENCE_WIDTH)} l={_number(length)}")
+        lines.append(f"xm{index} d{index} g 0 0 {model} w={_number(REFERENCE_WIDTH)} l={_number(length)} "
+                     f"ad={_number(area)} as={_number(area)} pd={_number(perimeter)} ps={_number(perimeter)}")
 
     # drain currents summed into one output node, one ohm each
     nodes = ["out", *(f"n{index}" for index in range(1, len(LENGTHS))), "0"]
@@ -998,6 +1009,9 @@ class Passives:
         row = self._resistance[self._corner(res_corner, "res")][self._width(width)]
         index, fraction = _cell(self._lengths, length, "xhigh_po length", "um", self.name)
         return float((1 - fraction) * row[index] + fraction * row[index + 1])
+
+    def xhigh_po_simulated(self, width, length, res_corner):
+        return self.xhigh_po(width, length, res_corner)
 
     def xhigh_po_length(self, width, resistance, res_corner):
         row = self._resistance[self._corner(res_corner, "res")][self._width(width)]

@@ -542,3 +542,40 @@ def test_follower_refuses_missing_term():
     del terms["bank_cap"]
     with pytest.raises(ValueError, match="bank_cap"):
         equations.follower_crossover(terms)
+
+
+def test_output_pole_of_a_complex_pair_is_its_magnitude():
+    # at 1 pF p2 and p3 of the operating point above meet, and at 1.2 pF they are still a pair
+    values = {"gm11": 1.684e-3, "g1": 1.59e-6, "gl": 81.7e-6, "c1": 0.428e-12, "cl": 1e-12, "cc": 5.31e-12,
+              "rc": 984}
+    terms = _output_terms(**values, cgd5=0.118e-12)
+    roots = np.roots(equations._second_stage_poles(equations._follower_values(dict(terms, gate_load=0.0))))
+    pair = [root for root in roots if abs(root.imag) > 1e-3 * abs(root)]
+
+    assert len(pair) == 2
+    assert equations.output_pole(terms) == pytest.approx(abs(pair[0]), rel=1e-9)
+
+
+def test_output_pole_of_a_pair_that_turns_real():
+    # between 2 and 2.4 pF the pair splits, and the root that falls is p2
+    values = {"gm11": 1.684e-3, "g1": 1.59e-6, "gl": 81.7e-6, "c1": 0.428e-12, "cc": 5.31e-12, "rc": 984}
+    for load in np.linspace(1.5e-12, 2.0e-12, 11):
+        terms = _output_terms(**values, cl=load, cgd5=0.118e-12)
+        light = np.roots(equations._second_stage_poles(equations._follower_values(dict(terms, gate_load=0.0))))
+        heavy = np.roots(equations._second_stage_poles(equations._follower_values(dict(terms, gate_load=0.0,
+                                                                                       cl=1.2 * load))))
+        pole = equations.output_pole(terms)
+        assert pole == pytest.approx(sorted(abs(root) for root in light)[-2], rel=1e-9)
+        assert pole / (2 * math.pi) > 150e6
+        if any(abs(root.imag) > 0 for root in light) and not any(abs(root.imag) > 0 for root in heavy):
+            return
+    pytest.fail("no load between 1.5 and 2 pF turns the pair real within 20 %")
+
+
+def test_matched_roots_are_used_once():
+    before = np.array([-1.0 + 1.0j, -1.0 - 1.0j, -10.0])
+    after = np.array([-11.0, -0.9, -1.2])
+    matched = equations._matched(before, after)
+
+    assert sorted(matched.real) == sorted(after.real)
+    assert matched[2] == -11.0
