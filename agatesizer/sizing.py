@@ -749,7 +749,8 @@ class _Search:
         found = dict(zip(fresh, self.pool.map(fresh, ceiling, shortfall)))
         self.tried.update(fresh)
         for choice, result in found.items():
-            if result is not PRUNED:
+            # a worker's PRUNED arrives as an equal copy, never as the same object
+            if result != PRUNED:
                 self.cache[choice] = result
         return [self.cache.get(choice, found.get(choice)) for choice in choices]
 

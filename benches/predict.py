@@ -337,34 +337,68 @@ def fit_pair(frequency, light, heavy):
                        f"{FIT_ERROR_LIMIT:g} (best {best:.3g})")
 
 
-def _candidates(fit, band):
-    # one of each conjugate pair, stable, inside the sweep
-    return [pole for pole in fit["poles"]
-            if pole.real < 0 and pole.imag >= 0 and band[0] <= abs(pole) <= band[1]]
+def _stable(fit, band):
+    return [pole for pole in fit["poles"] if pole.real < 0 and band[0] <= abs(pole) <= band[1]]
+
+
+def _matched(light, heavy):
+    """Each light pole's partner among the heavy poles, closest pairs first, each heavy pole used once."""
+    pairs = sorted((abs(one - other) / abs(one), index, other_index)
+                   for index, one in enumerate(light) for other_index, other in enumerate(heavy))
+    partner, used = {}, set()
+    for _, index, other_index in pairs:
+        if index not in partner and other_index not in used:
+            partner[index] = heavy[other_index]
+            used.add(other_index)
+    return partner
+
+
+def _groups(poles):
+    """Indices of the poles as real poles and conjugate pairs."""
+    groups, used = [], set()
+    for index, pole in enumerate(poles):
+        if index in used:
+            continue
+        used.add(index)
+        if pole.imag != 0:
+            partner = min((other for other in range(len(poles)) if other not in used),
+                          key=lambda other: abs(poles[other] - pole.conjugate()), default=None)
+            if partner is not None:
+                used.add(partner)
+                groups.append((index, partner))
+                continue
+        groups.append((index,))
+    return groups
 
 
 def second_pole(light, heavy, band=(AC_START_HZ, AC_STOP_HZ), step=LOAD_STEP):
     """p2 in Hz: the pole that follows CL, from fits of the sweeps at CL (light) and at step times CL (heavy).
 
     A pole within DOUBLET_SPACING of a zero of its own fit is a doublet, which the response hardly
-    shows and the fit places poorly, and is passed over. Each other pole is matched to the nearest
-    pole of the heavy fit, and its load sensitivity is d ln|p| / d ln CL. p2 is the pole with the most
-    negative sensitivity, which must be LOAD_SENSITIVITY_LIMIT or lower. The table of every
+    shows and the fit places poorly, and is passed over. Each pole is matched to one pole of the
+    heavy fit, closest pairs first, and its load sensitivity is d ln|p| / d ln CL. A conjugate pair
+    counts as one pole whose sensitivity is that of the product of its two roots, because p2 can meet
+    another pole and form a pair at CL that is real again at the heavier load. p2 is the pole with
+    the most negative sensitivity, which must be LOAD_SENSITIVITY_LIMIT or lower. The table of every
     candidate is returned with it.
     """
     table = []
-    heavy_poles = _candidates(heavy, band)
-    for pole in _candidates(light, band):
-        spacing = min((abs(pole - zero) / abs(pole) for zero in light["zeros"]), default=math.inf)
+    poles = _stable(light, band)
+    partner = _matched(poles, _stable(heavy, band))
+    for members in _groups(poles):
+        magnitude = math.prod(abs(poles[index]) for index in members) ** (1 / len(members))
+        spacing = min((abs(poles[members[0]] - zero) / abs(poles[members[0]]) for zero in light["zeros"]),
+                      default=math.inf)
         if spacing < DOUBLET_SPACING:
-            table.append({"pole_hz": abs(pole), "doublet": True})
+            table.append({"pole_hz": magnitude, "doublet": True})
             continue
-        match = min(heavy_poles, key=lambda other: abs(other - pole), default=None)
-        if match is None or abs(match - pole) > MATCH_LIMIT * abs(pole):
-            table.append({"pole_hz": abs(pole), "doublet": False, "sensitivity": None})
+        if any(index not in partner or abs(partner[index] - poles[index]) > MATCH_LIMIT * abs(poles[index])
+               for index in members):
+            table.append({"pole_hz": magnitude, "doublet": False, "sensitivity": None})
             continue
-        sensitivity = math.log(abs(match) / abs(pole)) / math.log(step)
-        table.append({"pole_hz": abs(pole), "doublet": False, "sensitivity": sensitivity})
+        ratio = math.prod(abs(partner[index]) / abs(poles[index]) for index in members)
+        table.append({"pole_hz": magnitude, "doublet": False, "pair": len(members) == 2,
+                      "sensitivity": math.log(ratio) / math.log(step)})
 
     scored = [entry for entry in table if entry.get("sensitivity") is not None]
     if not scored:

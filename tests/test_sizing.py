@@ -3,6 +3,7 @@ import math
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from agatesizer import design, sizing, tables
@@ -55,6 +56,79 @@ def spec():
 def test_margin_changes_sign_at_the_limit(spec, row, inside, past):
     assert sizing.margins(spec, _table(**{row: inside}))[row] > 0
     assert sizing.margins(spec, _table(**{row: past}))[row] < 0
+
+
+# the objective: floors, then the least current
+
+FLOOR = {"dc_gain": 66.3, "unity_gain_freq": 5.5, "phase_margin": 58.0, "output_swing": 2.615,
+         "quiescent_current": 190.0, "offset_sigma": 1.8}
+CHOICE = sizing.FIRST_CUT
+
+
+def _best(spec, *tables):
+    return max(tables, key=lambda table: sizing.score(spec, table, CHOICE))
+
+
+@pytest.mark.parametrize("row, inside, past", [
+    ("dc_gain", 66.31, 66.29),
+    ("unity_gain_freq", 5.51, 5.49),
+    ("phase_margin", 58.01, 57.99),
+    ("output_swing", 2.616, 2.614),
+    ("quiescent_current", 189.9, 190.1),
+    ("offset_systematic", 0.899, 0.901),
+    ("offset_systematic", -0.899, -0.901),
+    ("offset_sigma", 1.799, 1.801),
+])
+def test_floor_is_the_limit_and_its_guard(spec, row, inside, past):
+    assert sizing.score(spec, _table(**{row: inside}), CHOICE)[0] == 1
+    assert sizing.score(spec, _table(**{row: past}), CHOICE)[0] == 0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_lower_current_wins_where_both_hold_every_floor(spec, order):
+    tables = [_table(quiescent_current=150.0), _table(quiescent_current=140.0, dc_gain=66.4)]
+    picked = _best(spec, *(tables[index] for index in order))
+    assert picked is tables[1]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_one_holding_the_floors_wins(spec, order):
+    tables = [_table(quiescent_current=150.0), _table(quiescent_current=80.0, output_swing=2.61)]
+    picked = _best(spec, *(tables[index] for index in order))
+    assert picked is tables[0]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_short_of_a_floor_ranks_by_the_worst_shortfall(spec, order):
+    # 0.5 guard short on the gain against 0.2 guard short on the swing, whatever the current
+    tables = [_table(dc_gain=66.15, quiescent_current=80.0), _table(output_swing=2.612, quiescent_current=150.0)]
+    picked = _best(spec, *(tables[index] for index in order))
+    assert picked is tables[1]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_margins_break_a_tie_in_current(spec, order):
+    # 150.2 and 149.9 uA fall in the same 1 uA step
+    tables = [_table(quiescent_current=150.2, phase_margin=58.5), _table(quiescent_current=149.9)]
+    picked = _best(spec, *(tables[index] for index in order))
+    assert picked is tables[1]
+
+
+def test_current_steps():
+    assert sizing._current_step(150.49e-6) == sizing._current_step(149.51e-6)
+    assert sizing._current_step(150.51e-6) > sizing._current_step(150.49e-6)
+
+
+@pytest.mark.parametrize("jobs", [0, sizing.WORKERS_LIMIT + 1, True, 2.0, "2"])
+def test_worker_count_out_of_range_is_refused(jobs):
+    with pytest.raises(sizing.SizingError, match="jobs"):
+        sizing.workers(jobs)
+
+
+def test_worker_count_follows_the_usable_cores():
+    import os
+    assert sizing.workers(None) == len(os.sched_getaffinity(0))
+    assert sizing.workers(3) == 3
 
 
 # targets no sizing can reach
@@ -269,3 +343,75 @@ def test_nulling_resistor_adds_margin_at_every_point(sized):
         figures = point["figures"]
         shorted = figures["pm_rc_shorted_deg"]
         assert shorted is None or shorted < figures["phase_margin"], point["corner"]
+
+
+# the search's outcome does not depend on its worker count
+
+def test_one_and_three_workers_size_the_same_design():
+    spec = design.load("tests/cases/design_typical_corner.toml")
+    library = tables.open_library("build/tables", spec.temperatures)
+    start = sizing.Choice(m_diff=2, m_inv=2, pair_length=1.0, pair_units=4, load_length=2.0, load_units=4,
+                          driver_units=4)
+    found = []
+    for jobs in (1, 3):
+        best, tried = sizing.search(spec, library, start=start, jobs=jobs)
+        candidate = sizing.Candidate(spec, library, best.choice, best.compensation)
+        found.append(json.dumps(sizing.record(spec, candidate, best.table, tried), sort_keys=True))
+    assert found[0] == found[1]
+    assert json.loads(found[0])["candidates"] > 50
+
+
+# compensation: the fewest MIM units whose best Rc holds the margin's floor
+
+@pytest.fixture(scope="module")
+def compensated():
+    spec = design.load("designs/miller.toml")
+    library = tables.open_library("build/tables", spec.temperatures)
+    choice = sizing.Choice(m_diff=2, m_inv=3, pair_length=1.0, pair_units=4, load_length=2.0, load_units=4,
+                           driver_units=4)
+    candidate = sizing.Candidate(spec, library, choice)
+    return spec, candidate, candidate.compensate()
+
+
+def test_compensation_holds_the_floor_at_every_point(compensated):
+    spec, candidate, chosen = compensated
+    floor = spec.targets["phase_margin"] + sizing.GUARD["phase_margin"]
+    assert min(candidate.loop(point, chosen)[1] for point in candidate.points) >= floor
+    assert chosen.rc_times_gm11 >= 1.0
+
+
+def test_one_mim_unit_fewer_misses_the_floor_with_every_rc(compensated):
+    spec, candidate, chosen = compensated
+    floor = spec.targets["phase_margin"] + sizing.GUARD["phase_margin"]
+    hot = max(spec.temperature)
+    passives = candidate.library.passives(hot)
+    gm11 = min(candidate.operating[point].gm11 for point in candidate.points if point.temp == hot)
+    for times in np.linspace(1.0, 6.0, 26):
+        try:
+            width, length = sizing.rc_geometry(times / gm11, passives)
+        except sizing.SizingError:
+            continue
+        fewer = sizing.Compensation(chosen.cc_units - 1, width, length, times)
+        worst = min(candidate._margin(point, fewer) for point in candidate.points)
+        assert worst < floor, times
+
+
+class _CopyingPool:
+    """Hands back what evaluate gives, as a worker process would: PRUNED as an equal copy."""
+
+    def __init__(self, spec, library):
+        self.spec, self.library = spec, library
+
+    def map(self, choices, ceiling, shortfall):
+        found = [sizing.evaluate(self.spec, self.library, choice, ceiling, shortfall) for choice in choices]
+        return ["".join(result) if result == sizing.PRUNED else result for result in found]
+
+
+def test_a_pruned_candidate_is_evaluated_again_under_another_bound():
+    spec = design.load("tests/cases/design_typical_corner.toml")
+    library = tables.open_library("build/tables", spec.temperatures)
+    choice = sizing.Choice(m_diff=2, m_inv=2, pair_length=1.0, pair_units=4, load_length=2.0, load_units=4,
+                           driver_units=4)
+    engine = sizing._Search(spec, library, _CopyingPool(spec, library), None)
+    assert engine.results([choice], 1, None) == [sizing.PRUNED]
+    assert isinstance(engine.results([choice], None, None)[0], sizing.Result)
