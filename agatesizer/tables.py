@@ -45,7 +45,7 @@ MIM_SIDE_FIRST = 2.0
 MIM_SIDE_LAST = 40.0
 MIM_FREQUENCY = 1e6
 
-FORMAT = 4
+FORMAT = 5
 TOLERANCE = 1e-9
 ROOT_STEPS = 60
 ROOT_TOLERANCE = 1e-9
@@ -191,6 +191,230 @@ class _Digests:
             return self._known[path]
 
 
+# res_xhigh_po temperature coefficients
+
+XHIGH_PO_SUBCKT = "sky130_fd_pr__res_xhigh_po"
+COEFFICIENTS = ("tc1", "tc2", "tnom")
+_TOKEN = re.compile(r"\s*(?:(?P<number>(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)|(?P<name>[A-Za-z_]\w*)"
+                    r"|(?P<operator>[-+*/()]))")
+
+
+class Expression:
+    """A model parameter of numbers, names, + - * / and parentheses, read without eval."""
+
+    def __init__(self, text, where):
+        self.text = text.strip()
+        self.where = where
+        self._tokens = self._tokenize(self.text[1:-1] if self.text.startswith("{") and self.text.endswith("}")
+                                      else self.text)
+        self._position = 0
+        self.tree = self._sum()
+        if self._position != len(self._tokens):
+            self._garbled(f"unexpected {self._tokens[self._position][1]!r}")
+        self.names = frozenset(self._names(self.tree))
+
+    def _garbled(self, reason):
+        raise TableError(f"{self.where} = {self.text}: {reason}")
+
+    def _tokenize(self, text):
+        tokens, position = [], 0
+        while text[position:].strip():
+            match = _TOKEN.match(text, position)
+            if not match:
+                self._garbled(f"cannot read {text[position:].strip()!r}")
+            kind = match.lastgroup
+            tokens.append((kind, match.group(kind)))
+            position = match.end()
+        if not tokens:
+            self._garbled("empty expression")
+        return tokens
+
+    def _peek(self):
+        return self._tokens[self._position] if self._position < len(self._tokens) else (None, None)
+
+    def _take(self):
+        token = self._peek()
+        if token[0] is None:
+            self._garbled("expression ends early")
+        self._position += 1
+        return token
+
+    def _sum(self):
+        tree = self._product()
+        while self._peek() in (("operator", "+"), ("operator", "-")):
+            tree = (self._take()[1], tree, self._product())
+        return tree
+
+    def _product(self):
+        tree = self._factor()
+        while self._peek() in (("operator", "*"), ("operator", "/")):
+            tree = (self._take()[1], tree, self._factor())
+        return tree
+
+    def _factor(self):
+        kind, text = self._take()
+        if kind == "number":
+            return ("number", float(text))
+        if kind == "name":
+            return ("name", text.lower())
+        if text in ("+", "-"):
+            return ("sign", text, self._factor())
+        if text == "(":
+            tree = self._sum()
+            if self._take() != ("operator", ")"):
+                self._garbled("unbalanced parentheses")
+            return tree
+        self._garbled(f"unexpected {text!r}")
+
+    def _names(self, tree):
+        if tree[0] == "name":
+            yield tree[1]
+        elif tree[0] == "sign":
+            yield from self._names(tree[2])
+        elif tree[0] != "number":
+            yield from self._names(tree[1])
+            yield from self._names(tree[2])
+
+    def value(self, values):
+        result = self._value(self.tree, values)
+        if not math.isfinite(result):
+            self._garbled(f"evaluates to {result}")
+        return result
+
+    def _value(self, tree, values):
+        kind = tree[0]
+        if kind == "number":
+            return tree[1]
+        if kind == "name":
+            if tree[1] not in values:
+                self._garbled(f"unknown name {tree[1]}")
+            return values[tree[1]]
+        if kind == "sign":
+            value = self._value(tree[2], values)
+            return -value if tree[1] == "-" else value
+        left, right = self._value(tree[1], values), self._value(tree[2], values)
+        if kind == "+":
+            return left + right
+        if kind == "-":
+            return left - right
+        if kind == "*":
+            return left * right
+        if right == 0:
+            self._garbled("division by zero")
+        return left / right
+
+
+@dataclass(frozen=True)
+class XhighPoModels:
+    """The head and body models of res_xhigh_po as the kit file gives them."""
+    path: Path
+    head: str  # the element whose value ngspice prints for each width
+    head_model: str
+    body_model: str
+    coefficients: dict  # ("head" or "body", "tc1" ...) -> Expression
+
+    @property
+    def names(self):
+        return sorted(set().union(*(expression.names for expression in self.coefficients.values())))
+
+    def evaluate(self, values):
+        return {key: expression.value(values) for key, expression in self.coefficients.items()}
+
+
+def _logical_lines(text):
+    """SPICE lines with continuations joined, comments dropped, and their first line numbers."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = re.split(r";|\s\$", line, maxsplit=1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if lines:
+                lines[-1][1] += " " + stripped[1:]
+            continue
+        lines.append([number, stripped])
+    return lines
+
+
+def xhigh_po_models(path, text=None):
+    """Head and body models of res_xhigh_po and their tc1, tc2 and tnom, parsed from models_resistors.spice."""
+    path = Path(path)
+    if text is None:
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise TableError(f"{path}: cannot be read ({error.strerror})") from None
+    inside, outside = [], []
+    found, depth, current = False, 0, None
+    for number, line in _logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+            found_here = depth == 1 and len(words) > 1 and words[1].lower() == XHIGH_PO_SUBCKT
+            found = found or found_here
+            current = inside if found_here else None
+            continue
+        if keyword == ".ends":
+            depth = max(depth - 1, 0)
+            current = None
+            continue
+        if depth == 0:
+            outside.append((number, line))
+        elif current is not None:
+            current.append((number, line))
+    if not found:
+        raise TableError(f"{path}: no subckt {XHIGH_PO_SUBCKT}")
+
+    resistors = [(number, line.split()) for number, line in inside if line[0].lower() == "r"]
+    bodies = [(number, words) for number, words in resistors if "v(" in "".join(words).lower()]
+    heads = [(number, words) for number, words in resistors if "v(" not in "".join(words).lower()]
+    where = f"{path}: subckt {XHIGH_PO_SUBCKT}"
+    if len(bodies) != 1:
+        raise TableError(f"{where} has {len(bodies)} resistors whose value depends on a voltage, "
+                         f"expected the body alone")
+    if len(heads) != 2:
+        raise TableError(f"{where} has {len(heads)} plain resistors, expected two heads")
+    models = {}
+    for role, (number, words) in (("body", bodies[0]), *(("head", head) for head in heads)):
+        if len(words) < 4 or "=" in words[3] or words[3].startswith("{"):
+            raise TableError(f"{path}:{number}: resistor {words[0]} names no model")
+        models.setdefault(role, set()).add(words[3].lower())
+    if len(models["head"]) != 1:
+        raise TableError(f"{where}: heads {heads[0][1][0]} and {heads[1][1][0]} use different models")
+    if len({" ".join(words[3:]).lower() for _, words in heads}) != 1:
+        raise TableError(f"{where}: heads {heads[0][1][0]} and {heads[1][1][0]} have different values")
+
+    coefficients = {}
+    for role in ("head", "body"):
+        (name,) = models[role]
+        line = _model_line(path, name, inside) or _model_line(path, name, outside)
+        if line is None:
+            raise TableError(f"{path}: no .model {name} for the res_xhigh_po {role}")
+        number, text = line
+        parameters = " ".join(text.split(None, 3)[3:])
+        fields = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\{[^{}]*\}|[^\s{}=]+)", parameters)}
+        for key in COEFFICIENTS:
+            if key not in fields:
+                raise TableError(f"{path}:{number}: .model {name} has no {key}")
+            coefficients[role, key] = Expression(fields[key], f"{path}:{number}: .model {name} {key}")
+    return XhighPoModels(path, heads[0][1][0].lower(), *(next(iter(models[role])) for role in ("head", "body")),
+                         coefficients)
+
+
+def _model_line(path, name, lines):
+    found = [(number, line) for number, line in lines
+             if re.match(rf"\.model\s+{re.escape(name)}\s+r\b", line, re.IGNORECASE)]
+    if len(found) > 1:
+        raise TableError(f"{path}:{found[1][0]}: second .model {name}")
+    return found[0] if found else None
+
+
+def _resistor_models(files):
+    return xhigh_po_models(next(path for path in files if path.name == "models_resistors.spice"))
+
+
 # decks
 
 def _header_lines(title, params, files, temperature):
@@ -249,13 +473,18 @@ def _device_deck(device, process, temperature, params, files):
     return "\n".join(lines) + "\n"
 
 
-def _passive_deck(corner, temperature, params, files):
+def _passive_deck(corner, temperature, params, files, models=None):
+    models = models or _resistor_models(files)
     lines = _header_lines(f"* agatesizer passive table {corner} {_label_temperature(temperature)} C",
                           params, files, temperature)
     lines.append(f"vr r 0 dc {_number(XHIGH_PO_BIAS)}")
     for index, (width, length) in enumerate(_resistor_pairs()):
         lines.append(f"vr{index} r r{index} 0")
-        lines.append(f"xr{index} r{index} 0 0 sky130_fd_pr__res_xhigh_po w={_number(width)} l={_number(length)}")
+        lines.append(f"xr{index} r{index} 0 0 {XHIGH_PO_SUBCKT} w={_number(width)} l={_number(length)}")
+
+    # ngspice evaluates the kit parameters of the tc expressions, one source each
+    for index, name in enumerate(models.names):
+        lines.append(f"vtc{index} tc{index} 0 dc {{{name}}}")
     lines.append("vc c 0 dc 0 ac 1")
     for index, side in enumerate(MIM_SIDES):
         lines.append(f"vc{index} c c{index} 0")
@@ -266,6 +495,8 @@ def _passive_deck(corner, temperature, params, files):
         "set numdgt=12",
         "op",
         "print " + " ".join(f"i(vr{index})" for index in range(len(_resistor_pairs()))),
+        "print " + " ".join(_head_vectors(models)),
+        *(["print " + " ".join(f"v(tc{index})" for index in range(len(models.names)))] if models.names else []),
         f"ac lin 1 {_number(MIM_FREQUENCY)} {_number(MIM_FREQUENCY)}",
         "print " + " ".join(f"imag(i(vc{index}))" for index in range(len(MIM_SIDES))),
         ".endc",
@@ -276,6 +507,12 @@ def _passive_deck(corner, temperature, params, files):
 
 def _resistor_pairs():
     return [(width, length) for width in XHIGH_PO_WIDTHS for length in XHIGH_PO_LENGTHS]
+
+
+def _head_vectors(models):
+    # ngspice prints a head at the model's tnom, without its temperature factor
+    return [f"@r.xr{index * len(XHIGH_PO_LENGTHS)}.{models.head}[resistance]"
+            for index in range(len(XHIGH_PO_WIDTHS))]
 
 
 # runs
@@ -292,6 +529,7 @@ class _Run:
     corner: str = ""
     temperature: float = 27.0
     avt: float = 0.0
+    models: object = None
 
 
 def _key(deck, files, library, digests):
@@ -346,11 +584,12 @@ def _passive_run(corner, temperature, folder, library, digests):
         raise TableError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
     temperature = _temperature(temperature)
     params, files = _passive_header(library, corner)
-    deck = _passive_deck(corner, temperature, params, files)
+    models = _resistor_models(files)
+    deck = _passive_deck(corner, temperature, params, files, models)
     key = _key(deck, files, library, digests)
     stem = f"passives_{corner}_{_label_temperature(temperature)}C"
     return _Run("passives", f"passives {corner} {_label_temperature(temperature)} C", Path(folder) / f"{stem}_{key[:12]}.npz",
-                deck, key, corner=corner, temperature=temperature)
+                deck, key, corner=corner, temperature=temperature, models=models)
 
 
 def _ngspice(run, workspace):
@@ -507,23 +746,37 @@ def _noise(stdout, run, model, sign):
 def _passive_data(run, stdout):
     printed = {}
     for line in stdout.splitlines():
-        match = re.match(r"^\s*(i\(v[rc]\d+\)|imag\(i\(vc\d+\)\))\s*=\s*(\S+)\s*$", line)
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
         if match:
-            printed[match.group(1)] = float(match.group(2))
+            printed[match.group(1).lower()] = match.group(2)
+
+    def values(names):
+        numbers = []
+        for name in names:
+            if name not in printed:
+                raise TableError(f"{run.label}: {name} missing from the ngspice output")
+            try:
+                numbers.append(float(printed[name]))
+            except ValueError:
+                raise TableError(f"{run.label}: {name} = {printed[name]} is not a number") from None
+        return np.array(numbers)
+
     pairs = _resistor_pairs()
-    try:
-        currents = np.array([printed[f"i(vr{index})"] for index in range(len(pairs))])
-        charges = np.array([printed[f"imag(i(vc{index}))"] for index in range(len(MIM_SIDES))])
-    except KeyError as error:
-        raise TableError(f"{run.label}: {error.args[0]} missing from the ngspice output") from None
+    currents = values(f"i(vr{index})" for index in range(len(pairs)))
+    charges = values(f"imag(i(vc{index}))" for index in range(len(MIM_SIDES)))
+    heads = values(_head_vectors(run.models))
+    parameters = dict(zip(run.models.names, values(f"v(tc{index})" for index in range(len(run.models.names)))))
+    coefficients = run.models.evaluate(parameters)
     resistance = XHIGH_PO_BIAS / currents
     capacitance = charges / (2 * math.pi * MIM_FREQUENCY)
-    for name, value in (("resistance", resistance), ("capacitance", capacitance)):
+    for name, value in (("resistance", resistance), ("capacitance", capacitance), ("head resistance", heads)):
         if not np.all(np.isfinite(value)) or np.any(value <= 0):
             raise TableError(f"{run.label}: {name} not positive and finite everywhere")
     return {
         "widths": np.array(XHIGH_PO_WIDTHS), "res_lengths": np.array(XHIGH_PO_LENGTHS),
         "resistance": resistance.reshape(len(XHIGH_PO_WIDTHS), len(XHIGH_PO_LENGTHS)),
+        "head_resistance": heads,
+        **{f"{role}_{key}": np.array(float(value)) for (role, key), value in coefficients.items()},
         "sides": MIM_SIDES, "capacitance": capacitance,
     }
 
@@ -576,8 +829,10 @@ def _expected_shapes(kind):
                       noise_frequency=())
     else:
         shapes = {"widths": (len(XHIGH_PO_WIDTHS),), "res_lengths": (len(XHIGH_PO_LENGTHS),),
-                  "resistance": (len(XHIGH_PO_WIDTHS), len(XHIGH_PO_LENGTHS)), "sides": MIM_SIDES.shape,
+                  "resistance": (len(XHIGH_PO_WIDTHS), len(XHIGH_PO_LENGTHS)),
+                  "head_resistance": (len(XHIGH_PO_WIDTHS),), "sides": MIM_SIDES.shape,
                   "capacitance": MIM_SIDES.shape}
+        shapes.update({f"{role}_{key}": () for role in ("head", "body") for key in COEFFICIENTS})
     shapes["temperature"] = ()
     return shapes
 
@@ -971,11 +1226,21 @@ class DeviceTable:
         return math.log(value)
 
 
+def temperature_factor(coefficients, temperature):
+    """1 + tc1 (T - tnom) + tc2 (T - tnom)^2, as SPICE scales a resistor."""
+    tc1, tc2, tnom = coefficients
+    step = temperature - tnom
+    return 1 + tc1 * step + tc2 * step * step
+
+
 class Passives:
     def __init__(self, temperature, corners):
         self.temperature = temperature
         self.name = f"passives {_label_temperature(temperature)} C"
         self._resistance = {corner: np.asarray(data["resistance"], dtype=float) for corner, data in corners.items()}
+        self._heads = {corner: np.asarray(data["head_resistance"], dtype=float) for corner, data in corners.items()}
+        self._coefficients = {corner: {role: tuple(float(data[f"{role}_{key}"]) for key in COEFFICIENTS)
+                                       for role in ("head", "body")} for corner, data in corners.items()}
         self._capacitance = {corner: np.asarray(data["capacitance"], dtype=float) for corner, data in corners.items()}
         self._lengths = np.array(XHIGH_PO_LENGTHS)
 
@@ -994,13 +1259,50 @@ class Passives:
         raise TableError(f"{self.name}: xhigh_po width = {width!r} um is not a kit variant "
                          f"({', '.join(f'{v:g}' for v in XHIGH_PO_WIDTHS)} um)")
 
-    def xhigh_po(self, width, length, res_corner):
-        row = self._resistance[self._corner(res_corner, "res")][self._width(width)]
+    def xhigh_po_coefficients(self, res_corner):
+        """tc1, tc2 and tnom of the head and the body models, by "head" and "body"."""
+        return dict(self._coefficients[self._corner(res_corner, "res")])
+
+    def xhigh_po_head(self, width, res_corner):
+        """One head in ohm as ngspice prints it, at the model's tnom."""
+        return float(self._heads[self._corner(res_corner, "res")][self._width(width)])
+
+    def _row(self, width, res_corner, silicon):
+        corner = self._corner(res_corner, "res")
+        index = self._width(width)
+        row = self._resistance[corner][index]
+        if not silicon:
+            return row
+
+        # ngspice applies the heads' coefficients and drops the body's, because the kit's body is an
+        # expression of its own voltage, so we take the heads out and scale what is left
+        coefficients = self._coefficients[corner]
+        heads = 2 * self._heads[corner][index] * temperature_factor(coefficients["head"], self.temperature)
+        body = row - heads
+        if np.any(body <= 0):
+            raise TableError(f"{self.name}: xhigh_po heads of {heads:.4g} ohm leave no body at w = {width:g} um, "
+                             f"res {corner}")
+        factor = temperature_factor(coefficients["body"], self.temperature)
+        if factor <= 0:
+            raise TableError(f"{self.name}: xhigh_po body temperature factor {factor:.4g} at res {corner} "
+                             f"is not positive")
+        return heads + body * factor
+
+    def _interpolate(self, row, length):
         index, fraction = _cell(self._lengths, length, "xhigh_po length", "um", self.name)
         return float((1 - fraction) * row[index] + fraction * row[index + 1])
 
+    def xhigh_po(self, width, length, res_corner):
+        """The resistance in silicon, with the body's temperature coefficients applied."""
+        return self._interpolate(self._row(width, res_corner, True), length)
+
+    def xhigh_po_simulated(self, width, length, res_corner):
+        """The resistance as ngspice simulates the kit's model, which sign-off sees."""
+        return self._interpolate(self._row(width, res_corner, False), length)
+
     def xhigh_po_length(self, width, resistance, res_corner):
-        row = self._resistance[self._corner(res_corner, "res")][self._width(width)]
+        """The length whose silicon resistance is the given one."""
+        row = self._row(width, res_corner, True)
         if not np.all(np.diff(row) > 0):
             raise TableError(f"{self.name}: xhigh_po resistance does not rise with length at w = {width:g} um")
         index, fraction = _cell(row, resistance, "xhigh_po resistance", "ohm", self.name)

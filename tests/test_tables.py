@@ -348,11 +348,12 @@ def _xhigh_po(width, length):
     return body + 2 * head
 
 
-# Hand values are at the model's tnom of 25 C, 2 K from the table. ngspice drops the model tc1 of the body
-# anyway, because the kit gives the body resistance as an expression of its own voltage.
+# Hand values are at the model's tnom of 25 C, 2 K from the table. ngspice drops the model tc1 of the body,
+# because the kit gives the body resistance as an expression of its own voltage, so the simulated value is the one
+# that matches the formula.
 @pytest.mark.parametrize("width", [0.35, 1.41])
 def test_xhigh_po_by_hand(library, width):
-    resistance = library.passives(27).xhigh_po(width, 10.0, "nom")
+    resistance = library.passives(27).xhigh_po_simulated(width, 10.0, "nom")
     assert resistance == pytest.approx(_xhigh_po(width, 10.0), rel=PASSIVE_TOLERANCE)
 
 
