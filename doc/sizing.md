@@ -115,5 +115,5 @@ Its slew edges differ by 1.17 (5.48 V/µs falling against 4.69 V/µs rising at t
 ## Weak points
 
 - The pfet's gds near threshold at VDS below 0.15 V bends between the 50 mV VDS points. At VGS = 1.0125 V and VDS = 0.125 V the table's gds was 2.3 % high for a 20 µm device, and 3.6 % against a 40 µm one, because the kit's pfet is not exactly proportional to width (about 1 % in ID from 20 to 40 µm). No device of the op-amp runs there.
-- The kit writes res_xhigh_po's body resistance as an expression of its own voltage, and ngspice then leaves out the temperature coefficient. A 73.5 kΩ resistor moved by 0.05 % from −40 to 125 °C in the tables. Sign-off simulates with the same ngspice, so engine and sign-off agree, but silicon will differ.
+- The kit writes res_xhigh_po's body resistance as an expression of its own voltage, and ngspice then leaves out the body's temperature coefficients and keeps only those of the two heads. The passive runs therefore also print one head per width and the kit parameters that the coefficients name, and the tables keep both models' tc1, tc2 and tnom as read from `models_resistors.spice`. `xhigh_po` gives the silicon value, with the body's coefficients applied, and `xhigh_po_simulated` gives what ngspice and sign-off see. For 5.73/2.7 µm at res low that is 667.5 Ω against 829.7 Ω at 125 °C, and 964.8 Ω against 836.5 Ω at −40 °C. With Rc replaced by a plain resistor of its silicon value, the loop bench gave 57.87° at ss_rc_low, 2.97 V, 125 °C, against 59.80° with the kit's resistor (`tests/test_rc_temperature.py`).
 - ngspice's pole-zero analysis fails on the kit's MOSFETs (rbodymod = 1), so the poles come from the equations and the margin from the loop model, never from `pz`.
