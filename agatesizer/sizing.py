@@ -59,7 +59,7 @@ WORKERS_LIMIT = 64
 GUARD = {
     "dc_gain": 0.3,              # dB, ten times the largest gain error against a transistor-level run (0.02 dB)
     "unity_gain_freq": 0.10,     # of the limit, for wiring capacitance on N1 and OUT
-    "phase_margin": 3.0,         # deg, the follower model read 0.2 to 0.9 deg high and junctions cost 0.7 deg
+    "phase_margin": 3.0,         # deg, the follower model read about 1 deg high against ngspice, before wiring
     "output_swing": 0.015,       # V, the engine's window read 2 to 9 mV narrow, and 100 ohm in m5 or m6 takes 8 mV
     "quiescent_current": 0.05,   # of the limit
     "offset_sigma": 0.10,        # of the limit
@@ -360,8 +360,9 @@ class Candidate:
             return None
 
     def _margin(self, point, compensation):
+        """The lower of the margins with Rc as silicon and as ngspice have it, since sign-off sees the latter."""
         try:
-            return self.loop(point, compensation)[1]
+            return min(self.loop(point, compensation)[1], self.loop(point, compensation, simulated=True)[1])
         except ValueError:
             return -math.inf
 
@@ -503,11 +504,12 @@ def _operating_figures(candidate):
 
 
 def _loop_figures(candidate):
-    result = {"unity_gain_freq": [], "phase_margin": [], "rc_times_gm11": []}
+    result = {"unity_gain_freq": [], "phase_margin": [], "phase_margin_simulated": [], "rc_times_gm11": []}
     for point in candidate.points:
         ugf, margin, _, rc = candidate.loop(point)
         result["unity_gain_freq"].append((point, ugf * 1e-6))
         result["phase_margin"].append((point, margin))
+        result["phase_margin_simulated"].append((point, candidate.loop(point, simulated=True)[1]))
         result["rc_times_gm11"].append((point, rc * candidate.operating[point].gm11))
     return result
 
@@ -548,6 +550,11 @@ def margins(design, table):
             result[row] = (limit - value) / guard
         else:
             result[row] = (limit - abs(value)) / guard
+    if "phase_margin_simulated" in table:
+        # sign-off simulates Rc without its body's temperature coefficients, and must hold the same floor
+        limit, _ = _limit(design, "phase_margin")
+        worst = min(value for _, value in table["phase_margin_simulated"])
+        result["phase_margin_simulated"] = (worst - limit) / _guard(design, "phase_margin")
     if "tail_headroom" in table:
         headroom = min(value for _, value in table["tail_headroom"])
         result["tail_headroom"] = (headroom - 4 * BOLTZMANN * (KELVIN + max(design.temperature)) / 1.602176634e-19) \
@@ -902,7 +909,6 @@ def record(design, candidate, table, evaluated):
         entry["figures"].update(i_diff_ua=op.i7 * 1e6, i_inv_ua=op.i5 * 1e6, gm1_us=op.gm1 * 1e6,
                                 gm11_us=op.gm11 * 1e6, vgs6_v=op.vgs6, vgs3_v=op.vgs3,
                                 p2_mhz=None if p2 is None else p2 / (2 * math.pi) * 1e-6,
-                                phase_margin_simulated=candidate.loop(point, simulated=True)[1],
                                 pm_rc_shorted_deg=candidate.margin_rc_shorted(point))
         points.append(entry)
 
