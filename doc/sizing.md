@@ -112,6 +112,22 @@ Every row is predicted met, but gain and swing are inside their guard bands (0.6
 
 Its slew edges differ by 1.17 (5.48 V/µs falling against 4.69 V/µs rising at tt), not by the factor of 2 the plan expected. The two hand values I_diff/Cc and I_inv/(CL + Cc) still lie 17 % apart, so a swapped mapping fails the test, and `tests/test_equations.py` checks both edges against a transient simulation of a two-stage netlist where they differ by more.
 
+## Other loads
+
+The default design's targets, supply, temperatures, Ibias and corners were also sized at CL = 0.5, 1, 2 and 50 pF (`tests/cases/miller_0p5pf.toml` and its siblings) and, with the same code, at 20 pF. `tests/test_load_cases.py` sizes all five and fails on a crash, on an unmet row without its report line, on a refusal that does not start with a design key and on any row that changes when p2 is taken away. The table below comes from `agatesizer size FILE --jobs 4` on 2026-12-26 at commit e62b8b5, with the tables of format 6. Every row was met at every load.
+
+| CL | m_diff, m_inv | Cc | Rc | Quiescent current | DC gain | Unity-gain frequency | Phase margin | Swing |
+|---|---|---|---|---|---|---|---|---|
+| 0.5 pF | 2, 2 | 14 units, 1.86 pF | 4.92 kΩ | 75.2 µA | 66.48 dB | 7.68 MHz | 58.7° | 2.628 Vpp |
+| 1 pF | 2, 2 | 13 units, 1.73 pF | 5.91 kΩ | 75.4 µA | 66.33 dB | 9.92 MHz | 58.5° | 2.628 Vpp |
+| 2 pF | 2, 2 | 13 units, 1.73 pF | 7.73 kΩ | 75.2 µA | 66.49 dB | 10.08 MHz | 59.0° | 2.628 Vpp |
+| 20 pF | 2, 4 | 22 units, 2.92 pF | 11.3 kΩ | 106.5 µA | 66.49 dB | 6.22 MHz | 59.5° | 2.628 Vpp |
+| 50 pF | 2, 7 | 22 units, 2.92 pF | 12.5 kΩ | 153.9 µA | 66.51 dB | 5.65 MHz | 58.0° | 2.623 Vpp |
+
+Each figure is the worst over the 28 points, and Cc and Rc are nominal values. The systematic offset stayed within 0.86 mV and the random offset within 1.61 mV. From 0.5 to 5 pF the bank stays at m_diff = m_inv = 2 and the current at about 75 µA (75.2 µA for the default design in a run of the same day). At 20 and 50 pF p2 lies below the crossover at tt, ss and ff (3.8 MHz against 5.6 MHz at ss_rc_low, 2.97 V, 125 °C for 50 pF), and the margin rests on the zero of an Rc of 6.7 and 12.7 times 1/gm11. With Rc shorted the margin of those two designs falls to 24° and 26°.
+
+With two workers (`taskset -c 0,1`) the test module took 247 s, of which the five sizings took 25 to 58 s each.
+
 ## Weak points
 
 - The pfet's gds near threshold at VDS below 0.15 V bends between the 50 mV VDS points. At VGS = 1.0125 V and VDS = 0.125 V the table's gds was 2.3 % high for a 20 µm device, and 3.6 % against a 40 µm one, because the kit's pfet is not exactly proportional to width (about 1 % in ID from 20 to 40 µm). No device of the op-amp runs there.
