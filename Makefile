@@ -9,7 +9,7 @@ TABLES := build/tables
 SOURCES := $(shell find agatesizer -name '*.py') pyproject.toml
 SIZING := $(addprefix agatesizer/,design.py equations.py limits.py sizing.py tables.py cli.py) pyproject.toml
 
-.PHONY: all install size build conditions signoff results arrays-doc test clean
+.PHONY: all install size build conditions signoff results arrays-doc test benchmark clean
 
 all: signoff
 
@@ -52,6 +52,10 @@ arrays-doc: $(VENV)/installed
 
 test: build
 	$(PY) -m pytest -q tests
+
+# a fresh table sweep and a sizing of DESIGN, timed on the usable cores
+benchmark: $(VENV)/installed
+	$(PY) -m agatesizer.benchmark $(DESIGN)
 
 clean:
 	rm -rf build
