@@ -504,10 +504,12 @@ def _operating_figures(candidate):
 
 
 def _loop_figures(candidate):
-    result = {"unity_gain_freq": [], "phase_margin": [], "phase_margin_simulated": [], "rc_times_gm11": []}
+    result = {"unity_gain_freq": [], "phase_margin": [], "phase_margin_simulated": [], "rc_times_gm11": [],
+              "mirror_over_ugf": []}
     for point in candidate.points:
         ugf, margin, _, rc = candidate.loop(point)
         result["unity_gain_freq"].append((point, ugf * 1e-6))
+        result["mirror_over_ugf"].append((point, candidate.operating[point].mirror / (2 * math.pi * ugf)))
         result["phase_margin"].append((point, margin))
         result["phase_margin_simulated"].append((point, candidate.loop(point, simulated=True)[1]))
         result["rc_times_gm11"].append((point, rc * candidate.operating[point].gm11))

@@ -98,17 +98,21 @@ def library():
 
 
 @pytest.fixture(scope="module", params=CASES, ids=lambda path: path.rsplit("/", 1)[-1].removesuffix(".toml"))
-def outcome(request, library):
+def outcome(request, library, size_design):
     found = Outcome(request.param, None)
     try:
         found.spec = design.load(request.param)
-        sizing.precheck(found.spec)
-        found.sized = sizing.size(found.spec, library, jobs=sizing.workers())
-    except sizing.SizingError as error:
-        found.refusal = str(error)
     except Exception as error:
-        # a table error or a crash is no outcome of the design, so every test of the case fails on it
         found.error = f"{type(error).__name__}: {error}"
+        return found
+    result = size_design(request.param)
+    if isinstance(result, sizing.SizingError):
+        found.refusal = str(result)
+    elif isinstance(result, Exception):
+        # a table error or a crash is no outcome of the design, so every test of the case fails on it
+        found.error = f"{type(result).__name__}: {result}"
+    else:
+        found.sized = result
     return found
 
 

@@ -292,13 +292,11 @@ SLEW_TOLERANCE = 0.03  # of the hand value; the engine adds the driver's Cgd to 
 
 
 @pytest.fixture(scope="module")
-def sized_20pf():
-    spec = design.load("designs/miller_20pf.toml")
-    try:
-        library = tables.ensure(spec.temperatures, folder="build/tables", progress=False)
-        return sizing.size(spec, library)
-    except (tables.TableError, sizing.SizingError) as error:
-        pytest.fail(f"designs/miller_20pf.toml: {error}")
+def sized_20pf(size_design):
+    result = size_design("designs/miller_20pf.toml")
+    if isinstance(result, Exception):
+        pytest.fail(f"designs/miller_20pf.toml: {result}")
+    return result
 
 
 def _typical(sized):
@@ -335,7 +333,7 @@ def test_miller_20pf_names_its_unmet_rows(sized_20pf):
     for row in sized_20pf["unmet"]:
         entry = rows[row]
         line = [text for text in sizing.report(sized_20pf) if text.strip().startswith(row + " ")]
-        assert line and f"UNMET, best predicted {entry['worst']:.3g}" in line[0]
+        assert line and f"UNMET (targets.{sizing.ROWS[row][0]}), best predicted {entry['worst']:.3g}" in line[0]
 
 
 def test_nulling_resistor_adds_margin_at_every_point(sized):
