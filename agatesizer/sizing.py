@@ -54,6 +54,11 @@ TIE_MARGIN = 2.0
 # worker processes of the search; each holds a forked copy of the tables' 730 MB, mostly shared
 WORKERS_LIMIT = 64
 
+# wiring and well capacitance to ground on each node, before the top cell is drawn. The core cells' own
+# extraction of 2026-12-26 gave 58 fF on N1, 82 fF on OUT, 69 fF on D1 and 311 fF on TAIL (the pair's
+# n-well), and the routes between the cells come on top.
+WIRING = {"N1": 100e-15, "OUT": 120e-15, "D1": 80e-15, "TAIL": 350e-15}
+
 # margins the engine keeps from each limit, for the error of its predictions
 # against transistor-level ngspice and for what extraction adds
 GUARD = {
@@ -172,12 +177,12 @@ class Operating:
 
         # node capacitances; m6's gate-drain part bridges N1 and OUT beside Cc
         self.cgd6 = abs(m6.cgd_w) * self.w6
-        self.c1 = m2.cdd_w * self.w1 + m4.cdd_w * self.w3 + m6.cgg_w * self.w6 - self.cgd6
+        self.c1 = m2.cdd_w * self.w1 + m4.cdd_w * self.w3 + m6.cgg_w * self.w6 - self.cgd6 + WIRING["N1"]
 
-        self.cout = m6.cdd_w * self.w6 - self.cgd6 + m5.cdd_w * self.w5
+        self.cout = m6.cdd_w * self.w6 - self.cgd6 + m5.cdd_w * self.w5 + WIRING["OUT"]
 
         self.mirror = equations.mirror_pole(self.gm3, m3.cgg_w * self.w3, m4.cgg_w * self.w3,
-                                            m1.cdd_w * self.w1, m3.cdd_w * self.w3)
+                                            m1.cdd_w * self.w1 + WIRING["D1"], m3.cdd_w * self.w3)
         self.follower = self._follower_terms(bank_reference)
 
     def _follower_terms(self, bank_reference):
@@ -192,10 +197,11 @@ class Operating:
         return {
             "gm1": m1.gm_w * w1, "gm2": m2.gm_w * w1, "g1": self.g1, "c1": self.c1,
             "gm11": self.gm11, "gl": self.gl, "gm3": self.gm3,
-            "mirror_cap": w3 * (m3.cgg_w + m3.cdd_w - m3.cgd_w - m3.cdg_w) + w3 * m4.cgg_w + w1 * m1.cdd_w,
+            "mirror_cap": w3 * (m3.cgg_w + m3.cdd_w - m3.cgd_w - m3.cdg_w) + w3 * m4.cgg_w + w1 * m1.cdd_w
+            + WIRING["D1"],
             "feed1": w1 * m1.cdg_w, "feed4": w3 * m4.cdg_w, "feed6": w6 * m6.cdg_w - self.cgd6,
             "tail_gate": tail_gate,
-            "tail_cap": 2 * tail_gate + 2 * w1 * (m1.cdd_w - m1.cgd_w) + w7 * m7.cdd_w,
+            "tail_cap": 2 * tail_gate + 2 * w1 * (m1.cdd_w - m1.cgd_w) + w7 * m7.cdd_w + WIRING["TAIL"],
             "tail_g": w1 * (m1.gm_w + m2.gm_w + m1.gds_w + m2.gds_w) + w7 * m7.gds_w,
             "tail_feed": w1 * (m1.cdg_w - m1.cdd_w),
             "cgd5": w5 * m5.cgd_w, "gm5": w5 * m5.gm_w, "feed5": w5 * m5.cdg_w,

@@ -19,7 +19,7 @@ The engine never uses a square law. It reads every small-signal value from table
 
 One run holds all seven lengths side by side at the reference width of 20 µm, so a table is a run per device, process and temperature (30 runs) plus one passive run per resistor and capacitor corner and temperature (9 runs) for res_xhigh_po and cap_mim_m3_1. The runs go in parallel, one ngspice thread each, and land in `build/tables/` under a key that hashes the deck and the model files, so a kit update sweeps them again. On this machine the 39 runs took 8 s with 7 workers and 20 s on two cores (34 s of CPU either way). Every deck asks ngspice for one thread with `set num_threads=1`, because ngspice sets its own OpenMP thread count and ignores OMP_NUM_THREADS. With its default of two threads, two runs sharing two cores took 260 s each against 1.2 s.
 
-A table stores ID/W, gm/W, gds/W, VT, Cgg, Cgs, Cgd, Cdg and Cdd per width, and the thermal and flicker noise current densities. Two corrections turn the model's internal values into what the circuit sees at its terminals:
+Each swept device carries the drain and source junctions of one drawn finger (ad, as, pd and ps from `UnitGeometry.junction`, 2.9 µm² and 20.29 µm at 20 µm), as the netlists do, so Cdd includes the junction capacitance that the schematic and extraction see. A table stores ID/W, gm/W, gds/W, VT, Cgg, Cgs, Cgd, Cdg and Cdd per width, and the thermal and flicker noise current densities. Two corrections turn the model's internal values into what the circuit sees at its terminals:
 
 - The kit's models hold a few ohms of source and drain resistance outside the intrinsic device, so gm and gds are divided by 1 + (gm + gmbs)·Rs + gds·Rd, with the drops taken from the internal VGS and VDS. ngspice reports the pfet's internal voltages as magnitudes.
 - The impact-ionisation current leaves through the drain, but BSIM4's gds leaves it out. Its slope along VDS is added to gds. For the nfet at L = 4 µm and VDS = 2.8 V it is a tenth of gds.
@@ -43,8 +43,8 @@ The closed forms live in `agatesizer/equations.py`, each with its source by titl
 |---|---|
 | DC gain | A0 = gm1·gm11/((gds1 + gds3)(gds11 + gds12)) |
 | Unity-gain frequency | ωu = gm1/Cc, then refined on the full loop |
-| Output pole, zero, third pole | z1 and the widely spaced p1, p2 and p3 from "Common source amplifier: Poles and zeros". The p2 written to sized.json is the pole of the second stage with the bank's gate node beside it that falls with CL, because a1/a2 falls 12 % short of its own cubic's root (p3 is only about seven times p2) and m5's gate-drain capacitance raises p2 by about a quarter |
-| Nulling resistor | Rc = 1/gm11 |
+| Output pole, zero, third pole | z1 and the widely spaced p1, p2 and p3 from "Common source amplifier: Poles and zeros". The p2 written to sized.json is the pole of the second stage with the bank's gate node beside it that falls with CL (see below) |
+| Nulling resistor | Rc from 1/gm11 up to (1/gm11)(1 + (C1 + CL)/Cc + C1·CL/Cc²), where z1 lands on p2 |
 | Cc/CL | the phase-margin quadratic of "Compensation cap sizing", in closed form |
 | Input noise | S_vi ≈ 16kT/(3gm1)·(1 + gm3/gm1) plus the flicker term |
 | Random offset | σVos² ≈ σVT1² + (gm3/gm1)²σVT3², with AVT from the kit's mismatch parameters |
@@ -52,7 +52,13 @@ The closed forms live in `agatesizer/equations.py`, each with its source by titl
 
 The slew edges are those of the nMOS-input circuit mirrored. In ours m5 sources I_inv, so the current into CL + Cc limits the rising edge.
 
-The phase margin is read from the follower loop at transistor detail, which adds the mirror's pole and zero, p3, the tail's and the bank's own poles, and the feed-forward through every Cgd to the two-pole model. Cc is first set from the quadratic at the worst point, and the target margin is raised in 2° steps until the loop model meets the limit plus its guard at every point. Rc = 1/gm11 is sized where gm11 is lowest and the resistor is smallest (125 °C, res low), so the zero never crosses into the right half-plane. The margin with Rc shorted is also recorded at every point (`pm_rc_shorted_deg`), because the rc_short fault relies on it.
+The phase margin is read from the follower loop at transistor detail, which adds the mirror's pole and zero, p3, the tail's and the bank's own poles, and the feed-forward through every Cgd to the two-pole model.
+
+Cc and Rc are chosen together. Rc is sized where gm11 is lowest and the resistor is smallest (the hottest points at res low), as a multiple of 1/gm11 there, in eight steps from 1 up to the multiple that puts the zero on p2 ("Common source amplifier: Frequency response" in "Integrated Circuit Operational Amplifiers"). For each count of MIM units the engine takes the Rc step with the most margin, and it keeps the fewest units whose margin holds the floor (55° plus the 3° guard) at all 28 points. Fewer units give a higher crossover for the same gm1, so the bank can carry less current. The search for units starts at the Cc of the phase-margin quadratic, halves towards one unit, and evaluates the margin at the three worst points, then checks the rest; a point that falls short joins the search for another round.
+
+Every Rc value the engine uses carries the kit's temperature coefficients, read from its model file. ngspice drops the coefficients of res_xhigh_po's body (see the weak points below), so sign-off sees Rc almost flat with temperature, while silicon loses about a fifth at 125 °C and gains about a sixth at −40 °C. The floor must hold with both values, and sized.json records `phase_margin` (silicon) and `phase_margin_simulated` (as ngspice simulates the kit's resistor) at every point. The single-point figures that the predict bench compares with simulation use the simulated value.
+
+p2 is told from the other poles of the second stage by how it moves with the load. Each root at CL is matched to exactly one root at 1.2 CL, and the pole that falls fastest, at least as CL^−0.5, is p2. At small loads p2 can meet another pole and form a complex pair. The pair then counts as one pole, whose fall is that of the product of its two roots and whose magnitude is reported. p2 is only a reported figure, and no row or choice depends on it; where no pole follows the load, it is written as null. The margin with Rc shorted is also recorded at every point (`pm_rc_shorted_deg`), because the rc_short fault relies on it.
 
 ## Output swing
 
@@ -60,51 +66,64 @@ Swing is sized on the specification's own criterion. The gain with OUT held at a
 
 ## Search
 
-The search varies m_diff, m_inv, the pair's and the load's length and unit count, and the driver's unit count. It starts from the first cut and moves one or two variables at a time (including the paired moves that keep VGS6 equal to VGS3), within the count limits in `sizing.LIMITS`. Each candidate is scored by its row margins in units of a guard band, taken as a sorted list and compared from the smallest up, each margin capped at one guard. Ties go to the lower supply current, then to the smaller gate area.
+The search varies m_diff, m_inv, the pair's and the load's length and unit count, and the driver's unit count, within the count limits in `sizing.LIMITS`. Every binding row with its guard is a floor, and so is the tail headroom. A candidate that holds every floor ranks above one that does not, and among those the least quiescent current at its worst point wins, counted in 1 µA steps. Margins, each capped at two guards and compared from the smallest up, break ties, and then the smaller gate area. A candidate short of a floor ranks by its worst shortfall in guards, so a row out of reach is still reported with its best figure.
 
 | Row | Guard |
 |---|---|
-| dc_gain | 1 dB |
+| dc_gain | 0.3 dB |
 | unity_gain_freq | 10 % of the limit |
 | phase_margin | 3° |
-| output_swing | 30 mV |
+| output_swing | 15 mV |
 | quiescent_current | 5 % of the limit |
 | offset_sigma | 10 % of the limit |
 | offset_systematic | 0.1 mV |
 | tail headroom | 4kT/q plus 50 mV |
 
+The guards on gain and swing were 1 dB and 30 mV until the engine was checked against transistor-level runs. Its gain agreed to 0.02 dB and its swing came out 2 to 9 mV narrower than a window bench at every point, and no design of this topology held 67 dB and 2.63 Vpp at once, so those floors could never rank a design by its current.
+
+The search runs in two phases. A coordinate search from the first cut moves one or two variables at a time (including the paired moves that keep VGS6 against VGS3) until no neighbour ranks higher. A descent then takes one unit of I_inv or I_diff away (alone, or with the driver or the pair narrowed by one unit), and repairs the cheaper candidate with at most six passes of moves that keep the bank's ratios, until it holds every floor again. Each repaired design is polished by the coordinate search, and the descent stops where no step can be repaired.
+
+Every candidate of a pass is evaluated before any is compared, in worker processes forked with the tables, one for each usable core (`--jobs` sets the count). They are compared in the order the moves are listed, so the same sized.json comes out whatever the worker count (`tests/test_sizing.py` sizes a one-corner design with one and with three workers). A candidate that already draws more current than the best, or falls short of a floor that the best holds, is dropped before its loop and swing are computed, and the figures that remain can only lower its rank.
+
 Unit counts of groups that share an array are even, so that each group's centroid lies on the array's centre, and the bank's counts are whole multiples of m8's. A design that needs more than the limits, or a target no sizing can reach (a GBW that needs more current than the quiescent limit leaves, for example), is refused with the key named.
 
 ## The default design
 
-`make size` on 2026-12-25 at commit e5ad06f (tables of format 4) chose the following from 213 candidates.
+`make size` on 2026-12-26 at commit df59f02 (tables of format 6) chose the following from 421 candidates, in 44 s with 8 workers.
 
 | Group | Device | Units | W/L |
 |---|---|---|---|
-| m1, m2 | pfet_g5v0d10v5 | 4 each | 160/1 µm |
-| m3, m4 | nfet_g5v0d10v5 | 8 each | 320/2 µm |
-| m6 | nfet_g5v0d10v5 | 6 | 240/0.5 µm |
+| m1, m2 | pfet_g5v0d10v5 | 4 each | 160/1.5 µm |
+| m3, m4 | nfet_g5v0d10v5 | 2 each | 80/2 µm |
+| m6 | nfet_g5v0d10v5 | 2 | 80/0.5 µm |
 | m8 | pfet_g5v0d10v5 | 2 | 80/0.5 µm |
-| m7 | pfet_g5v0d10v5 | 8 (m_diff = 4) | 320/0.5 µm |
-| m5 | pfet_g5v0d10v5 | 14 (m_inv = 7) | 560/0.5 µm |
-| Cc | cap_mim_m3_1 | 40 units of 8 µm | 5.31 pF |
-| Rc | res_xhigh_po | 1 | 5.73/2.7 µm, 984 Ω |
+| m7 | pfet_g5v0d10v5 | 2 (m_diff = 1) | 80/0.5 µm |
+| m5 | pfet_g5v0d10v5 | 4 (m_inv = 2) | 160/0.5 µm |
+| Cc | cap_mim_m3_1 | 12 units of 8 µm | 1.59 pF |
+| Rc | res_xhigh_po | 1 | 0.35/2.16 µm, 15.6 kΩ at 27 °C |
+
+I_diff is 10 µA and I_inv 20 µA, and the load and driver meet the plan's ratio condition exactly: (I_diff/2)/I_inv = 0.25 = (80/2)/(80/0.5). Rc is 3.7/gm11 at ss_rc_low, 2.97 V, 125 °C, and its zero sits near p2, which is 11 to 35 MHz over the 28 points.
 
 The predicted worst case of each row over the 28 points, from the same run:
 
 | Row | Limit | Worst predicted | At |
 |---|---|---|---|
-| dc_gain | ≥ 66 dB | 66.67 dB | ff, 2.97 V, 125 °C |
-| unity_gain_freq | ≥ 5 MHz | 5.78 MHz | ss, 2.97 V, 125 °C |
-| phase_margin | ≥ 55° | 60.3° | ss_rc_low, 2.97 V, 125 °C |
-| output_swing | ≥ 2.6 Vpp | 2.623 Vpp | ss, 2.97 V, 125 °C |
-| quiescent_current | ≤ 200 µA | 176.3 µA | fs, 3.63 V, 125 °C |
-| offset_systematic | within ±1 mV | 0.51 mV | sf, 3.63 V, 125 °C |
-| offset_sigma | ≤ 2 mV | 1.43 mV | ff, 3.63 V, −40 °C |
+| dc_gain | ≥ 66 dB | 66.30 dB | sf, 3.63 V, 125 °C |
+| unity_gain_freq | ≥ 5 MHz | 5.82 MHz | sf, 2.97 V, 125 °C |
+| phase_margin, silicon Rc | ≥ 55° | 61.0° | ss_rc_low, 2.97 V, 125 °C |
+| phase_margin, simulated Rc | ≥ 55° | 66.2° | ss_rc_low, 2.97 V, 125 °C |
+| output_swing | ≥ 2.6 Vpp | 2.629 Vpp | ss, 2.97 V, 125 °C |
+| quiescent_current | ≤ 200 µA | 63.3 µA | ff, 3.63 V, 125 °C |
+| offset_systematic | within ±1 mV | 0.79 mV | sf, 3.63 V, 125 °C |
+| offset_sigma | ≤ 2 mV | 1.47 mV | ff, 3.63 V, −40 °C |
 
-Every row is predicted met, but gain and swing are inside their guard bands (0.67 dB and 23 mV to spare). They trade against each other through m5 and m6, whose lengths are fixed at 0.5 µm. Searches with m6 at 0.75 and 1 µm (from the first cut, same run date) ended with less gain and less swing, at 66.46 dB and 2.58 Vpp for 0.75 µm. The loop, swing and supply benches of the op-amp will decide both rows in sign-off.
+The worst-case figure of merit GBW·CL/Iq is 5.82 MHz × 5 pF / 63.3 µA = 460 MHz·pF/mA, against 163 for the design of 2026-12-25 (m_diff 4, m_inv 7, Cc 5.31 pF, 176.3 µA). Gain, crossover and swing each sit just above their floors, which is what a search for the least current leaves. The schematic sign-off run of the same build (`signoff run signoff/miller.toml` on 2026-12-26) met every row, with gain 66.33 dB, crossover 6.35 MHz, margin 65.1°, swing 2.634 Vpp, 63.3 µA and 0.78 mV at their worst points, and every stretch row (noise 32.3 nV/√Hz, rising slew 2.65 V/µs, CMRR 73.3 dB at ss).
 
-`doc/engine_vs_ngspice.md` holds the engine's gain, unity-gain frequency, phase margin, swing and systematic offset against a transistor-level ngspice run of the same sized schematic at all 28 points, written by `doc/engine_vs_ngspice.py` on 2026-12-25. The largest differences were 0.02 dB, 0.42 %, 0.41°, 8.3 mV and 0.22 µV. The swing there comes from a window bench that holds OUT with a servo in 5 mV steps, reads the gain as the slope of OUT against the held input, and finds where it has fallen 6 dB from its value at mid-supply.
+The margin that sign-off measures is the one without Rc's temperature coefficient. `tests/test_rc_temperature.py` runs the loop bench at the 14 points of 125 °C with Rc replaced by a plain resistor of its silicon value and holds every margin to 55°. On this design it gave 60.12° at ss_rc_low, 2.97 V, 125 °C, against 65.14° with the kit's resistor (run with `pytest -s tests/test_rc_temperature.py` on 2026-12-26). The engine predicted 61.0° and 66.2°.
+
+The mirror's pole is low in this design, because the load is two units at L = 2 µm carrying 5 µA each. It lies between 0.78 and 2.1 times the crossover over the 28 points (`mirror_over_ugf` in sized.json), and near p2. The margin model includes its pole and zero, and the sign-off margin held. The predict bench's fit, however, finds p2 and the mirror's pole as one complex pair at ff, whose magnitude (25.2 MHz) is close to the geometric mean of the engine's p2 (34.6 MHz) and the mirror's pole (18.6 MHz), so predicted_p2 read 27.0 % against its 30 % limit there.
+
+`doc/engine_vs_ngspice.md` holds the engine's gain, unity-gain frequency, phase margin, swing and systematic offset against a transistor-level ngspice run of the same sized schematic at all 28 points, written by `doc/engine_vs_ngspice.py`. That run uses Rc at its silicon value as an ideal resistor, so it compares the engine's own model and not the temperature coefficient.
 
 ## The 20 pF design
 
