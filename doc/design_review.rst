@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and the plan was changed as each row says. A later reading of the plan found three more cases, building the bias bank found one, building the op-amp's benches found three, two probes of bad design files found seven, and a second simulation before the top cell found five. Each row names the test or run that covers it. Where that part is not built yet, the row says so and ``signoff/pending`` holds its ``plan:`` row.
+The plan was reviewed before any design work by reviewers who had no part in it, and the plan was changed as each row says. A later reading of the plan found three more cases, building the bias bank found one, building the op-amp's benches found three, two probes of bad design files found seven, a second simulation before the top cell found five, a review of the sizing found six, and its reviewer nine more. Each row names the test or run that covers it. Where that part is not built yet, the row says so and ``signoff/pending`` holds its ``plan:`` row.
 
 Review of the plan
 ------------------
@@ -19,12 +19,12 @@ Review of the plan
      - Output swing. With m5 at 470/2 µm and m6 at 75/1 µm the 6 dB window at 2.97 V is only 2.17 Vpp at 125 °C, because gds rises long before the saturation knee. Tables swept at VDS = VDD/2 alone cannot see it.
      - blocks a binding row
      - Tables get a VDS axis. m5 and m6 get L = 0.5 µm in deep weak inversion, sized on the 6 dB criterion at 2.97 V and 125 °C, and the gain moves to the first stage.
-     - ``tests/test_tables.py`` (lookups against ngspice at low VDS, one pfet point a listed miss) and ``tests/test_sizing.py`` (the 6 dB edge search). The engine predicts 2.623 Vpp at ss, 2.97 V, 125 °C (``doc/sizing.md``). The swing bench runs at all 28 points in every sign-off run, on the schematic until the op-amp is drawn, and gave 2.628 Vpp at ss, 2.97 V, 125 °C (``doc/schematic_results.md``). ``tests/test_swing_bench.py`` holds it to 5 mV of a plain open-loop DC transfer sweep at that point.
+     - ``tests/test_tables.py`` (lookups against ngspice at low VDS, one pfet point a listed miss) and ``tests/test_sizing.py`` (the 6 dB edge search). For the design of 2026-12-26 the engine predicts 2.615 Vpp at ss, 2.97 V, 125 °C (``doc/sizing.md``). The swing bench runs at all 28 points in every sign-off run, on the schematic until the op-amp is drawn, and gave 2.621 Vpp there (``doc/schematic_results.md``). ``tests/test_swing_bench.py`` holds it to 5 mV of a plain open-loop DC transfer sweep at that point.
    * - 2
      - Phase margin is worst at 125 °C with res and cap low. Rc falls to 0.68 of nominal while 1/gm11 rises, the zero moves into the right half-plane, and the first cut gives 50 to 52°.
      - blocks a binding row
      - Rc = 1/gm11 at 125 °C with res low. The margin model adds the mirror pole and zero and p3. Cc about 4.4 pF.
-     - ``tests/test_equations.py`` (the follower loop model against ngspice), ``tests/test_engine_simulation.py`` (the sized design's margin against an ngspice loop) and ``doc/engine_vs_ngspice.md`` (all 28 points, 60.3° predicted at ss_rc_low, 125 °C). The loop bench runs at all 28 points in every sign-off run and gave 59.8° at ss_rc_low, 2.97 V, 125 °C on the schematic with the units' junctions (60.3° without them). ``tests/test_loop_bench.py`` holds its margin to 0.5° of an open-loop run with a 1 MH feedback inductor.
+     - ``tests/test_equations.py`` (the follower loop model against ngspice), ``tests/test_engine_simulation.py`` (the sized design's margin against an ngspice loop) and ``doc/engine_vs_ngspice.md`` (all 28 points). Rc is now chosen with Cc (rows L2 and R1 below), and for the design of 2026-12-26 the loop bench gave 66.6° at ss_rc_low, 2.97 V, 125 °C on the schematic, and 62.0° there with Rc at its silicon value (``tests/test_rc_temperature.py``). ``tests/test_loop_bench.py`` holds its margin to 0.5° of an open-loop run with a 1 MH feedback inductor.
    * - 3
      - Dropping one m5 unit cannot fail output_swing, because less I_inv only relaxes m5 and m6.
      - blocks CI
@@ -49,7 +49,7 @@ Review of the plan
      - The offset and noise budgets assumed gm3/gm1 of 0.3, where a 100 µm² load at L = 2 µm gives 0.75.
      - wasted work
      - Budgets use 0.75. The load is not lengthened.
-     - The engine takes gm3/gm1 from its tables (1.04 at tt for the sized design) in ``offset_sigma`` and the noise density, checked by hand in ``tests/test_equations.py``. The offset σ row gave 1.19 mV at ss over 40 samples on the schematic, against 1.42 mV predicted, and the noise bench 15.1 nV/√Hz at tt against 14.5 predicted (``doc/schematic_results.md``).
+     - The engine takes gm3/gm1 from its tables in ``offset_sigma`` and the noise density, checked by hand in ``tests/test_equations.py``. For the design of 2026-12-26 the offset σ row gave 1.30 mV at ff over 40 samples on the schematic, against 1.47 mV predicted, and the noise bench 27.0 nV/√Hz at tt against 26.7 predicted (``doc/schematic_results.md``).
    * - 8
      - Headroom is tightest on sf at −40 °C, where m7 keeps only about 0.26 V.
      - risk to GBW and current rows
@@ -260,11 +260,11 @@ Building the bank showed that m7 at L = 0.5 µm loses much of the tail current a
      - A long bank L fails the output swing, because m5 shares it (2.55 Vpp at ss, 125 °C and 2.50 Vpp at sf, −40 °C with m5 at 2560/2 µm). A mirror that mixes lengths spreads by −25 to +41 %.
      - blocks a binding row
      - The bank keeps L = 0.5 µm. If a row misses because of the tail current, the fallback is a second long-L reference diode for m7, fed by a copy leg whose drain is held at its diode's voltage.
-     - The engine predicts 2.623 Vpp at ss, 2.97 V, 125 °C and the tail's headroom at every point (``doc/sizing.md``). The swing bench runs at all 28 points, and its narrowest window on the schematic is 2.628 Vpp at ss, 2.97 V, 125 °C.
+     - The engine predicts the swing and the tail's headroom at every point (``doc/sizing.md``), 2.615 Vpp at ss, 2.97 V, 125 °C for the design of 2026-12-26. The swing bench runs at all 28 points, and its narrowest window on the schematic is 2.621 Vpp there.
    * - 12
      - The systematic offset depends on how far VGS6 lies from VGS3. A wide m6 put it at 1.3 to 2.1 mV at 125 °C, a narrow one left sf at 125 °C over ±1 mV and cut the swing at ss, 125 °C.
      - blocks a binding row
-     - The engine predicts the offset as VSG1 − VSG2 with each device at its own bias at all 28 points, and its search moves m3 and m6 together. The sized design's worst is 0.51 mV at sf, 3.63 V, 125 °C.
+     - The engine predicts the offset as VSG1 − VSG2 with each device at its own bias at all 28 points, and its search moves m3 and m6 together. The design of 2026-12-26 has its worst at 0.51 mV at sf, 3.63 V, 125 °C.
      - ``tests/test_engine_simulation.py`` (the predicted offset against an ngspice servo at the point of largest offset, within 5 % and of the same sign) and ``doc/engine_vs_ngspice.md`` (all 28 points within 0.22 µV). The offset bench runs at all 28 points in every sign-off run and gave 0.512 mV at sf, 3.63 V, 125 °C on the schematic; ``tests/test_supply_offset_bench.py`` holds it to 2 % of the engine there.
    * - 13
      - With a long-L unit, m5 becomes 64 units and one dropped unit moves I_inv by −1.56 %, inside ±2 %, so the minv_finger fault would never be caught.
@@ -316,3 +316,108 @@ Before the top cell was drawn, the op-amp was simulated again as a new user woul
      - blocks a binding row
      - The bench counts the crossings over the sweep. More than one prints ugf_mhz = 0 and pm_deg = 0 with the count.
      - ``tests/test_loop_bench.py``: a feedback path peaked by a series resonance near 30 MHz crosses three times and gives 0, and a sweep stopped on the peak crosses twice and gives 0. One crossing keeps the figures of the inductor loop break.
+
+Sizing for least current
+------------------------
+
+A review of the sized default design of 2026-12-25, simulated on the schematic at all 28 points, found that the engine did not size as a designer would. The rows below are its findings, and the change that followed went to one reviewer (next section).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The search ranked candidates by their sorted margins, each capped at one guard, and quiescent current only broke ties once every margin reached a full guard. Gain and swing never got there, so the search bought hundredths of a dB with current: 176.3 µA at the worst point, a figure of merit GBW·CL/Iq of 163 MHz·pF/mA.
+     - wrong prediction
+     - Every row with its guard is a floor. Among candidates that hold every floor the least current at its worst point wins, in 1 µA steps, and margins break ties. A candidate short of a floor ranks by its worst shortfall. A descent takes one bank unit away at a time and repairs each step with moves that keep the bank's ratios. The guards on gain and swing went from 1 dB and 30 mV to 0.3 dB and 15 mV, because no design of this topology held 67 dB and 2.63 Vpp at once.
+     - ``tests/test_sizing.py`` (two candidates in both orders for each rule, a case just past each floor, and a candidate dropped by a worker's copy of PRUNED). The default design now draws 79.1 µA at its worst point, 395 MHz·pF/mA predicted (``doc/sizing.md``).
+   * - L2
+     - Rc was fixed at 1/gm11, although the references also place the zero on p2 with Rc above 1/gm11 ("Common source amplifier: Frequency response"). A design at 106.5 µA with Rc = 3/gm11 met every row and ranked below the 176 µA design.
+     - wrong prediction
+     - Cc and Rc are chosen together: eight Rc steps from 1/gm11 to the zero on p2, and the fewest MIM units whose best Rc holds the floor at every point.
+     - ``tests/test_sizing.py`` (the floor holds at every point, and one MIM unit fewer misses it with every Rc from 1 to 6 times 1/gm11).
+   * - L3
+     - ngspice drops the tc1 and tc2 of res_xhigh_po's body, which the kit writes as an expression of its own voltage. Silicon Rc falls by about a fifth at 125 °C and rises by about a sixth at −40 °C, and sign-off cannot see it.
+     - blocks a binding row
+     - The passive tables read both models' coefficients from the kit's model file and print the heads and the parameters they name. The engine uses the silicon value for sizing and the simulated one where it is compared with ngspice, and the margin's floor must hold with both.
+     - ``tests/test_rc_temperature.py`` (the parser, a hand value, plain resistors in ngspice within 0.1 %, and the loop bench at all 28 points with Rc at its silicon value, worst 62.0°).
+   * - L4
+     - Loads of 1 and 2 pF were refused with "no pole falls with CL faster than CL^-0.5": p2 and the next pole form a complex pair, the nearest-root pairing matched both roots with the same root at 1.2 CL, and the error dropped every candidate although p2 was only a reported figure.
+     - blocks a design
+     - Roots are matched one to one, and a complex pair counts as one pole with the product of its roots. p2 is computed only where it is reported, and is null where no pole follows the load. The predict bench got the same rule, because its fit of the new design found p2 and the mirror's pole as a pair at ss.
+     - ``tests/test_equations.py`` (a pair, a pair that turns real, and one-to-one matching), ``tests/test_predict_bench.py`` and ``tests/test_load_cases.py`` (0.5, 1, 2, 20 and 50 pF, each sized or refused with its key, and no row changing when p2 is taken away).
+   * - L5
+     - Sizing took 151 s on one core, most of it in the swing scan, the compensation's target steps, 100 bisections of every crossover and an output pole that no step used.
+     - minor
+     - The candidates of a pass are evaluated in worker processes and compared in a fixed order. A candidate that cannot rank above the best is dropped before its loop and swing are computed. The crossover is refined on two grids in place of the bisections.
+     - ``tests/test_sizing.py`` (one and three workers give the same design). ``make benchmark`` prints the sizing and table sweep times of one run.
+   * - L6
+     - The device tables were swept without junctions, while the netlists carry them, so the engine's margin read about 2.4° high against the schematic for the first design of the new search.
+     - wrong prediction
+     - Each swept device carries the junctions of one drawn finger. The engine's margin then read about 1° high at three points checked.
+     - ``doc/engine_vs_ngspice.md``.
+
+Review of the sizing for least current
+--------------------------------------
+
+The change (the objective, the descent, Cc and Rc chosen together, Rc's temperature coefficient, junctions in the tables and the p2 rule) went to one reviewer, who saw only the requirements, the plan and a page describing the change with the design it gave at that stage: m_diff 2, m_inv 2, Cc 2.13 pF, Rc 11.4 kΩ and 75.2 µA, sized before the temperature coefficient was in the engine. The reviewer rebuilt that design and the old one at transistor level with ideal Cc and Rc scaled to the kit's corner values, and simulated the loop at all 28 points, the swing at 2.97 V, and noise, PSRR, CMRR, slew and HD3 at three corners. The figures in the second column are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With Rc at its silicon value, 5 of the 28 points fell below 55°: 48.7° at ff_rc_high, 3.63 V, −40 °C and 53.4° at ss_rc_low, 2.97 V, 125 °C. A check at 125 °C alone would miss the cold points.
+     - blocks a binding row
+     - The engine applies the coefficients at every point, and the re-sized design was checked at all 28.
+     - ``tests/test_rc_temperature.py`` runs the loop bench at all 28 points with silicon Rc (worst 62.0° at ss_rc_low, 2.97 V, 125 °C).
+   * - R2
+     - With the zero on p2, p3 ≈ 1/(Rc·C1) limits the margin where the crossover is highest (cold, fast, high supply), which the hot sizing point never sees. 100 fF more on N1 gave 51.2° at ff_rc_high, 3.63 V, −40 °C with the simulated Rc and 39.5° with silicon Rc.
+     - blocks a binding row
+     - The engine sizes with wiring and well capacitance on N1, OUT, D1 and TAIL (``sizing.WIRING``), estimated from the core cells' extraction, and the floor is checked at all 28 points. The re-sized design has one more unit of I_inv and fewer MIM units, with Rc at 4.2/gm11.
+     - ``tests/test_rc_temperature.py`` (the loop bench with 100 fF more on N1 and silicon Rc, worst 59.9°). The top cell's extraction will replace the estimates (``plan:cell:miller_opamp``).
+   * - R3
+     - Taking the least current with every floor just met lets the margin, the row with the least complete model, set the design, and the stretch rows are not in the objective.
+     - blocks a binding row
+     - The margin keeps its 3° guard and must hold with both Rc values and the wiring estimates. The stretch rows have no targets in the design file, so they are not floors. The sign-off run of the re-sized design met every one of them.
+     - ``doc/schematic_results.md``. Design files get their own specification with ``plan:design:own_conditions``.
+   * - R4
+     - The lowered guards on gain and swing rest on schematic agreement only.
+     - minor
+     - Kept. On the re-sized design the schematic gave 66.71 dB and 2.621 Vpp at the worst points, 0.03 dB and 6 mV above the engine.
+     - The rows after extraction come with the top cell.
+   * - R5
+     - The rising slew halves against the old design (3.35 V/µs at tt), and the plan's (I_inv − I_diff)/(Cc + CL) would predict 0 for I_inv = I_diff.
+     - weakens a stretch row
+     - The engine keeps I_inv/(CL + Cc), which the simulation follows. The re-sized design has I_inv = 3 I_diff, and sign-off read 4.20 V/µs rising at ss.
+     - ``tests/test_equations.py`` and the slew bench in every sign-off run.
+   * - R6
+     - Noise rose from 15.1 to 19.4 nV/√Hz at tt. PSRR, CMRR and HD3 stayed about the same.
+     - minor
+     - None. Sign-off read 32.3 nV/√Hz at ss on the re-sized design, against 40.
+     - The stretch rows in every sign-off run.
+   * - R7
+     - The 300 kΩ inverting bench leaves only 40° of margin in its own loop, so the slew and HD3 benches ring.
+     - minor
+     - Left as it is. The benches measure what the specification asks, and their figures hold with margin.
+     - Named in the issue's closing note.
+   * - R8
+     - The faults: Cc cut to a quarter gave at most 33° and Rc shorted at most 35°, so both still fail the margin. A removed m_inv unit gives −25 % on the mirror row, and the swing survives, as the plan expects.
+     - minor
+     - None. The re-sized design's margin with Rc shorted is 35.5° to 53.4° over the 28 points, and sign-off caught the minv_finger fault at −16.6 %.
+     - ``sized.json`` (``pm_rc_shorted_deg``) and the fault entries in every sign-off run.
+   * - R9
+     - Ibias is counted twice if its sink returns to VSS.
+     - minor
+     - Left as it is. The specification's row is the supply current plus the Ibias input current, and the supply bench adds exactly those.
+     - ``benches/supply.sp``.

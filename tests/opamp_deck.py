@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from agatesizer import tables
+from agatesizer import sizing, tables
 from agatesizer.block import KIT_DEVICES
 
 GROUPS = ("m1", "m2", "m3", "m4", "m6", "m8", "m7", "m5")
@@ -116,6 +116,7 @@ def _groups(sized):
             raise DeckError(f"{where}units: must be at least 1, got {units}")
         checked[name] = {
             "model": KIT_DEVICES[device],
+            "device": device,
             "length": _positive(group, "length_um", where),
             "finger": _positive(group, "finger_width_um", where),
             "units": units,
@@ -163,6 +164,15 @@ def model_lines(process):
     return [*params, *(f".include {path}" for path in files)]
 
 
+def _junction(group):
+    """ad, as, pd and ps of one finger, as the netlist writer gives them."""
+    if abs(group["finger"] - tables.REFERENCE_WIDTH) > 1e-9:
+        raise DeckError(f"finger_width_um: {group['finger']:g} um, the tables' junctions are for "
+                        f"{tables.REFERENCE_WIDTH:g} um")
+    area, perimeter = tables._junction(group["device"], group["length"])
+    return f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"
+
+
 def opamp_lines(sized, capacitance, resistance):
     """The op-amp as one subcircuit, one kit device line a finger.
 
@@ -178,12 +188,17 @@ def opamp_lines(sized, capacitance, resistance):
 
     lines = [f".subckt miller_opamp {' '.join(PORTS)}", "vtail ITAIL TAIL 0", "vinv IINV OUT 0"]
     for name, group in groups.items():
+        junction = _junction(group)
         for unit in range(1, group["units"] + 1):
             for finger in "ab":
                 lines.append(f"X{name}_{unit}{finger} {group['drain']} {group['gate']} {group['source']} "
-                             f"{group['body']} {group['model']} W={group['finger']:g} L={group['length']:g}")
+                             f"{group['body']} {group['model']} W={group['finger']:g} L={group['length']:g} {junction}")
     lines.append(f"ccomp {_net(cc, 'top', 'cc.')} {_net(cc, 'bottom', 'cc.')} {_number(capacitance)}")
     lines.append(f"rcomp {ends[0]} {ends[1]} {_number(resistance)}")
+
+    # the wiring the engine sizes with, so that both see the same circuit
+    for net, wiring in sizing.WIRING.items():
+        lines.append(f"cwiring_{net.lower()} {net} VSS {_number(wiring)}")
     lines.append(".ends")
     return lines
 

@@ -390,9 +390,17 @@ def test_deck_has_one_kit_line_a_finger():
     devices = [line for line in text.splitlines() if line.startswith("X")]
 
     assert len(devices) == 2 * sum(units for _, _, units in SAMPLE_SIZES.values())
-    assert "Xm7_6b ITAIL IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5" in devices
-    assert "Xm3_2a D1 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2" in devices
+    junction = "ad=2.9 as=2.9 pd=20.29 ps=20.29"
+    assert f"Xm7_6b ITAIL IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 {junction}" in devices
+    assert f"Xm3_2a D1 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 {junction}" in devices
     assert not any(" m=" in line.lower() for line in text.splitlines())
+
+
+def test_deck_carries_the_engine_wiring():
+    lines = opamp_deck.deck(_sample(), SAMPLE_POINT, 2.6e-12, 866.0).splitlines()
+
+    for net, wiring in sizing.WIRING.items():
+        assert [line for line in lines if line.startswith(f"cwiring_{net.lower()} {net} VSS ")] != [], net
 
 
 def test_deck_passives_load_and_bias():

@@ -301,52 +301,86 @@ def replacement_holds(kit, plain):
     return abs(plain - kit) <= REPLACEMENT_TOLERANCE
 
 
+def with_wiring(text, capacitance):
+    """The op-amp netlist with a capacitor from N1 to VSS, for the wiring the top cell will add."""
+    if text.count("\n.ends") != 1:
+        raise LoopError("miller_opamp.spice: expected one .ends")
+    return text.replace("\n.ends", f"\nCwiring N1 VSS {capacitance:.9g}\n.ends")
+
+
 def _loop_margin(job):
-    folder, corner, vdd, temperature, resistance, where = job
+    folder, corner, vdd, temperature, resistance, wiring, where = job
     bench_deck.build(SIZED, folder)
+    netlist = folder / "build" / "miller" / "miller_opamp.spice"
+    text = netlist.read_text()
     if resistance is not None:
-        netlist = folder / "build" / "miller" / "miller_opamp.spice"
-        netlist.write_text(plain_rc(netlist.read_text(), resistance))
+        text = plain_rc(text, resistance)
+    if wiring:
+        text = with_wiring(text, wiring)
+    netlist.write_text(text)
     result = bench_deck.run(BENCH, folder, corner.process, vdd, temperature,
                             passives=None if corner.res == "nom" else corner.res)
     return margin(*result, where)
 
 
-def test_margin_with_rc_coefficients(passives, tmp_path):
+def _margins(passives, folder, labels, wiring=0.0):
+    """The loop margin at all 28 points, with Rc as the kit's resistor or as a plain one of each value."""
     spec = design.load(DESIGN)
-    hot = max(spec.temperature)
-    table = passives(hot)
     bench_deck.kit_library()
     rc = sizing.load_sized(SIZED)["rc"]
     width, length = rc["width_um"], rc["length_um"]
 
-    points, jobs = {}, []
+    points, resistances, jobs = {}, {}, []
     for corner in spec.corners:
         assert corner.res == corner.cap, f"corner.{corner.name}: the bench moves res and cap together"
         for vdd in spec.supply:
-            point = f"{corner.name} {vdd:g} V {hot:g} C"
-            values = {"kit": None, "simulated": table.xhigh_po_simulated(width, length, corner.res),
-                      "silicon": table.xhigh_po(width, length, corner.res)}
-            points[point] = values
-            for label, resistance in values.items():
-                folder = tmp_path / f"run{len(jobs)}"
-                jobs.append((folder, corner, vdd, hot, resistance, f"{point}, Rc {label}"))
+            for temperature in spec.temperature:
+                table = passives(temperature)
+                point = f"{corner.name} {vdd:g} V {temperature:g} C"
+                values = {"kit": None, "simulated": table.xhigh_po_simulated(width, length, corner.res),
+                          "silicon": table.xhigh_po(width, length, corner.res)}
+                points[point] = {label: values[label] for label in labels}
+                resistances[point] = (values["simulated"], values["silicon"])
+                for label in labels:
+                    jobs.append((folder / f"run{len(jobs)}", corner, vdd, temperature, values[label], wiring,
+                                 f"{point}, Rc {label}"))
 
     # two runs at a time, each in its own folder
     with ThreadPoolExecutor(max_workers=2) as pool:
-        found = list(pool.map(_loop_margin, jobs))
-    margins = {point: dict(zip(values, found[3 * index:3 * index + 3]))
-               for index, (point, values) in enumerate(points.items())}
+        found = iter(pool.map(_loop_margin, jobs))
+    margins = {point: {label: next(found) for label in values} for point, values in points.items()}
 
-    print(f"\nRc w {width:g} um, l {length:g} um; margins in deg")
-    print(f"{'point':<24} {'Rc sim':>8} {'Rc si':>8} {'PM kit':>8} {'PM sim':>8} {'PM si':>8}")
-    for point, values in points.items():
-        row = margins[point]
-        print(f"{point:<24} {values['simulated']:8.2f} {values['silicon']:8.2f} "
-              f"{row['kit']:8.2f} {row['simulated']:8.2f} {row['silicon']:8.2f}")
+    print(f"\nRc w {width:g} um, l {length:g} um, {wiring * 1e15:g} fF more on N1; margins in deg")
+    print(f"{'point':<24} {'Rc sim':>8} {'Rc si':>8} " + " ".join(f"{'PM ' + label[:3]:>8}" for label in labels))
+    for point in points:
+        print(f"{point:<24} {resistances[point][0]:8.0f} {resistances[point][1]:8.0f} "
+              + " ".join(f"{margins[point][label]:8.2f}" for label in labels))
+    return spec, margins
+
+
+def test_margin_with_rc_coefficients(passives, tmp_path):
+    spec, margins = _margins(passives, tmp_path, ("kit", "simulated", "silicon"))
+
     assert [point for point, row in margins.items() if not replacement_holds(row["kit"], row["simulated"])] == []
     assert short_points({point: row["silicon"] for point, row in margins.items()},
                         spec.targets["phase_margin"]) == []
+
+
+def test_margin_with_wiring_on_n1(passives, tmp_path):
+    # the engine sizes with WIRING["N1"] beside the devices; the schematic has none of it
+    spec, margins = _margins(passives, tmp_path, ("simulated", "silicon"), wiring=sizing.WIRING["N1"])
+
+    for label in ("simulated", "silicon"):
+        assert short_points({point: row[label] for point, row in margins.items()},
+                            spec.targets["phase_margin"]) == [], label
+
+
+def test_wiring_goes_before_the_end():
+    text = "Xm1 A B C D sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2\n.ends\n"
+
+    assert with_wiring(text, 1e-13).splitlines()[-2:] == ["Cwiring N1 VSS 1e-13", ".ends"]
+    with pytest.raises(LoopError, match="one .ends"):
+        with_wiring(text + ".ends\n", 1e-13)
 
 
 def test_plain_rc_replaces_one_line():

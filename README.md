@@ -2,7 +2,7 @@
 
 AgateSizer sizes a two-stage Miller op-amp on SKY130 thick-oxide devices, draws it as common-centroid arrays of unit devices, and proves it in ngspice before and after extraction. A design file in `designs/` holds what changes from one week to the next (load, supply, temperature range, targets and the bias current), and `make` turns it into netlists, a GDS and a sign-off report.
 
-The sizing engine comes first. It sweeps its own gm/ID tables of the kit's thick-oxide devices in ngspice, sizes the op-amp from the closed-form Miller equations at every corner, supply and temperature point of the specification, and writes `build/miller/sized.json`. The first block drawn from it is the bias bank, the pMOS mirror that turns the IBIAS input into the tail current I_diff and the output-stage current I_inv. The op-amp's core is drawn as five cells of its own (input pair, mirror load, second-stage driver, Cc and Rc), each signed off for DRC, LVS and extraction. The op-amp itself is written as a schematic netlist from the same file and is signed off on that schematic until its top cell is drawn. The op-amp's layout and the hand-over views follow, and `signoff/pending` lists what is not built or not met yet.
+The sizing engine comes first. It sweeps its own gm/ID tables of the kit's thick-oxide devices in ngspice, sizes the op-amp from the closed-form Miller equations at every corner, supply and temperature point of the specification, and writes `build/miller/sized.json`. Of the designs that hold every row with the engine's guard, it keeps the one with the least quiescent current. The first block drawn from it is the bias bank, the pMOS mirror that turns the IBIAS input into the tail current I_diff and the output-stage current I_inv. The op-amp's core is drawn as five cells of its own (input pair, mirror load, second-stage driver, Cc and Rc), each signed off for DRC, LVS and extraction. The op-amp itself is written as a schematic netlist from the same file and is signed off on that schematic until its top cell is drawn. The op-amp's layout and the hand-over views follow, and `signoff/pending` lists what is not built or not met yet.
 
 ## Set-up and use
 

@@ -89,7 +89,7 @@ Unit counts of groups that share an array are even, so that each group's centroi
 
 ## The default design
 
-`make size` on 2026-12-26 at commit df59f02 (tables of format 6) chose the following from 421 candidates, in 44 s with 8 workers.
+`make size` on 2026-12-26 at commit 0d0dbb3 (tables of format 6) chose the following from 340 candidates.
 
 | Group | Device | Units | W/L |
 |---|---|---|---|
@@ -98,32 +98,42 @@ Unit counts of groups that share an array are even, so that each group's centroi
 | m6 | nfet_g5v0d10v5 | 2 | 80/0.5 µm |
 | m8 | pfet_g5v0d10v5 | 2 | 80/0.5 µm |
 | m7 | pfet_g5v0d10v5 | 2 (m_diff = 1) | 80/0.5 µm |
-| m5 | pfet_g5v0d10v5 | 4 (m_inv = 2) | 160/0.5 µm |
-| Cc | cap_mim_m3_1 | 12 units of 8 µm | 1.59 pF |
-| Rc | res_xhigh_po | 1 | 0.35/2.16 µm, 15.6 kΩ at 27 °C |
+| m5 | pfet_g5v0d10v5 | 6 (m_inv = 3) | 240/0.5 µm |
+| Cc | cap_mim_m3_1 | 11 units of 8 µm | 1.46 pF |
+| Rc | res_xhigh_po | 1 | 0.69/3.9 µm, 12.2 kΩ at 27 °C |
 
-I_diff is 10 µA and I_inv 20 µA, and the load and driver meet the plan's ratio condition exactly: (I_diff/2)/I_inv = 0.25 = (80/2)/(80/0.5). Rc is 3.7/gm11 at ss_rc_low, 2.97 V, 125 °C, and its zero sits near p2, which is 11 to 35 MHz over the 28 points.
+I_diff is 10 µA and I_inv 30 µA. Rc is 4.2/gm11 at ss_rc_low, 2.97 V, 125 °C, where it is sized, and its zero sits near p2, which lies between 15 and 38 MHz over the 28 points.
 
-The predicted worst case of each row over the 28 points, from the same run:
+The predicted worst case of each row over the 28 points, from the same run, with the wiring estimates of `sizing.WIRING` (100 fF on N1, 120 fF on OUT, 80 fF on D1 and 350 fF on TAIL):
 
 | Row | Limit | Worst predicted | At |
 |---|---|---|---|
-| dc_gain | ≥ 66 dB | 66.30 dB | sf, 3.63 V, 125 °C |
-| unity_gain_freq | ≥ 5 MHz | 5.82 MHz | sf, 2.97 V, 125 °C |
-| phase_margin, silicon Rc | ≥ 55° | 61.0° | ss_rc_low, 2.97 V, 125 °C |
-| phase_margin, simulated Rc | ≥ 55° | 66.2° | ss_rc_low, 2.97 V, 125 °C |
-| output_swing | ≥ 2.6 Vpp | 2.629 Vpp | ss, 2.97 V, 125 °C |
-| quiescent_current | ≤ 200 µA | 63.3 µA | ff, 3.63 V, 125 °C |
-| offset_systematic | within ±1 mV | 0.79 mV | sf, 3.63 V, 125 °C |
+| dc_gain | ≥ 66 dB | 66.68 dB | sf, 3.63 V, 125 °C |
+| unity_gain_freq | ≥ 5 MHz | 6.25 MHz | ss, 2.97 V, 125 °C |
+| phase_margin, silicon Rc | ≥ 55° | 58.1° | ss_rc_low, 2.97 V, 125 °C |
+| phase_margin, simulated Rc | ≥ 55° | 62.5° | ss_rc_low, 2.97 V, 125 °C |
+| output_swing | ≥ 2.6 Vpp | 2.615 Vpp | ss, 2.97 V, 125 °C |
+| quiescent_current | ≤ 200 µA | 79.1 µA | ff, 3.63 V, 125 °C |
+| offset_systematic | within ±1 mV | 0.51 mV | sf, 3.63 V, 125 °C |
 | offset_sigma | ≤ 2 mV | 1.47 mV | ff, 3.63 V, −40 °C |
 
-The worst-case figure of merit GBW·CL/Iq is 5.82 MHz × 5 pF / 63.3 µA = 460 MHz·pF/mA, against 163 for the design of 2026-12-25 (m_diff 4, m_inv 7, Cc 5.31 pF, 176.3 µA). Gain, crossover and swing each sit just above their floors, which is what a search for the least current leaves. The schematic sign-off run of the same build (`signoff run signoff/miller.toml` on 2026-12-26) met every row, with gain 66.33 dB, crossover 6.35 MHz, margin 65.1°, swing 2.634 Vpp, 63.3 µA and 0.78 mV at their worst points, and every stretch row (noise 32.3 nV/√Hz, rising slew 2.65 V/µs, CMRR 73.3 dB at ss).
+The worst-case figure of merit GBW·CL/Iq is 6.25 MHz × 5 pF / 79.1 µA = 395 MHz·pF/mA, against 163 for the design of 2026-12-25 (m_diff 4, m_inv 7, Cc 5.31 pF, 176.3 µA). The swing sits on its floor and the margin close to it, which is what a search for the least current leaves. With Rc shorted the margin falls to between 35.5° and 53.4° at every point (`pm_rc_shorted_deg`), so the rc_short fault still fails the row.
 
-The margin that sign-off measures is the one without Rc's temperature coefficient. `tests/test_rc_temperature.py` runs the loop bench at the 14 points of 125 °C with Rc replaced by a plain resistor of its silicon value and holds every margin to 55°. On this design it gave 60.12° at ss_rc_low, 2.97 V, 125 °C, against 65.14° with the kit's resistor (run with `pytest -s tests/test_rc_temperature.py` on 2026-12-26). The engine predicted 61.0° and 66.2°.
+The sign-off run of the same build (`signoff run signoff/miller.toml` on 2026-12-26, schematic netlists with junctions and without wiring) met every row. Its worst points were gain 66.71 dB, crossover 6.74 MHz, margin 66.6°, swing 2.621 Vpp, 79.1 µA, systematic offset 0.51 mV and random offset 1.30 mV, and every stretch row held (noise 32.3 nV/√Hz, rising slew 4.20 V/µs, HD3 −94.9 dBc, PSRR 85.0 dB and CMRR 72.9 dB at ss).
 
-The mirror's pole is low in this design, because the load is two units at L = 2 µm carrying 5 µA each. It lies between 0.78 and 2.1 times the crossover over the 28 points (`mirror_over_ugf` in sized.json), and near p2. The margin model includes its pole and zero, and the sign-off margin held. The predict bench's fit, however, finds p2 and the mirror's pole as one complex pair at ff, whose magnitude (25.2 MHz) is close to the geometric mean of the engine's p2 (34.6 MHz) and the mirror's pole (18.6 MHz), so predicted_p2 read 27.0 % against its 30 % limit there.
+The margin that sign-off measures is the one without Rc's temperature coefficient. `tests/test_rc_temperature.py` runs the loop bench at all 28 points with Rc replaced by a plain resistor of its silicon value and holds every margin to 55°, and runs it again with the 100 fF of N1's wiring estimate added to the schematic. Both figures at the worst point are in the table below (`pytest -s tests/test_rc_temperature.py -k margin_with` on 2026-12-26).
 
-`doc/engine_vs_ngspice.md` holds the engine's gain, unity-gain frequency, phase margin, swing and systematic offset against a transistor-level ngspice run of the same sized schematic at all 28 points, written by `doc/engine_vs_ngspice.py`. That run uses Rc at its silicon value as an ideal resistor, so it compares the engine's own model and not the temperature coefficient.
+| Run | Worst margin | At |
+|---|---|---|
+| kit's resistor (sign-off's figure) | 66.6° | ss_rc_low, 2.97 V, 125 °C |
+| silicon Rc | 62.0° | ss_rc_low, 2.97 V, 125 °C |
+| silicon Rc, 100 fF more on N1 | 59.9° | ss_rc_low, 2.97 V, 125 °C |
+
+The engine, with all four wiring estimates, predicted 58.1° with silicon Rc and 62.5° with the simulated one.
+
+The mirror's pole is low in this design, because the load is two units at L = 2 µm carrying 5 µA each. It lies between 0.71 and 1.8 times the crossover over the 28 points (`mirror_over_ugf` in sized.json), and near p2. The margin model includes its pole and zero. The predict bench's fit can find p2 and the mirror's pole as one complex pair, whose magnitude lies between the two, so predicted_p2 read 19.4 % at ss, against its 30 % limit.
+
+`doc/engine_vs_ngspice.md` holds the engine's gain, unity-gain frequency, phase margin, swing and systematic offset against a transistor-level ngspice run of the same sized schematic at all 28 points, written by `doc/engine_vs_ngspice.py`. That run uses Rc at its silicon value as an ideal resistor and has no wiring, so the engine's margin and crossover read lower than the run by what the wiring estimates take.
 
 ## The 20 pF design
 
