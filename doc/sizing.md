@@ -62,7 +62,7 @@ p2 is told from the other poles of the second stage by how it moves with the loa
 
 ## Output swing
 
-Swing is sized on the specification's own criterion. The gain with OUT held at a given voltage is A1·A2, with m5, m6, m2 and m4 looked up at the VDS that OUT gives them. From the gain at mid-supply the engine steps OUT outwards in 0.1 V steps until the gain has fallen by 6 dB, halves the last step and interpolates. The gds(VDS) axis of the tables is what makes this work. Against a transistor-level window run the engine's swing came out 2 to 9 mV narrower at every point.
+Swing is sized on the specification's own criterion. The gain with OUT held at a given voltage is A1·A2, with m5, m6, m2 and m4 looked up at the VDS that OUT gives them. From the gain at mid-supply the engine steps OUT outwards in 0.1 V steps until the gain has fallen by 6 dB, halves the last step and interpolates. The gds(VDS) axis of the tables is what makes this work. Against a transistor-level window run of the design of 2026-12-26 the engine's swing came out 1 to 8 mV narrower at every point (`doc/engine_vs_ngspice.md`).
 
 ## Search
 
@@ -79,7 +79,7 @@ The search varies m_diff, m_inv, the pair's and the load's length and unit count
 | offset_systematic | 0.1 mV |
 | tail headroom | 4kT/q plus 50 mV |
 
-The guards on gain and swing were 1 dB and 30 mV until the engine was checked against transistor-level runs. Its gain agreed to 0.02 dB and its swing came out 2 to 9 mV narrower than a window bench at every point, and no design of this topology held 67 dB and 2.63 Vpp at once, so those floors could never rank a design by its current.
+The guards on gain and swing were 1 dB and 30 mV until the engine was checked against transistor-level runs. For the design of 2026-12-25 its gain agreed to 0.02 dB and its swing came out 2 to 9 mV narrower than a window bench at every point (0.05 dB and 1 to 8 mV for the design of 2026-12-26), and no design of this topology held 67 dB and 2.63 Vpp at once, so those floors could never rank a design by its current.
 
 The search runs in two phases. A coordinate search from the first cut moves one or two variables at a time (including the paired moves that keep VGS6 against VGS3) until no neighbour ranks higher. A descent then takes one unit of I_inv or I_diff away (alone, or with the driver or the pair narrowed by one unit), and repairs the cheaper candidate with at most six passes of moves that keep the bank's ratios, until it holds every floor again. Each repaired design is polished by the coordinate search, and the descent stops where no step can be repaired.
 
@@ -133,7 +133,7 @@ The engine, with all four wiring estimates, predicted 58.1° with silicon Rc and
 
 The mirror's pole is low in this design, because the load is two units at L = 2 µm carrying 5 µA each. It lies between 0.71 and 1.8 times the crossover over the 28 points (`mirror_over_ugf` in sized.json), and near p2. The margin model includes its pole and zero. The predict bench's fit can find p2 and the mirror's pole as one complex pair, whose magnitude lies between the two, so predicted_p2 read 19.4 % at ss, against its 30 % limit.
 
-`doc/engine_vs_ngspice.md` holds the engine's gain, unity-gain frequency, phase margin, swing and systematic offset against a transistor-level ngspice run of the same sized schematic at all 28 points, written by `doc/engine_vs_ngspice.py`. That run uses Rc at its silicon value as an ideal resistor and has no wiring, so the engine's margin and crossover read lower than the run by what the wiring estimates take.
+`doc/engine_vs_ngspice.md` holds the engine's gain, unity-gain frequency, phase margin, swing and systematic offset against a transistor-level ngspice run of the same sized schematic at all 28 points, written by `doc/engine_vs_ngspice.py`. That run carries every finger's junctions and the engine's wiring estimates, with Cc and Rc as ideal elements at the engine's silicon values, so it checks the engine's model on the circuit the engine sized. In the run of 2026-12-26 the largest differences were 0.05 dB in gain, 2.8 % in crossover, 0.5° in margin, 8 mV in swing and 3 µV in systematic offset.
 
 ## The 20 pF design
 
