@@ -34,7 +34,7 @@ Review of the plan
      - Slew edges swapped. The nMOS-input formulas give the I1-limited edge as falling, but in our circuit m5 sources I1, so it is the rising one. At 5 pF the edges nearly coincide.
      - wrong predictions
      - The engine maps the edges by polarity, and its test compares both edges at CL = 20 pF with a simulation.
-     - ``tests/test_equations.py`` (both edges against a transient simulation at CL = 20 pF) and ``tests/test_sizing.py`` (the sized 20 pF design against hand values). The sized 20 pF design's edges differ by 1.17, not 2, which ``tests/misses.md`` lists.
+     - ``tests/test_equations.py`` (both edges against a transient simulation at CL = 20 pF) and ``tests/test_sizing.py`` (the sized 20 pF design against hand values). The 20 pF design sized on 2026-12-26 has edges that differ by 1.41, not 2, which ``tests/misses.md`` lists.
    * - 5
      - A follower's 2 V step leaves the pMOS pair's input range at 2.97 V, so the slew run is void at every 2.97 V point.
      - stretch rows unmeasured

@@ -26,7 +26,7 @@ def _engine(row, process, vdd, temp):
 
 
 def test_supply_against_engine(built):
-    # fs, 3.63 V, 125 C is the engine's worst point; I_diff + I_inv + 2 Ibias from its own tables
+    # fs, 3.63 V, 125 C draws about as much as the worst point; I_diff + I_inv + 2 Ibias from the engine's tables
     code, output, figures = bench_deck.run("benches/supply.sp", built, "fs", 3.63, 125)
 
     assert code == 0, output[-2000:]

@@ -28,7 +28,9 @@ The engine's p2 is the output pole of the open loop's second stage (`output_pole
 1. The open-loop deck first solves the follower's operating point with the loop closed through a unity-gain VCVS. The VCVS is then set to zero and a source holds INN at INP plus the offset the follower found, so OUT stays at the follower's level (checked to 1 mV). Both operating points are solved with reltol = 10⁻⁶, because the open loop multiplies the follower's residual input error by its gain (OUT moved 3 mV at ff with the default tolerance).
 2. The open-loop gain −V(OUT)/V(INN) is swept from 10 Hz to 1 GHz at 50 points a decade (401 points), once at CL and once at 1.2 CL.
 3. Each sweep is fitted with a rational function N(s)/D(s), D of order 7 and N of order 6, by Sanathanan–Koerner iteration (30 weighted linear least-squares passes, s scaled by 100 MHz). The fit is accepted when its largest relative error over the sweep is below 10⁻³. Otherwise orders 8, 9 and 10 are tried, and the run fails after that. On the schematic, order 7 fitted to better than 2·10⁻⁶ at all three corners.
-4. The candidates are the stable poles inside the sweep, one of each complex pair. A pole within 5 % of a zero of its own fit is a doublet, which hardly shows in the response and which the fit places poorly, and it is passed over. Each other pole is matched to the nearest pole of the heavy fit, and its load sensitivity d ln|p|/d ln CL is taken over the 20 % step. p2 is the pole with the steepest negative sensitivity, which must be −0.5 or steeper.
+4. The candidates are the stable poles inside the sweep, a complex pair counting as one. A pole within 5 % of a zero of its own fit is a doublet, which hardly shows in the response and which the fit places poorly, and it is passed over. Every pole is matched to one pole of the heavy fit, the closest pairs first and each heavy pole used once, and its load sensitivity d ln|p|/d ln CL is taken over the 20 % step. A pair's sensitivity is that of the product of its two roots, and its magnitude is reported. p2 is the candidate with the steepest negative sensitivity, which must be −0.5 or steeper.
+
+The pair rule came with the design of 2026-12-26, whose mirror pole lies near p2. At ss its light fit held p2 and the mirror's pole as one pair at 12.9 MHz, which turned into two real poles at 11.3 and 12.0 MHz at the heavy load. Matched to the nearest heavy pole the pair fell only as CL^−0.41 and the bench failed, while the product of its roots falls as CL^−1.15. The tables below are of the design of 2026-12-25 (m_diff 4, m_inv 7, Cc 5.31 pF, Rc 984 Ω) unless they say otherwise.
 
 The rule follows from what p2 is. The output pole, gm11·Cc/(C1·Cc + Cc·CL + CL·C1), falls almost as 1/CL, while p1 (g1·gl/(gm11·Cc)), p3 (near 1/(Rc·C1)) and the poles of the mirror and bias nodes hardly move with CL. At tt the fit of `signoff sim signoff/miller.toml predict --schematic --corner tt,ss,ff` on 2026-12-25, on the netlists with junctions, gave the poles below. The sensitivities are those of `predict.json`, and the complex parts and the zeros were printed from the same fit.
 
@@ -42,7 +44,7 @@ The rule follows from what p2 is. The output pole, gm11·Cc/(C1·Cc + Cc·CL + C
 
 The zeros of the same fit were at 24.6 MHz, 40.3 ± 39.8j MHz, 327 ± 174j MHz and +1.18 GHz. With IBIAS held in AC (1 F to VDD), the pair becomes a single pole at 19.0 MHz, the mirror pole, and p2 drops to 53.2 MHz (the held deck of `pytest -s tests/test_predict_bench.py` on 2026-12-25). Taking the lowest pole above p1 would therefore report the pair. A phase reading fares worse, because the zeros' lead holds the open-loop phase at or above −135° up to about 800 MHz at tt. It touches −135.0° near 32 MHz, between the pair and p2, and then rises to −119° before it falls again.
 
-The method has its limits. If p2 came within 5 % of a zero (Rc·gm11 is 1.5 to 2 here, which puts the Rc zero nearby), the bench would fail rather than guess, because the pole then barely shows in the response. If p2 were one of a complex pair, its magnitude would be reported. The sensitivity is taken over a 20 % step, not as a derivative. An extracted netlist can need a higher fit order, and beyond order 10 the bench fails. `tests/test_predict_bench.py` checks the rule on synthetic gains with known poles, with a zero 10 % from p2 and with zeros 4.9 and 5.1 % from it.
+The method has its limits. If p2 came within 5 % of a zero (Rc·gm11 is 1.5 to 2 here, which puts the Rc zero nearby), the bench would fail rather than guess, because the pole then barely shows in the response. If p2 is one of a complex pair, the pair's magnitude is reported, which lies between p2 and its partner. The sensitivity is taken over a 20 % step, not as a derivative. An extracted netlist can need a higher fit order, and beyond order 10 the bench fails. `tests/test_predict_bench.py` checks the rule on synthetic gains with known poles, with a zero 10 % from p2 and with zeros 4.9 and 5.1 % from it.
 
 ### Second method at tt
 
@@ -70,7 +72,7 @@ Cgd of m6 (70 fF, 1.3 % of Cc) is left out, as in the engine. The roots are 2.19
 | bench fit with IBIAS held in AC | 53.19 |
 | bench fit | 64.76 |
 
-Once the IBIAS node is held, the fit finds the hand model's own root within 2.1 %, and the test holds that to 10 %. The bench's figure is 24 % above the hand root, and the test holds that ratio within a factor of 1.5. The difference is the bank. Cgd of m5 (118 fF) couples OUT to the IBIAS node, and above that node's pole m5 returns a current against OUT that acts as extra output conductance. With a1/a2, which falls 13 % short of the root because p3 is only seven times p2, the engine's p2 was about 40 % low and the predicted_p2 row missed at all three corners. With the root alone (52.9, 37.5 and 76.9 MHz at tt, ss and ff) it is 17 to 27 % low against the bench figures below. The engine's output pole now carries the bank's gate node, which its loop model already had for the phase margin, and comes within 6 % of the bench (below).
+Once the IBIAS node is held, the fit finds the hand model's own root within 2.1 %, and the test holds that to 10 %. On the design of 2026-12-26 it does not: the held fit gave 21.30 MHz against 33.05 MHz by hand, because the mirror's pole lies near p2 and the hand cubic leaves it out, and the case is a listed miss (`tests/misses.md`). The bench's figure is 24 % above the hand root, and the test holds that ratio within a factor of 1.5. The difference is the bank. Cgd of m5 (118 fF) couples OUT to the IBIAS node, and above that node's pole m5 returns a current against OUT that acts as extra output conductance. With a1/a2, which falls 13 % short of the root because p3 is only seven times p2, the engine's p2 was about 40 % low and the predicted_p2 row missed at all three corners. With the root alone (52.9, 37.5 and 76.9 MHz at tt, ss and ff) it is 17 to 27 % low against the bench figures below. The engine's output pole now carries the bank's gate node, which its loop model already had for the phase margin, and comes within 6 % of the bench (below).
 
 ## Results
 
@@ -83,3 +85,11 @@ Once the IBIAS node is held, the fit finds the hand model's own root within 2.1 
 | ff, 3.63 V, −40 °C | 74.01 / 73.33 | 10.71 / 10.66 | 90.0 / 95.5 | 12.79 / 12.23 | 0.69 | 0.48 | 5.8 | 4.6 |
 
 Against the earlier run on netlists without junctions, the simulated p2 is 1.3 to 1.6 % lower at every corner, the crossover about 0.01 MHz lower, and the gain and noise are unchanged to the digits shown. A corner's three ngspice runs take about 2 s of one core, and the noise bench about 1 s. The input_noise stretch row read 15.07, 18.28 and 12.79 nV/rtHz at tt, ss and ff against its 40 nV/rtHz limit.
+
+The sign-off run of the design of 2026-12-26 (`signoff run signoff/miller.toml` on 2026-12-26, schematic netlists with junctions) gave the figures below at the same three corners, from its `predict.json` files. The engine's figures carry its wiring estimates, which the schematic lacks.
+
+| Corner | gain dB sim / pred | ugf MHz sim / pred | p2 MHz sim / pred | vn nV/rtHz sim / pred | gain_err_db | gbw_err_pct | p2_err_pct | noise_err_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt, 3.3 V, 27 °C | 70.33 / 70.32 | 9.58 / 9.89 | 31.5 / 31.9 | 27.00 / 26.66 | 0.002 | 3.1 | 1.1 | 1.3 |
+| ss, 2.97 V, 125 °C | 68.59 / 68.61 | 7.00 / 7.16 | 20.4 / 25.4 | 32.31 / 31.85 | 0.020 | 2.2 | 19.4 | 1.4 |
+| ff, 3.63 V, −40 °C | 71.27 / 71.24 | 12.85 / 13.35 | 40.2 / 41.1 | 23.46 / 22.86 | 0.032 | 3.7 | 2.3 | 2.6 |

@@ -137,25 +137,24 @@ The mirror's pole is low in this design, because the load is two units at L = 2 
 
 ## The 20 pF design
 
-`designs/miller_20pf.toml` is the default design with CL = 20 pF. The tests size it (`tests/test_sizing.py`), and `agatesizer size designs/miller_20pf.toml` on 2026-12-25 left four rows unmet: unity-gain frequency 4.51 MHz at ss, 2.97 V, 125 °C, supply current 207 µA at ff, 3.63 V, 125 °C, systematic offset 1.08 mV and random offset 2.12 mV. The first two trade directly. p2 must sit well above 5 MHz into 20 pF, which takes about 1.5 mS of gm11 at the slow hot corner, and the same bank then gives 21 % more current at the fast corner with the high supply, because m5 and m7 at L = 0.5 µm follow their own VSD. A search from the first cut with other starting points ended no better (65.9 dB, 4.51 MHz and 208 µA from one of them). The design stays a test case, and the default design is the one signed off.
+`designs/miller_20pf.toml` is the default design with CL = 20 pF. The tests size it (`tests/test_sizing.py` and `tests/test_load_cases.py`). With the sizing code of commit 0d0dbb3 on 2026-12-26 it met every row: m_diff 2, m_inv 7, Cc 22 units (2.92 pF), Rc 6.0 kΩ at 27 °C (5.0/gm11 where it is sized), 153.9 µA at its worst point, a crossover of 5.71 MHz and a margin of 58.7°. Before the search looked for the least current it had left four rows unmet (2026-12-25), with 4.51 MHz and 207 µA among them. At tt its p2 is 13.6 MHz against a crossover of 9.1 MHz.
 
-Its slew edges differ by 1.17 (5.48 V/µs falling against 4.69 V/µs rising at tt), not by the factor of 2 the plan expected. The two hand values I_diff/Cc and I_inv/(CL + Cc) still lie 17 % apart, so a swapped mapping fails the test, and `tests/test_equations.py` checks both edges against a transient simulation of a two-stage netlist where they differ by more.
+Its slew edges differ by 1.41 (5.78 V/µs falling against 4.11 V/µs rising at tt), not by the factor of 2 the plan expected. The two hand values I_diff/Cc and I_inv/(CL + Cc) are the engine's own, so they lie as far apart, and a swapped mapping fails the test. `tests/test_equations.py` checks both edges against a transient simulation of a two-stage netlist where they differ by more.
 
 ## Other loads
 
-The default design's targets, supply, temperatures, Ibias and corners were also sized at CL = 0.5, 1, 2 and 50 pF (`tests/cases/miller_0p5pf.toml` and its siblings) and, with the same code, at 20 pF. `tests/test_load_cases.py` sizes all five and fails on a crash, on an unmet row without its report line, on a refusal that does not start with a design key and on any row that changes when p2 is taken away. The table below comes from `agatesizer size FILE --jobs 4` on 2026-12-26 at commit e62b8b5, with the tables of format 6. Every row was met at every load.
+The default design's targets, supply, temperatures, Ibias and corners were also sized at CL = 0.5, 1, 2 and 50 pF (`tests/cases/miller_0p5pf.toml` and its siblings). `tests/test_load_cases.py` sizes these four and the 20 pF design, and fails on a crash, on an unmet row without its report line, on a refusal that does not start with a design key and on any row that changes when p2 is taken away. The table comes from `agatesizer.sizing.size` with four workers on 2026-12-26, with the sizing code of commit 0d0dbb3 and the tables of format 6.
 
-| CL | m_diff, m_inv | Cc | Rc | Quiescent current | DC gain | Unity-gain frequency | Phase margin | Swing |
+| CL | m_diff, m_inv | Cc | Rc at 27 °C | Quiescent current | DC gain | Unity-gain frequency | Phase margin | Swing |
 |---|---|---|---|---|---|---|---|---|
-| 0.5 pF | 2, 2 | 14 units, 1.86 pF | 4.92 kΩ | 75.2 µA | 66.48 dB | 7.68 MHz | 58.7° | 2.628 Vpp |
-| 1 pF | 2, 2 | 13 units, 1.73 pF | 5.91 kΩ | 75.4 µA | 66.33 dB | 9.92 MHz | 58.5° | 2.628 Vpp |
-| 2 pF | 2, 2 | 13 units, 1.73 pF | 7.73 kΩ | 75.2 µA | 66.49 dB | 10.08 MHz | 59.0° | 2.628 Vpp |
-| 20 pF | 2, 4 | 22 units, 2.92 pF | 11.3 kΩ | 106.5 µA | 66.49 dB | 6.22 MHz | 59.5° | 2.628 Vpp |
-| 50 pF | 2, 7 | 22 units, 2.92 pF | 12.5 kΩ | 153.9 µA | 66.51 dB | 5.65 MHz | 58.0° | 2.623 Vpp |
+| 0.5 pF | 1, 2 | 10 units, 1.33 pF | 7.4 kΩ | 63.4 µA | 66.34 dB | 6.62 MHz | 59.1° | 2.629 Vpp |
+| 1 pF | 1, 2 | 9 units, 1.20 pF | 9.5 kΩ | 63.3 µA | 66.30 dB | 7.24 MHz | 59.2° | 2.629 Vpp |
+| 2 pF | 1, 2 | 11 units, 1.46 pF | 11.6 kΩ | 63.4 µA | 66.34 dB | 6.42 MHz | 58.5° | 2.629 Vpp |
+| 5 pF | 1, 3 | 11 units, 1.46 pF | 12.2 kΩ | 79.1 µA | 66.68 dB | 6.25 MHz | 58.1° | 2.615 Vpp |
+| 20 pF | 2, 7 | 22 units, 2.92 pF | 6.0 kΩ | 153.9 µA | 66.51 dB | 5.71 MHz | 58.7° | 2.623 Vpp |
+| 50 pF | 3, 9 | 32 units, 4.25 pF | 7.2 kΩ | 196.7 µA | 66.65 dB | 5.28 MHz | 58.6° | 2.614 Vpp |
 
-Each figure is the worst over the 28 points, and Cc and Rc are nominal values. The systematic offset stayed within 0.86 mV and the random offset within 1.61 mV. From 0.5 to 5 pF the bank stays at m_diff = m_inv = 2 and the current at about 75 µA (75.2 µA for the default design in a run of the same day). At 20 and 50 pF p2 lies below the crossover at tt, ss and ff (3.8 MHz against 5.6 MHz at ss_rc_low, 2.97 V, 125 °C for 50 pF), and the margin rests on the zero of an Rc of 6.7 and 12.7 times 1/gm11. With Rc shorted the margin of those two designs falls to 24° and 26°.
-
-With two workers (`taskset -c 0,1`) the test module took 247 s, of which the five sizings took 25 to 58 s each.
+Each figure is the worst over the 28 points, with Rc at its silicon value, and no load was refused. Below 5 pF the bank stays at m_diff = 1 and m_inv = 2, and Cc stays near 1.3 pF, several times the smallest loads. The 50 pF design meets every limit but not every floor: its crossover is 5.28 MHz against the 5.5 MHz floor, and its 196.7 µA lies above the 190 µA floor, so it is the candidate with the smallest shortfall and has little margin left. Its rising edge (2.25 V/µs at tt) is close to the 2 V/µs stretch row.
 
 ## Weak points
 
