@@ -1,3 +1,6 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
 from agatesizer import design, sizing, tables
@@ -20,3 +23,23 @@ def size_design():
         return found[path]
 
     return size
+
+
+@pytest.fixture(scope="session")
+def passives_at(tmp_path_factory):
+    """Passive tables by temperature; those of make size are reused when present and current, else swept."""
+    folder = tmp_path_factory.mktemp("tables")
+    for path in Path("build/tables").glob("passives_*.npz"):
+        shutil.copy(path, folder)
+    known = {}
+
+    def at(temperature):
+        if temperature not in known:
+            try:
+                known[temperature] = tables.sweep_passives(temperature, folder)
+            except tables.TableError as error:
+                pytest.fail(f"passive tables: {error}")
+        return known[temperature]
+
+    at.folder = folder
+    return at

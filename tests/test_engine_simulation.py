@@ -13,7 +13,6 @@ from tolerance import past, within
 
 # AGATESIZER_SIZED points the checks at another sized.json, such as a saved first cut
 SIZED = Path(os.environ.get("AGATESIZER_SIZED", "build/miller/sized.json"))
-TABLES = Path("build/tables")
 
 # agreement with the engine
 CURRENT_TOLERANCE = 0.01  # the sized design agreed to 0.02 % at sf, 2.97 V, -40 C on 2026-12-25
@@ -129,21 +128,8 @@ def sized():
 
 
 @pytest.fixture(scope="module")
-def passives(kit, tmp_path_factory):
-    # the passive tables of make size are reused when present and current, else swept here
-    folder = tmp_path_factory.mktemp("tables")
-    for path in TABLES.glob("passives_*.npz"):
-        shutil.copy(path, folder)
-    known = {}
-
-    def at(temperature):
-        if temperature not in known:
-            try:
-                known[temperature] = tables.sweep_passives(temperature, folder)
-            except tables.TableError as error:
-                pytest.fail(f"passive tables: {error}")
-        return known[temperature]
-    return at
+def passives(kit, passives_at):
+    return passives_at
 
 
 def _simulate(sized, point, passives, folder, benches):

@@ -15,7 +15,6 @@ from agatesizer import design, sizing, tables  # noqa: E402
 from tolerance import past, within  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
-TABLES = Path("build/tables")
 DESIGN = "designs/miller.toml"
 SIZED = "build/miller/sized.json"
 BENCH = "benches/loop.sp"
@@ -43,23 +42,8 @@ RC_LINE = re.compile(r"^Xrc (\S+) (\S+) \S+ sky130_fd_pr__res_xhigh_po W=(\S+) L
 
 
 @pytest.fixture(scope="module")
-def passives(tmp_path_factory):
-    # the passive tables of make size are reused when present and current, else swept here
-    folder = tmp_path_factory.mktemp("tables")
-    for path in TABLES.glob("passives_*.npz"):
-        shutil.copy(path, folder)
-    known = {}
-
-    def at(temperature):
-        if temperature not in known:
-            try:
-                known[temperature] = tables.sweep_passives(temperature, folder)
-            except tables.TableError as error:
-                pytest.fail(f"passive tables: {error}")
-        return known[temperature]
-
-    at.folder = folder
-    return at
+def passives(passives_at):
+    return passives_at
 
 
 def _kit():
