@@ -432,7 +432,11 @@ class Candidate:
             found = best(units, points)
             return found is not None and found[0] >= floor
 
-        active = sorted(self.points, key=lambda point: self._margin(point, settings(start)[0]))[:ACTIVE_POINTS]
+        first = settings(start)
+        if not first:
+            raise SizingError(f"rc: no res_xhigh_po width gives a value from 1/gm11 ({1 / gm11:.0f} ohm) to the "
+                              f"zero on p2 with a length of {RC_LENGTH_RANGE[0]:g} to {RC_LENGTH_RANGE[1]:g} um")
+        active = sorted(self.points, key=lambda point: self._margin(point, first[0]))[:ACTIVE_POINTS]
         chosen = None
         for _ in range(COMPENSATION_ROUNDS):
             top = start

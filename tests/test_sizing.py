@@ -413,3 +413,17 @@ def test_a_pruned_candidate_is_evaluated_again_under_another_bound():
     engine = sizing._Search(spec, library, _CopyingPool(spec, library), None)
     assert engine.results([choice], 1, None) == [sizing.PRUNED]
     assert isinstance(engine.results([choice], None, None)[0], sizing.Result)
+
+
+def test_compensation_without_any_rc_in_range_is_refused(monkeypatch):
+    spec = design.load("tests/cases/design_typical_corner.toml")
+    library = tables.open_library("build/tables", spec.temperatures)
+    candidate = sizing.Candidate(spec, library, sizing.FIRST_CUT)
+
+    def out_of_range(resistance, passives):
+        raise sizing.SizingError("rc: out of range")
+
+    monkeypatch.setattr(sizing, "rc_geometry", out_of_range)
+    with pytest.raises(sizing.SizingError, match="^rc: no res_xhigh_po width"):
+        candidate.compensate()
+    assert sizing.evaluate(spec, library, sizing.FIRST_CUT) is None
