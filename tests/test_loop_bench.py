@@ -13,7 +13,7 @@ SIZED = "build/miller/sized.json"
 BENCH = "benches/loop.sp"
 
 # A unity-gain buffer on OUT drives a series RLC into FB, which resonates near 30 MHz with a Q of about 20.
-# The feedback peaks by some 26 dB there, well past the 8 MHz crossover, so the loop gain rises back above
+# The feedback peaks by some 26 dB there, well past the crossover near 10 MHz, so the loop gain rises back above
 # 0 dB and falls again above the resonance. The buffer keeps the op-amp's output resistance from damping the tank.
 PEAKING = "epeak buffered 0 out 0 1\nrpeak buffered tank 250\nlpeak tank fb 28u\ncpeak fb vss 1p\n\n"
 CROSSINGS = re.compile(r"loop gain crosses 0 dB (\d+) times")

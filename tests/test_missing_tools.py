@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 # one test that needs ngspice and the kit from each helper that runs them
-NEEDS_KIT = ["tests/test_mirror_bench.py::test_clean_bank", "tests/test_loop_bench.py::test_margin_against_inductor_break"]
+NEEDS_KIT = ["tests/test_mirror_bench.py::test_clean_bank", "tests/test_loop_bench.py::test_second_crossing_fails_both_figures"]
 
 
 def _pytest(test, environment):
