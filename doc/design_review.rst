@@ -269,7 +269,7 @@ Building the bank showed that m7 at L = 0.5 µm loses much of the tail current a
    * - 13
      - With a long-L unit, m5 becomes 64 units and one dropped unit moves I_inv by −1.56 %, inside ±2 %, so the minv_finger fault would never be caught.
      - blocks CI
-     - Moot at L = 0.5 µm with 5 µA units. The sized m5 is 14 units, so one unit is −7.1 %. The comment at ``BANK_UNIT_CURRENT`` in ``agatesizer/limits.py`` asks for one m5 unit above 2 % of I_inv plus the clean error whenever the unit changes.
+     - Moot at L = 0.5 µm with 5 µA units. The m5 of the design of 2026-12-26 is 6 units, so one unit is −16.6 % in sign-off. The comment at ``BANK_UNIT_CURRENT`` in ``agatesizer/limits.py`` asks for one m5 unit above 2 % of I_inv plus the clean error whenever the unit changes.
      - ``[[fault]] minv_finger`` in every sign-off run.
    * - 14
      - A long-L bank is 12,545 µm² at L = 2 µm and 46,110 µm² at 4 µm, the second above the 40,000 µm² area row by itself.

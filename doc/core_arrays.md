@@ -4,30 +4,30 @@
 
 Each cell of the op-amp's core and the bias bank is drawn on its own, with its own ring, from `build/miller/sized.json`. The grids below are read from `build/miller/placement.json` and show every unit site with the top row first: a group's name, `d` for a dummy, `.` for an empty site. Tap rows lie between the rows of a multi-row array and are not shown in the grid.
 
-Area and wiring capacitance are signoff's figures from the CI run of ff56092 on a clean clone (2026-12-25, signoff 1.6c).
+Area and wiring capacitance are signoff's figures from the CI run of e0f7da3 on a clean clone (2026-12-26, signoff 1.6c).
 
 | Cell | Area (µm²) | Wiring (fF) |
 |---|---|---|
-| bias_bank | 1286.5 | 332.2 |
-| miller_pair | 2153.2 | 289.9 |
-| miller_load | 4528.4 | 143.7 |
-| miller_driver | 363.7 | 46.8 |
-| miller_cc | 3596.1 | 146.3 |
-| miller_rc | 65.0 | 3.9 |
+| bias_bank | 675.8 | 153.0 |
+| miller_pair | 2717.8 | 349.0 |
+| miller_load | 2031.9 | 46.7 |
+| miller_driver | 209.7 | 16.3 |
+| miller_cc | 1110.1 | 45.5 |
+| miller_rc | 24.4 | 1.4 |
 
 ## bias_bank
 
-pfet_g5v0d10v5, 1 row of 26 units at a 1.58 µm pitch, 0 tap rows, n+ ring on VDD. Groups: m8 2 units (gate IBIAS, drain IBIAS), m7 8 units (gate IBIAS, drain ITAIL), m5 14 units (gate IBIAS, drain IINV).
+pfet_g5v0d10v5, 1 row of 12 units at a 1.58 µm pitch, 0 tap rows, n+ ring on VDD. Groups: m8 2 units (gate IBIAS, drain IBIAS), m7 2 units (gate IBIAS, drain ITAIL), m5 6 units (gate IBIAS, drain IINV).
 
 ```
-d  m5 m7 m5 m5 m7 m5 m8 m7 m5 m5 m7 m5 m5 m7 m5 m5 m7 m8 m5 m7 m5 m5 m7 m5 d
+d  m5 m5 m7 m8 m5 m5 m8 m7 m5 m5 d
 ```
 
 ![bias_bank](core_arrays/bias_bank.png)
 
 ## miller_pair
 
-pfet_g5v0d10v5, 4 rows of 6 units at a 2.58 µm pitch, 3 tap rows, n+ ring on TAIL. Groups: m1 4 units (gate INN, drain D1), m2 4 units (gate INP, drain N1).
+pfet_g5v0d10v5, 4 rows of 6 units at a 3.58 µm pitch, 3 tap rows, n+ ring on TAIL. Groups: m1 4 units (gate INN, drain D1), m2 4 units (gate INP, drain N1).
 
 ```
 d  d  d  d  d  d
@@ -40,45 +40,41 @@ d  d  d  d  d  d
 
 ## miller_load
 
-nfet_g5v0d10v5, 4 rows of 10 units at a 4.58 µm pitch, 3 tap rows, p+ ring on VSS. Groups: m3 8 units (gate D1, drain D1), m4 8 units (gate D1, drain N1).
+nfet_g5v0d10v5, 4 rows of 4 units at a 4.58 µm pitch, 3 tap rows, p+ ring on VSS. Groups: m3 2 units (gate D1, drain D1), m4 2 units (gate D1, drain N1).
 
 ```
-d  d  d  d  d  d  d  d  d  d
-d  m3 m4 m3 m4 m3 m4 m3 m4 d
-d  m4 m3 m4 m3 m4 m3 m4 m3 d
-d  d  d  d  d  d  d  d  d  d
+d  d  d  d
+d  m4 m3 d
+d  m3 m4 d
+d  d  d  d
 ```
 
 ![miller_load](core_arrays/miller_load.png)
 
 ## miller_driver
 
-nfet_g5v0d10v5, 1 row of 8 units at a 1.58 µm pitch, 0 tap rows, p+ ring on VSS. Groups: m6 6 units (gate N1, drain OUT).
+nfet_g5v0d10v5, 1 row of 4 units at a 1.58 µm pitch, 0 tap rows, p+ ring on VSS. Groups: m6 2 units (gate N1, drain OUT).
 
 ```
-d  m6 m6 m6 m6 m6 m6 d
+d  m6 m6 d
 ```
 
 ![miller_driver](core_arrays/miller_driver.png)
 
 ## miller_cc
 
-40 MIM units of 8 µm in 7 rows, p+ ring on VSS.
+11 MIM units of 8 µm in 3 rows, p+ ring on VSS.
 
 ```
-C C C C C C
-C C C C C C
-C C C C C C
-  C C C C
-C C C C C C
-C C C C C C
-C C C C C C
+C   C   C   C
+  C   C   C
+C   C   C   C
 ```
 
 ![miller_cc](core_arrays/miller_cc.png)
 
 ## miller_rc
 
-res_xhigh_po 5.73 µm wide and 2.7 µm long between N1 and X, p+ ring on VSS.
+res_xhigh_po 0.69 µm wide and 3.9 µm long between N1 and X, p+ ring on VSS.
 
 ![miller_rc](core_arrays/miller_rc.png)
