@@ -83,7 +83,7 @@ The guards on gain and swing were 1 dB and 30 mV until the engine was checked ag
 
 The search runs in two phases. A coordinate search from the first cut moves one or two variables at a time (including the paired moves that keep VGS6 against VGS3) until no neighbour ranks higher. A descent then takes one unit of I_inv or I_diff away (alone, or with the driver or the pair narrowed by one unit), and repairs the cheaper candidate with at most six passes of moves that keep the bank's ratios, until it holds every floor again. Each repaired design is polished by the coordinate search, and the descent stops where no step can be repaired.
 
-Every candidate of a pass is evaluated before any is compared, in worker processes forked with the tables, one for each usable core (`--jobs` sets the count). They are compared in the order the moves are listed, so the same sized.json comes out whatever the worker count (`tests/test_sizing.py` sizes a one-corner design with one and with three workers). A candidate that already draws more current than the best, or falls short of a floor that the best holds, is dropped before its loop and swing are computed, and the figures that remain can only lower its rank.
+Every candidate of a pass is evaluated before any is compared, in worker processes forked with the tables, one for each usable core (`--jobs` sets the count). They are compared in the order the moves are listed, so the same sized.json comes out whatever the worker count (`tests/test_sizing.py` sizes a one-corner design with one and with three workers). A candidate that already draws more current than the best, or falls short of a floor that the best holds, is dropped before its loop and swing are computed, and the figures that remain can only lower its rank. `make benchmark` sweeps the 39 tables into a fresh folder and sizes the default design from them in one run. On 2026-12-26, with the sizing code of commit 0d0dbb3, it took 11.3 s and 39.8 s on 6 cores (3.5 times the sweep) and 24.0 s and 74.9 s on 2 cores (3.1 times). The swing scan is the largest part of a candidate's time.
 
 Unit counts of groups that share an array are even, so that each group's centroid lies on the array's centre, and the bank's counts are whole multiples of m8's. A design that needs more than the limits, or a target no sizing can reach (a GBW that needs more current than the quiescent limit leaves, for example), is refused with the key named.
 
