@@ -339,7 +339,7 @@ def slew_rates(i0, i1, cc, cl):
 # follower loop at transistor detail
 
 FOLLOWER_TERMS = (
-    "gm1", "gm2", "g1", "c1", "gm11", "gl", "cl", "cc", "rc",
+    "gm1", "gm2", "g1", "c1", "gm11", "gl", "cl", "cc", "rc", "cx",
     "gm3", "mirror_cap", "feed1", "feed4", "feed6",
     "tail_gate", "tail_cap", "tail_g", "tail_feed",
     "cgd5", "gm5", "feed5", "bank_g", "bank_cap", "gate_load",
@@ -355,7 +355,7 @@ def _follower_values(terms):
     # feedforward and tail terms are differences of capacitances and may take either sign
     signed = ("feed1", "feed4", "feed5", "feed6", "tail_feed")
     return {name: _finite(name, terms[name]) if name in signed
-            else _not_negative(name, terms[name]) if name in ("rc", "cgd5", "tail_gate", "gate_load")
+            else _not_negative(name, terms[name]) if name in ("rc", "cx", "cgd5", "tail_gate", "gate_load")
             else _positive(name, terms[name]) for name in FOLLOWER_TERMS}
 
 
@@ -369,13 +369,15 @@ def _follower_gain(omega, values):
     current = tail * (v["gm2"] - s * v["tail_feed"]) \
         + mirror * ((v["gm1"] - s * v["feed1"]) - tail * (v["gm1"] - s * v["tail_feed"]))
 
-    # second stage: N1 and OUT, Cc in series with Rc, the bank's gate node seen from OUT through m5
-    series = 1 / (v["rc"] + 1 / (s * v["cc"]))
+    # second stage: N1 and OUT, Rc from N1 to X and Cc from X to OUT with X's own capacitance eliminated,
+    # and the bank's gate node seen from OUT through m5
+    spread = 1 + s * v["rc"] * (v["cc"] + v["cx"])
+    series = s * v["cc"] / spread
     bank = s * v["cgd5"] * (v["gm5"] - s * v["feed5"]) / (v["bank_g"] + s * v["bank_cap"])
-    y11 = v["g1"] + s * v["c1"] + series
+    y11 = v["g1"] + s * v["c1"] + series + s * v["cx"] / spread
     y12 = -series
     y21 = v["gm11"] - series - s * v["feed6"]
-    y22 = v["gl"] + s * (v["cl"] + v["gate_load"]) + series + bank
+    y22 = v["gl"] + s * (v["cl"] + v["gate_load"]) + series * (1 + s * v["rc"] * v["cx"]) + bank
     return y21 * current / (y11 * y22 - y12 * y21)
 
 
@@ -390,7 +392,8 @@ def follower_loop_gain(frequency_hz, terms):
     gate-to-drain feedforward of m1 (feed1) and m4 (feed4), the tail node (tail_g,
     tail_cap, tail_gate, tail_feed), m6's feedforward (feed6), the admittance that m5's
     gate-drain capacitance adds at OUT through the bank's gate node (cgd5, gm5, feed5,
-    bank_g, bank_cap), and the m1 gate that a closed follower hangs on OUT (gate_load).
+    bank_g, bank_cap), the m1 gate that a closed follower hangs on OUT (gate_load), and the
+    capacitance to ground on X between Rc and Cc (cx).
     These terms came from a transistor-level comparison at two points, where the
     Krishnapura form alone read the margin 5 to 6 deg high.
     """
@@ -441,7 +444,8 @@ LOAD_SENSITIVITY_LIMIT = -0.5  # d ln|p| / d ln CL that the output pole must rea
 
 
 def _second_stage_poles(values):
-    # det(Y) of N1 and OUT times (1 + s Rc Cc) and the bank's gate node, as a polynomial in s, highest power first
+    # det(Y) of N1 and OUT times (1 + s Rc (Cc + Cx)) and the bank's gate node, as a polynomial in s,
+    # highest power first; with Cx = 0 the first factor is 1 + s Rc Cc
     poly = np.polynomial.polynomial
     v = values
     series_num, series_den = [0.0, v["cc"]], [1.0, v["rc"] * v["cc"]]
@@ -450,6 +454,11 @@ def _second_stage_poles(values):
     first = poly.polymul(poly.polymul([v["g1"], v["c1"]], output), series_den)
     bridge = poly.polyadd(output, poly.polymul([v["g1"] + v["gm11"], v["c1"] - v["feed6"]], bank_den))
     determinant = poly.polyadd(first, poly.polymul(series_num, bridge))
+
+    # X's capacitance adds s Cx (1 + Rc (g1 + s C1)) (output + s Cc bank_den)
+    through = poly.polymul([0.0, v["cx"]], [1.0 + v["rc"] * v["g1"], v["rc"] * v["c1"]])
+    plates = poly.polyadd(output, poly.polymul(series_num, bank_den))
+    determinant = poly.polyadd(determinant, poly.polymul(through, plates))
     return np.trim_zeros(determinant[::-1], "f")
 
 

@@ -40,8 +40,10 @@ SEARCH_PASSES = 40
 DESCENT_STEPS = 40
 REPAIR_PASSES = 6
 
-# Rc from 1/gm11 to the value whose zero cancels p2, in this many steps
+# Rc from 1/gm11 to the value whose zero cancels p2, in this many steps, then this many thirds cut away
+# around the best step
 RC_STEPS = 8
+RC_REFINEMENTS = 8
 # the margin is searched at this many worst points, and the rest are checked after each of at most
 # COMPENSATION_ROUNDS rounds
 ACTIVE_POINTS = 3
@@ -54,23 +56,42 @@ TIE_MARGIN = 2.0
 # worker processes of the search; each holds a forked copy of the tables' 730 MB, mostly shared
 WORKERS_LIMIT = 64
 
-# wiring and well capacitance to ground on each node, before the top cell is drawn. The core cells' own
-# extraction of 2026-12-26 gave 58 fF on N1, 82 fF on OUT, 69 fF on D1 and 311 fF on TAIL (the pair's
-# n-well), and the routes between the cells come on top.
-WIRING = {"N1": 100e-15, "OUT": 120e-15, "D1": 80e-15, "TAIL": 350e-15}
+# wiring and well capacitance to ground on each node of the loop, before the top cell is drawn. The core
+# cells' own extraction of 2026-12-26 gave 58 fF on N1, 82 fF on OUT, 69 fF on D1 and 311 fF on TAIL (the
+# pair's n-well), and the routes between the cells come on top. X is the met4 stub from Rc to the plates.
+ROUTES = {"N1": 100e-15, "OUT": 120e-15, "D1": 80e-15, "TAIL": 350e-15, "X": 10e-15}
+
+# the MIM array's plates to VSS beside Cc, per unit and for the array: a line fitted to miller_cc's own
+# extraction at 11 counts from 2 to 40 units of 8 um (signoff extract, 2026-12-26), raised to lie on or above
+# every one of them. Partial rows scatter OUT by 2.5 fF about the line. Magic also puts 1.9 fF a unit from
+# OUT to X, which we leave out because it only adds to Cc.
+MIM_PLATES = {"OUT": (1.335e-15, 6.9e-15), "X": (0.313e-15, 0.52e-15)}
+
+# The phase-margin floor holds with every estimate raised by half, until the top cell is back-annotated.
+# At the cold end Rc's pole with N1 and X moves towards the crossover, and a guard in degrees covered
+# only about a fifth more capacitance there.
+PARASITIC_BUDGET = 1.5
 
 # margins the engine keeps from each limit, for the error of its predictions
 # against transistor-level ngspice and for what extraction adds
 GUARD = {
     "dc_gain": 0.3,              # dB, ten times the largest gain error against a transistor-level run (0.02 dB)
     "unity_gain_freq": 0.10,     # of the limit, for wiring capacitance on N1 and OUT
-    "phase_margin": 3.0,         # deg, the follower model read about 1 deg high against ngspice, before wiring
+    "phase_margin": 3.0,         # deg, the unit it ranks in; its floor is the limit at the parasitic budget
     "output_swing": 0.015,       # V, the engine's window read 2 to 9 mV narrow, and 100 ohm in m5 or m6 takes 8 mV
     "quiescent_current": 0.05,   # of the limit
     "offset_sigma": 0.10,        # of the limit
     "offset_systematic": 0.1,    # mV, the first cut agreed with the servo to 0.4 uV
     "tail_headroom": 0.05,       # V
 }
+
+
+def wiring(cc_units, scale=1.0):
+    """Capacitance to VSS on each node of the loop for a MIM array of cc_units, every part times scale."""
+    found = dict(ROUTES)
+    for net, (per_unit, array) in MIM_PLATES.items():
+        found[net] += per_unit * cc_units + array
+    return {net: scale * value for net, value in found.items()}
 
 
 class SizingError(Exception):
@@ -175,15 +196,17 @@ class Operating:
         self.g1 = self.gds1 + self.gds3
         self.gl = self.gds11 + self.gds12
 
-        # node capacitances; m6's gate-drain part bridges N1 and OUT beside Cc
+        # the devices' own node capacitances, without wiring; m6's gate-drain part bridges N1 and OUT beside Cc
         self.cgd6 = abs(m6.cgd_w) * self.w6
-        self.c1 = m2.cdd_w * self.w1 + m4.cdd_w * self.w3 + m6.cgg_w * self.w6 - self.cgd6 + WIRING["N1"]
-
-        self.cout = m6.cdd_w * self.w6 - self.cgd6 + m5.cdd_w * self.w5 + WIRING["OUT"]
-
-        self.mirror = equations.mirror_pole(self.gm3, m3.cgg_w * self.w3, m4.cgg_w * self.w3,
-                                            m1.cdd_w * self.w1 + WIRING["D1"], m3.cdd_w * self.w3)
+        self.c1 = m2.cdd_w * self.w1 + m4.cdd_w * self.w3 + m6.cgg_w * self.w6 - self.cgd6
+        self.cout = m6.cdd_w * self.w6 - self.cgd6 + m5.cdd_w * self.w5
         self.follower = self._follower_terms(bank_reference)
+
+    def mirror(self, wiring):
+        """The mirror's pole in rad/s with the wiring on D1."""
+        m1, m3, m4 = (self.devices[name] for name in ("m1", "m3", "m4"))
+        return equations.mirror_pole(self.gm3, m3.cgg_w * self.w3, m4.cgg_w * self.w3,
+                                     m1.cdd_w * self.w1 + wiring["D1"], m3.cdd_w * self.w3)
 
     def _follower_terms(self, bank_reference):
         """Small-signal terms of the follower loop beside Cc, Rc and CL (equations.follower_loop_gain)."""
@@ -197,11 +220,10 @@ class Operating:
         return {
             "gm1": m1.gm_w * w1, "gm2": m2.gm_w * w1, "g1": self.g1, "c1": self.c1,
             "gm11": self.gm11, "gl": self.gl, "gm3": self.gm3,
-            "mirror_cap": w3 * (m3.cgg_w + m3.cdd_w - m3.cgd_w - m3.cdg_w) + w3 * m4.cgg_w + w1 * m1.cdd_w
-            + WIRING["D1"],
+            "mirror_cap": w3 * (m3.cgg_w + m3.cdd_w - m3.cgd_w - m3.cdg_w) + w3 * m4.cgg_w + w1 * m1.cdd_w,
             "feed1": w1 * m1.cdg_w, "feed4": w3 * m4.cdg_w, "feed6": w6 * m6.cdg_w - self.cgd6,
             "tail_gate": tail_gate,
-            "tail_cap": 2 * tail_gate + 2 * w1 * (m1.cdd_w - m1.cgd_w) + w7 * m7.cdd_w + WIRING["TAIL"],
+            "tail_cap": 2 * tail_gate + 2 * w1 * (m1.cdd_w - m1.cgd_w) + w7 * m7.cdd_w,
             "tail_g": w1 * (m1.gm_w + m2.gm_w + m1.gds_w + m2.gds_w) + w7 * m7.gds_w,
             "tail_feed": w1 * (m1.cdg_w - m1.cdd_w),
             "cgd5": w5 * m5.cgd_w, "gm5": w5 * m5.gm_w, "feed5": w5 * m5.cdg_w,
@@ -313,10 +335,14 @@ class Compensation:
 
 
 class Candidate:
-    """A choice solved at every point; compensation is found by compensate() unless it is given."""
+    """A choice solved at every point; compensation is found by compensate() unless it is given.
 
-    def __init__(self, design, library, choice, compensation=None):
-        self.design, self.library, self.choice = design, library, choice
+    The loop's floors are held with the wiring estimates times budget, and its predictions are
+    made with the estimates themselves.
+    """
+
+    def __init__(self, design, library, choice, compensation=None, budget=PARASITIC_BUDGET):
+        self.design, self.library, self.choice, self.budget = design, library, choice, budget
         self.reference = round(design.ibias / BANK_UNIT_CURRENT)
         self.points = _binding_points(design)
         self.own = _own_points(design, ("tt", "ss", "ff"))
@@ -338,35 +364,47 @@ class Candidate:
             return passives.xhigh_po_simulated(compensation.rc_width, compensation.rc_length, point.res)
         return passives.xhigh_po(compensation.rc_width, compensation.rc_length, point.res)
 
-    def _terms(self, point, compensation, simulated=False):
+    def _scale(self, scale):
+        return self.budget if scale is None else scale
+
+    def _terms(self, point, compensation, simulated=False, scale=None):
         op = self.operating[point]
+        nets = wiring(compensation.cc_units, self._scale(scale))
         cc = self._cc(compensation.cc_units, point) + op.cgd6
         rc = self._rc(compensation, point, simulated)
-        return dict(op.follower, cl=self.design.load + op.cout, cc=cc, rc=rc)
+        follower = op.follower
+        return dict(follower, c1=op.c1 + nets["N1"], mirror_cap=follower["mirror_cap"] + nets["D1"],
+                    tail_cap=follower["tail_cap"] + nets["TAIL"], cx=nets["X"],
+                    cl=self.design.load + op.cout + nets["OUT"], cc=cc, rc=rc)
 
-    def loop(self, point, compensation=None, simulated=False):
-        """Crossover in Hz, margin, and the Cc and Rc it was found with; simulated takes Rc as ngspice has it."""
-        terms = self._terms(point, compensation or self.compensation, simulated)
+    def loop(self, point, compensation=None, simulated=False, scale=None):
+        """Crossover in Hz, margin, and the Cc and Rc it was found with; simulated takes Rc as ngspice has it.
+
+        scale multiplies the wiring estimates, and is the candidate's budget unless given.
+        """
+        terms = self._terms(point, compensation or self.compensation, simulated, scale)
         ugf, margin = equations.follower_crossover(terms)
         return ugf, margin, terms["cc"], terms["rc"]
 
     def output_pole(self, point, simulated=False):
-        """p2 in rad/s, or None where no pole of the second stage follows the load."""
+        """p2 in rad/s with the plain wiring estimates, or None where no pole of the second stage follows the load."""
         try:
-            return equations.output_pole(self._terms(point, self.compensation, simulated))
+            return equations.output_pole(self._terms(point, self.compensation, simulated, 1.0))
         except ValueError:
             return None
 
     def margin_rc_shorted(self, point):
-        """The margin with Rc shorted, or None where the loop gain then crosses 1 more than once."""
-        terms = dict(self._terms(point, self.compensation), rc=0.0)
+        """The margin with Rc shorted and the plain wiring estimates, or None where the loop gain then crosses 1
+        more than once."""
+        terms = dict(self._terms(point, self.compensation, scale=1.0), rc=0.0)
         try:
             return equations.follower_crossover(terms)[1]
         except ValueError:
             return None
 
     def _margin(self, point, compensation):
-        """The lower of the margins with Rc as silicon and as ngspice have it, since sign-off sees the latter."""
+        """The lower of the margins with Rc as silicon and as ngspice have it, since sign-off sees the latter, both
+        at the budget."""
         try:
             return min(self.loop(point, compensation)[1], self.loop(point, compensation, simulated=True)[1])
         except ValueError:
@@ -378,54 +416,78 @@ class Candidate:
         Rc runs from 1/gm11 to the value whose zero lands on p2, sized where gm11 is lowest and
         Rc smallest (the hottest points at res low). The margin is searched at the few worst
         points and then checked at every point; a point that falls short joins the search.
+        The floor is the target itself, held at the candidate's parasitic budget.
         """
         hot = max(self.design.temperature)
         passives = self.library.passives(hot)
         hottest = [point for point in self.points if point.temp == hot]
         weakest = min(hottest, key=lambda point: self.operating[point].gm11)
         gm11 = self.operating[weakest].gm11
-        floor = self.design.targets["phase_margin"] + GUARD["phase_margin"]
+        floor = self.design.targets["phase_margin"]
         low, high = LIMITS["cc_units"]
 
         # Cc of the two-pole quadratic with Rc = 1/gm11, where the search for fewer units starts
         start = low
+        nets = wiring(low, self.budget)
         for point in self.points:
             op = self.operating[point]
-            cl = self.design.load + op.cout
-            ratio = equations.compensation_ratio(op.gm11 / op.gm1, op.c1 / cl, min(floor, 89.0))
+            cl = self.design.load + op.cout + nets["OUT"]
+            ratio = equations.compensation_ratio(op.gm11 / op.gm1, (op.c1 + nets["N1"]) / cl, min(floor, 89.0))
             start = max(start, math.ceil(max(0.0, ratio * cl - op.cgd6) / self._cc(1, point)))
         start = min(start, high)
 
         geometries = {}
 
+        def setting(units, times):
+            key = round(times, 6)
+            if key not in geometries:
+                try:
+                    geometries[key] = rc_geometry(times / gm11, passives)
+                except SizingError:
+                    geometries[key] = None
+            return None if geometries[key] is None else Compensation(units, *geometries[key], key)
+
         def settings(units):
             op = self.operating[weakest]
+            nets = wiring(units, self.budget)
             cc = self._cc(units, weakest) + op.cgd6
-            cl = self.design.load + op.cout
-            top = 1 + (op.c1 + cl) / cc + op.c1 * cl / cc ** 2
-            found = []
-            for step in range(RC_STEPS):
-                times = 1 + (top - 1) * step / (RC_STEPS - 1)
-                key = round(times, 6)
-                if key not in geometries:
-                    try:
-                        geometries[key] = rc_geometry(times / gm11, passives)
-                    except SizingError:
-                        geometries[key] = None
-                if geometries[key] is not None:
-                    found.append(Compensation(units, *geometries[key], key))
-            return found
+            cl = self.design.load + op.cout + nets["OUT"]
+            c1 = op.c1 + nets["N1"]
+            top = 1 + (c1 + cl) / cc + c1 * cl / cc ** 2
+            found = [setting(units, 1 + (top - 1) * step / (RC_STEPS - 1)) for step in range(RC_STEPS)]
+            return [compensation for compensation in found if compensation is not None]
 
         known = {}
 
+        def worst(compensation, points):
+            return min(self._margin(point, compensation) for point in points)
+
         def best(units, points):
+            # The worst margin rises with Rc at the hot points and falls with it at the cold ones, so it peaks
+            # sharply between two steps; a ternary search between the best step's neighbours finds the peak.
             key = (units, tuple(points))
             if key not in known:
                 known[key] = None
-                for compensation in settings(units):
-                    worst = min(self._margin(point, compensation) for point in points)
-                    if known[key] is None or worst > known[key][0]:
-                        known[key] = (worst, compensation)
+                scored = [(worst(compensation, points), compensation) for compensation in settings(units)]
+                if scored:
+                    index = max(range(len(scored)), key=lambda item: scored[item][0])
+                    found = scored[index]
+                    low = scored[max(index - 1, 0)][1].rc_times_gm11
+                    high = scored[min(index + 1, len(scored) - 1)][1].rc_times_gm11
+                    for _ in range(RC_REFINEMENTS):
+                        third = (high - low) / 3
+                        inner = [setting(units, low + third), setting(units, high - third)]
+                        if None in inner:
+                            break
+                        margins = [worst(compensation, points) for compensation in inner]
+                        for margin, compensation in zip(margins, inner):
+                            if margin > found[0]:
+                                found = (margin, compensation)
+                        if margins[0] < margins[1]:
+                            low += third
+                        else:
+                            high -= third
+                    known[key] = found
             return known[key]
 
         def holds(units, points):
@@ -442,9 +504,9 @@ class Candidate:
             top = start
             while not holds(top, active):
                 if top == high:
-                    raise SizingError(f"targets.phase_margin: {floor - GUARD['phase_margin']:g} deg and its "
-                                      f"{GUARD['phase_margin']:g} deg guard need more than the "
-                                      f"{high} MIM units the array allows into {self.design.load * 1e12:g} pF")
+                    raise SizingError(f"targets.phase_margin: {floor:g} deg with the wiring estimates times "
+                                      f"{self.budget:g} needs more than the {high} MIM units the array allows "
+                                      f"into {self.design.load * 1e12:g} pF")
                 top = min(2 * top, high)
             bottom = low
             while bottom < top:
@@ -514,12 +576,14 @@ def _operating_figures(candidate):
 
 
 def _loop_figures(candidate):
+    """Crossover and both margins at the candidate's parasitic budget, where their floors are held."""
     result = {"unity_gain_freq": [], "phase_margin": [], "phase_margin_simulated": [], "rc_times_gm11": [],
               "mirror_over_ugf": []}
+    nets = wiring(candidate.compensation.cc_units, candidate.budget)
     for point in candidate.points:
         ugf, margin, _, rc = candidate.loop(point)
         result["unity_gain_freq"].append((point, ugf * 1e-6))
-        result["mirror_over_ugf"].append((point, candidate.operating[point].mirror / (2 * math.pi * ugf)))
+        result["mirror_over_ugf"].append((point, candidate.operating[point].mirror(nets) / (2 * math.pi * ugf)))
         result["phase_margin"].append((point, margin))
         result["phase_margin_simulated"].append((point, candidate.loop(point, simulated=True)[1]))
         result["rc_times_gm11"].append((point, rc * candidate.operating[point].gm11))
@@ -547,6 +611,10 @@ def _worst(values, sense):
     return max(values, key=lambda item: abs(item[1]))
 
 
+# rows whose floor is the limit itself, because the parasitic budget stands in for their guard
+AT_BUDGET = ("phase_margin",)
+
+
 def margins(design, table):
     """Margin of every row in the table at its worst point, in units of the row's guard band; 1 holds the floor."""
     result = {}
@@ -562,11 +630,13 @@ def margins(design, table):
             result[row] = (limit - value) / guard
         else:
             result[row] = (limit - abs(value)) / guard
+        if row in AT_BUDGET:
+            result[row] += 1.0
     if "phase_margin_simulated" in table:
         # sign-off simulates Rc without its body's temperature coefficients, and must hold the same floor
         limit, _ = _limit(design, "phase_margin")
         worst = min(value for _, value in table["phase_margin_simulated"])
-        result["phase_margin_simulated"] = (worst - limit) / _guard(design, "phase_margin")
+        result["phase_margin_simulated"] = (worst - limit) / _guard(design, "phase_margin") + 1.0
     if "tail_headroom" in table:
         headroom = min(value for _, value in table["tail_headroom"])
         result["tail_headroom"] = (headroom - 4 * BOLTZMANN * (KELVIN + max(design.temperature)) / 1.602176634e-19) \
@@ -654,11 +724,11 @@ class Result:
 PRUNED = "pruned"
 
 
-def evaluate(design, library, choice, ceiling=None, shortfall=None):
+def evaluate(design, library, choice, ceiling=None, shortfall=None, budget=PARASITIC_BUDGET):
     """A Result, None where the choice cannot be sized, or PRUNED where it cannot rank above a best whose
     current steps are ceiling or whose shortfall is shortfall."""
     try:
-        candidate = Candidate(design, library, choice)
+        candidate = Candidate(design, library, choice, budget=budget)
         if ceiling is not None and _current_step(candidate.quiescent_current) > ceiling:
             return PRUNED
         table = _operating_figures(candidate)
@@ -678,15 +748,15 @@ _SHARED = {}
 
 
 def _evaluate_shared(job):
-    choice, ceiling, shortfall = job
-    return evaluate(_SHARED["design"], _SHARED["library"], choice, ceiling, shortfall)
+    choice, ceiling, shortfall, budget = job
+    return evaluate(_SHARED["design"], _SHARED["library"], choice, ceiling, shortfall, budget)
 
 
 class _Pool:
     """Evaluates a list of choices in worker processes forked with the library, keeping the list's order."""
 
-    def __init__(self, design, library, workers):
-        self.design, self.library, self.workers = design, library, workers
+    def __init__(self, design, library, workers, budget=PARASITIC_BUDGET):
+        self.design, self.library, self.workers, self.budget = design, library, workers, budget
         self.executor = None
 
     def __enter__(self):
@@ -703,8 +773,9 @@ class _Pool:
 
     def map(self, choices, ceiling, shortfall):
         if self.executor is None:
-            return [evaluate(self.design, self.library, choice, ceiling, shortfall) for choice in choices]
-        return list(self.executor.map(_evaluate_shared, [(choice, ceiling, shortfall) for choice in choices]))
+            return [evaluate(self.design, self.library, choice, ceiling, shortfall, self.budget) for choice in choices]
+        return list(self.executor.map(_evaluate_shared, [(choice, ceiling, shortfall, self.budget)
+                                                         for choice in choices]))
 
 
 def workers(jobs=None):
@@ -719,7 +790,7 @@ def workers(jobs=None):
     return jobs
 
 
-def _first_cut_failure(design, library, choice):
+def _first_cut_failure(design, library, choice, budget):
     """Why the first cut cannot be sized, naming the design key that most likely caused it."""
     reference = round(design.ibias / BANK_UNIT_CURRENT)
     for point in _binding_points(design):
@@ -729,7 +800,7 @@ def _first_cut_failure(design, library, choice):
             key = "supply" if point.vdd == design.supply[0] else f"corner.{point.corner}"
             return f"{key}: the tables cannot bias the first cut at {point.label} ({error})"
     try:
-        candidate = Candidate(design, library, choice)
+        candidate = Candidate(design, library, choice, budget=budget)
         candidate.compensate()
         figures(candidate)
     except (TableError, SizingError, ValueError) as error:
@@ -804,17 +875,17 @@ class _Search:
         return best
 
 
-def search(design, library, start=FIRST_CUT, progress=None, jobs=None):
+def search(design, library, start=FIRST_CUT, progress=None, jobs=None, budget=PARASITIC_BUDGET):
     """Coordinate search from the first cut, then a descent in current; returns the best Result and the count tried.
 
     Every neighbour of a pass is evaluated before any is compared, and they are compared in the
     order the moves are listed, so the outcome does not depend on the number of workers.
     """
-    with _Pool(design, library, workers(jobs)) as pool:
+    with _Pool(design, library, workers(jobs), budget) as pool:
         engine = _Search(design, library, pool, progress)
         first = engine.results([start], None, None)[0]
         if first is None:
-            raise SizingError(_first_cut_failure(design, library, start))
+            raise SizingError(_first_cut_failure(design, library, start, budget))
         best = engine.climb(first, _neighbours, SEARCH_PASSES)
         if best.score[0]:
             best = engine.descend(best)
@@ -824,12 +895,14 @@ def search(design, library, start=FIRST_CUT, progress=None, jobs=None):
 # single-point figures: mismatch, noise, slew, rejection and what the predict bench checks
 
 def single_point_figures(candidate):
-    """Figures at the own points of tt, ss and ff, with Rc as ngspice simulates it, for the predict bench."""
+    """Figures at the own points of tt, ss and ff, with Rc as ngspice simulates it and the plain wiring estimates,
+    for the predict bench."""
     result = []
     design = candidate.design
+    nets = wiring(candidate.compensation.cc_units)
     for point in candidate.own:
         op = candidate.operating[point]
-        ugf, margin, cc, _ = candidate.loop(point, simulated=True)
+        ugf, margin, cc, _ = candidate.loop(point, simulated=True, scale=1.0)
         p2 = candidate.output_pole(point, simulated=True)
         gain = equations.dc_gain(op.gm1, op.gds1, op.gds3, op.gm11, op.gds11, op.gds12)
         sigma1 = equations.pair_vt_sigma(op.p.avt, op.w1, candidate.choice.pair_length)
@@ -837,7 +910,7 @@ def single_point_figures(candidate):
         m1, m3 = op.devices["m2"], op.devices["m3"]
         noise = equations.input_noise_density(op.gm1, op.gm3, point.temp + KELVIN,
                                               m1.flicker_w * op.w1, m3.flicker_w * op.w3)
-        slew = equations.slew_rates(op.i7, op.i5, cc, design.load + op.cout)
+        slew = equations.slew_rates(op.i7, op.i5, cc, design.load + op.cout + nets["OUT"])
         tail = op.p.point(BANK_LENGTH, op.vsg8, op.tail_headroom)
         gds0 = tail.gds_w * op.w7
         common = gds0 * op.gm11 / (2 * op.gm3 * (op.gds11 + op.gds12))
@@ -921,7 +994,8 @@ def record(design, candidate, table, evaluated):
         entry["figures"].update(i_diff_ua=op.i7 * 1e6, i_inv_ua=op.i5 * 1e6, gm1_us=op.gm1 * 1e6,
                                 gm11_us=op.gm11 * 1e6, vgs6_v=op.vgs6, vgs3_v=op.vgs3,
                                 p2_mhz=None if p2 is None else p2 / (2 * math.pi) * 1e-6,
-                                pm_rc_shorted_deg=candidate.margin_rc_shorted(point))
+                                pm_rc_shorted_deg=candidate.margin_rc_shorted(point),
+                                phase_margin_estimates=candidate.loop(point, scale=1.0)[1])
         points.append(entry)
 
     return {
@@ -939,12 +1013,15 @@ def record(design, candidate, table, evaluated):
         "cc": {"device": "cap_mim_m3_1", "unit_side_um": MIM_SIDE, "units": compensation.cc_units,
                "top": "X", "bottom": "OUT",
                "nominal_f": compensation.cc_units * typical.mim(MIM_SIDE, "nom") if typical else None,
-               "phase_margin_target_deg": design.targets["phase_margin"] + GUARD["phase_margin"]},
+               "phase_margin_target_deg": design.targets["phase_margin"]},
         "rc": {"device": "res_xhigh_po", "width_um": compensation.rc_width, "length_um": compensation.rc_length,
                "ends": ["N1", "X"],
                "nominal_ohm": typical.xhigh_po(compensation.rc_width, compensation.rc_length, "nom")
                if typical else None,
                "sized_at": {"res": "low", "temp": hot}, "times_gm11": compensation.rc_times_gm11},
+        "parasitics": {"budget": candidate.budget, "planned_budget": PARASITIC_BUDGET,
+                       "estimates_f": wiring(compensation.cc_units),
+                       "waits_for_back_annotation": candidate.budget < PARASITIC_BUDGET},
         "candidates": evaluated,
         "rows": rows,
         "unmet": unmet,
@@ -1059,7 +1136,7 @@ def _check_design_record(conditions):
 
 
 SIZED_KEYS = {"generated", "design", "name", "conditions", "bank_unit_current_a", "m_diff", "m_inv", "groups",
-              "cc", "rc", "candidates", "rows", "unmet", "points", "single_points"}
+              "cc", "rc", "parasitics", "candidates", "rows", "unmet", "points", "single_points"}
 
 
 def _unique_keys(pairs):
@@ -1090,8 +1167,8 @@ def _read_sized(path):
     unknown = sorted(set(sized) - SIZED_KEYS)
     if unknown:
         raise SizedError(f"{shown_key(unknown[0])}: unknown key")
-    for key, kind in (("generated", str), ("design", str), ("candidates", int), ("rows", dict), ("unmet", list),
-                      ("points", list), ("single_points", list)):
+    for key, kind in (("generated", str), ("design", str), ("parasitics", dict), ("candidates", int), ("rows", dict),
+                      ("unmet", list), ("points", list), ("single_points", list)):
         if key in sized:
             _field(sized, key, "", kind)
     unit = _field(sized, "bank_unit_current_a", "", float)
@@ -1247,10 +1324,32 @@ def precheck(design):
                           f"{design.load * 1e12:g} pF at {design.targets['phase_margin']:g} deg)")
 
 
-def size(design, library, progress=None, jobs=None):
-    best, evaluated = search(design, library, progress=progress, jobs=jobs)
-    candidate = Candidate(design, library, best.choice, best.compensation)
+def _sized_at(design, library, progress, jobs, budget):
+    best, evaluated = search(design, library, progress=progress, jobs=jobs, budget=budget)
+    candidate = Candidate(design, library, best.choice, best.compensation, budget)
     return record(design, candidate, best.table, evaluated)
+
+
+def size(design, library, progress=None, jobs=None):
+    """The sized record at the parasitic budget, or at the plain estimates where the budget alone leaves a row
+    unmet that they meet."""
+    try:
+        found = _sized_at(design, library, progress, jobs, PARASITIC_BUDGET)
+    except SizingError:
+        found = None
+    if found is not None and not found["unmet"]:
+        return found
+    try:
+        plain = _sized_at(design, library, progress, jobs, 1.0)
+    except SizingError:
+        if found is None:
+            raise
+        return found
+    if found is None or not plain["unmet"]:
+        plain["candidates"] += found["candidates"] if found else 0
+        return plain
+    found["candidates"] += plain["candidates"]
+    return found
 
 
 def report(sized):
@@ -1258,6 +1357,10 @@ def report(sized):
     groups = sized["groups"]
     lines = [f"{sized['name']}: m_diff {sized['m_diff']}, m_inv {sized['m_inv']}, "
              f"{sized['candidates']} candidates evaluated"]
+    parasitics = sized.get("parasitics")
+    if parasitics and parasitics["waits_for_back_annotation"]:
+        lines.append(f"  waits for back-annotation before sign-off: sized at the plain wiring estimates, because "
+                     f"{parasitics['planned_budget']:g} times them leaves a row unmet")
     for name in ("m1", "m3", "m6", "m7", "m5", "m8"):
         group = groups[name]
         width = group["units"] * 2 * group["finger_width_um"]

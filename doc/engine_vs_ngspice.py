@@ -46,9 +46,12 @@ def main(argv):
     work = ROOT / "build" / "engine_vs_ngspice"
     work.mkdir(parents=True, exist_ok=True)
 
+    # the loop figures of sized.json are at the parasitic budget, so the deck carries the same wiring
+    budget = sized.get("parasitics", {}).get("budget", 1.0)
+
     def one(point):
         folder = Path(tempfile.mkdtemp(prefix=f"{point['corner']}_", dir=work))
-        return opamp_deck.simulate(sized, point, passives[point["temp"]], folder, BENCHES)
+        return opamp_deck.simulate(sized, point, passives[point["temp"]], folder, BENCHES, wiring_scale=budget)
 
     try:
         with ThreadPoolExecutor(jobs) as pool:
@@ -64,7 +67,8 @@ def main(argv):
         f"on {date.today().isoformat()}; do not edit. The ngspice figures come from the follower, servo, loop and "
         "window benches of tests/opamp_deck.py on the sized schematic with ideal bench sources; nothing is "
         "extracted. Every finger carries its junctions, the nets carry the engine's wiring estimates "
-        "(sizing.WIRING), and Cc and Rc are ideal at the engine's silicon values. The window bench holds OUT "
+        f"(sizing.wiring) times the parasitic budget of {budget:g} that sized.json's figures were taken at, "
+        "and Cc and Rc are ideal at the engine's silicon values. The window bench holds OUT "
         "with a servo at 10 mV steps and reads the gain at each.",
         "",
         header,

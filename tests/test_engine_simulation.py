@@ -382,11 +382,21 @@ def test_deck_has_one_kit_line_a_finger():
     assert not any(" m=" in line.lower() for line in text.splitlines())
 
 
-def test_deck_carries_the_engine_wiring():
-    lines = opamp_deck.deck(_sample(), SAMPLE_POINT, 2.6e-12, 866.0).splitlines()
+@pytest.mark.parametrize("scale", [1.0, 2.0])
+def test_deck_carries_the_engine_wiring(scale):
+    sample = _sample()
+    lines = opamp_deck.deck(sample, SAMPLE_POINT, 2.6e-12, 866.0, wiring_scale=scale).splitlines()
 
-    for net, wiring in sizing.WIRING.items():
-        assert [line for line in lines if line.startswith(f"cwiring_{net.lower()} {net} VSS ")] != [], net
+    for net, wiring in sizing.wiring(sample["cc"]["units"], scale).items():
+        found = [line for line in lines if line.startswith(f"cwiring_{net.lower()} {net} VSS ")]
+        assert len(found) == 1, net
+        assert float(found[0].split()[-1]) == pytest.approx(wiring, rel=1e-9), net
+
+
+@pytest.mark.parametrize("scale", [-0.1, 10.1, "2", True])
+def test_deck_refuses_a_wiring_scale_out_of_range(scale):
+    with pytest.raises(opamp_deck.DeckError, match="wiring_scale"):
+        opamp_deck.deck(_sample(), SAMPLE_POINT, 2.6e-12, 866.0, wiring_scale=scale)
 
 
 def test_deck_passives_load_and_bias():

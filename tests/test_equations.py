@@ -176,7 +176,7 @@ def test_poles_follow_the_cubic():
 
 BANK_OFF = {"gm1": 285e-6, "gm2": 285e-6, "gm3": 300e-6, "mirror_cap": 1e-12, "feed1": 0.0, "feed4": 0.0,
             "feed6": 0.0, "tail_gate": 0.0, "tail_cap": 1e-12, "tail_g": 1e-3, "tail_feed": 0.0, "cgd5": 0.0,
-            "gm5": 1e-3, "feed5": 0.0, "bank_g": 150e-6, "bank_cap": 1e-12, "gate_load": 0.0}
+            "gm5": 1e-3, "feed5": 0.0, "bank_g": 150e-6, "bank_cap": 1e-12, "gate_load": 0.0, "cx": 0.0}
 
 
 def _output_terms(**values):
@@ -506,7 +506,7 @@ def _follower_reduced(**changes):
     terms = {name: FIRST_CUT[name] for name in ("gm1", "g1", "c1", "gm11", "gl", "cl", "cc", "rc")}
     terms.update(gm2=gm1, gm3=gm3, mirror_cap=gm3 / FIRST_CUT["mirror_pole"], feed1=0.0, feed4=0.0, feed6=0.0,
                  tail_gate=0.0, tail_cap=1e-30, tail_g=2 * gm1, tail_feed=0.0, cgd5=0.0, gm5=1e-3, feed5=0.0,
-                 bank_g=1e-3, bank_cap=1e-30, gate_load=0.0)
+                 bank_g=1e-3, bank_cap=1e-30, gate_load=0.0, cx=0.0)
     terms.update(changes)
     return terms
 
@@ -531,7 +531,49 @@ def test_follower_feedforward_costs_margin():
     assert fed < plain
 
 
-@pytest.mark.parametrize("name, value", [("gm1", 0.0), ("tail_cap", -1e-15), ("feed1", math.nan), ("rc", -1.0)])
+# capacitance on X, between Rc and Cc
+
+CX = 2e-12  # F, enough to move the first cut's margin by several degrees
+
+
+def test_follower_with_cx_against_small_signal_netlist(tmp_path):
+    figures = _ngspice("equations_loop_cx.spice", tmp_path)
+    frequency, margin = equations.follower_crossover(_follower_reduced(cx=CX))
+    _, without = equations.follower_crossover(_follower_reduced())
+
+    assert without - margin > 3.0
+    assert frequency == pytest.approx(_figure(figures, "crossover_hz"), rel=0.02)
+    assert margin == pytest.approx(_figure(figures, "margin_deg"), abs=0.5)
+
+
+def _nodal_determinant(values, s):
+    """det of the N1, X, OUT admittance matrix, the bank's gate node folded into OUT."""
+    v = values
+    bank = s * v["cgd5"] * (v["gm5"] - s * v["feed5"]) / (v["bank_g"] + s * v["bank_cap"])
+    conductance = 1 / v["rc"]
+    matrix = np.array([
+        [v["g1"] + s * v["c1"] + conductance, -conductance, 0],
+        [-conductance, conductance + s * (v["cc"] + v["cx"]), -s * v["cc"]],
+        [v["gm11"] - s * v["feed6"], -s * v["cc"], v["gl"] + s * v["cl"] + s * v["cc"] + bank],
+    ])
+    return np.linalg.det(matrix)
+
+
+@pytest.mark.parametrize("cx", [0.0, CX])
+def test_second_stage_polynomial_is_the_nodal_determinant(cx):
+    # the polynomial is det(N1, OUT) (1 + s Rc (Cc + Cx)) times the bank's denominator, so det(N1, X, OUT) Rc
+    values = equations._follower_values(_output_terms(**{name: FIRST_CUT[name] for name in
+                                                         ("gm11", "g1", "gl", "c1", "cl", "cc", "rc")},
+                                                      cgd5=0.118e-12, feed5=0.01e-12, feed6=0.02e-12, cx=cx))
+    polynomial = equations._second_stage_poles(values)
+    for frequency in (1e3, 1e6, 3e7, 3e8):
+        s = 2j * math.pi * frequency
+        expected = _nodal_determinant(values, s) * values["rc"] * (values["bank_g"] + s * values["bank_cap"])
+        assert np.polyval(polynomial, s) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, value", [("gm1", 0.0), ("tail_cap", -1e-15), ("feed1", math.nan), ("rc", -1.0),
+                                         ("cx", -1e-15)])
 def test_follower_refuses_bad_terms(name, value):
     with pytest.raises(ValueError, match=name):
         equations.follower_loop_gain(1e6, _follower_reduced(**{name: value}))

@@ -145,16 +145,17 @@ def test_rows_do_not_depend_on_p2(outcome, library, monkeypatch):
                            pair_length=groups["m1"]["length_um"], pair_units=groups["m1"]["units"],
                            load_length=groups["m3"]["length_um"], load_units=groups["m3"]["units"],
                            driver_units=groups["m6"]["units"])
-    kept = sizing.evaluate(spec, library, choice)
+    budget = sized["parasitics"]["budget"]
+    kept = sizing.evaluate(spec, library, choice, budget=budget)
 
     def no_pole(terms):
         raise ValueError("no pole follows the load")
 
     monkeypatch.setattr(equations, "output_pole", no_pole)
-    again = sizing.evaluate(spec, library, choice)
+    again = sizing.evaluate(spec, library, choice, budget=budget)
     assert again.score == kept.score and again.compensation == kept.compensation and again.table == kept.table
 
-    candidate = sizing.Candidate(spec, library, choice, again.compensation)
+    candidate = sizing.Candidate(spec, library, choice, again.compensation, budget)
     written = sizing.record(spec, candidate, again.table, sized["candidates"])
     assert written["rows"] == sized["rows"] and written["unmet"] == sized["unmet"]
     assert all(point["figures"]["p2_mhz"] is None for point in written["points"])

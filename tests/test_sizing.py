@@ -54,13 +54,15 @@ def spec():
     ("offset_sigma", 1.999, 2.001),
 ])
 def test_margin_changes_sign_at_the_limit(spec, row, inside, past):
-    assert sizing.margins(spec, _table(**{row: inside}))[row] > 0
-    assert sizing.margins(spec, _table(**{row: past}))[row] < 0
+    # a row held at the parasitic budget has its floor, margin 1, at the limit
+    floor = 1.0 if row in sizing.AT_BUDGET else 0.0
+    assert sizing.margins(spec, _table(**{row: inside}))[row] > floor
+    assert sizing.margins(spec, _table(**{row: past}))[row] < floor
 
 
 # the objective: floors, then the least current
 
-FLOOR = {"dc_gain": 66.3, "unity_gain_freq": 5.5, "phase_margin": 58.0, "output_swing": 2.615,
+FLOOR = {"dc_gain": 66.3, "unity_gain_freq": 5.5, "phase_margin": 55.0, "output_swing": 2.615,
          "quiescent_current": 190.0, "offset_sigma": 1.8}
 CHOICE = sizing.FIRST_CUT
 
@@ -72,7 +74,7 @@ def _best(spec, *tables):
 @pytest.mark.parametrize("row, inside, past", [
     ("dc_gain", 66.31, 66.29),
     ("unity_gain_freq", 5.51, 5.49),
-    ("phase_margin", 58.01, 57.99),
+    ("phase_margin", 55.01, 54.99),
     ("output_swing", 2.616, 2.614),
     ("quiescent_current", 189.9, 190.1),
     ("offset_systematic", 0.899, 0.901),
@@ -80,6 +82,7 @@ def _best(spec, *tables):
     ("offset_sigma", 1.799, 1.801),
 ])
 def test_floor_is_the_limit_and_its_guard(spec, row, inside, past):
+    # the phase margin's floor is the limit, because its figures are taken at the parasitic budget
     assert sizing.score(spec, _table(**{row: inside}), CHOICE)[0] == 1
     assert sizing.score(spec, _table(**{row: past}), CHOICE)[0] == 0
 
@@ -109,7 +112,7 @@ def test_short_of_a_floor_ranks_by_the_worst_shortfall(spec, order):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_margins_break_a_tie_in_current(spec, order):
     # 150.2 and 149.9 uA fall in the same 1 uA step
-    tables = [_table(quiescent_current=150.2, phase_margin=58.5), _table(quiescent_current=149.9)]
+    tables = [_table(quiescent_current=150.2, phase_margin=56.5), _table(quiescent_current=149.9)]
     picked = _best(spec, *(tables[index] for index in order))
     assert picked is tables[1]
 
@@ -373,14 +376,15 @@ def compensated():
 
 def test_compensation_holds_the_floor_at_every_point(compensated):
     spec, candidate, chosen = compensated
-    floor = spec.targets["phase_margin"] + sizing.GUARD["phase_margin"]
-    assert min(candidate.loop(point, chosen)[1] for point in candidate.points) >= floor
+    floor = spec.targets["phase_margin"]
+    assert candidate.budget == sizing.PARASITIC_BUDGET
+    assert min(candidate._margin(point, chosen) for point in candidate.points) >= floor
     assert chosen.rc_times_gm11 >= 1.0
 
 
 def test_one_mim_unit_fewer_misses_the_floor_with_every_rc(compensated):
     spec, candidate, chosen = compensated
-    floor = spec.targets["phase_margin"] + sizing.GUARD["phase_margin"]
+    floor = spec.targets["phase_margin"]
     hot = max(spec.temperature)
     passives = candidate.library.passives(hot)
     gm11 = min(candidate.operating[point].gm11 for point in candidate.points if point.temp == hot)
