@@ -1468,3 +1468,10 @@ def sweep_passives(temperature, folder="build/tables", progress=False):
     data, missing = _stored(runs)
     data.update(_run_all(missing, len(missing) or 1, progress))
     return Passives(runs[0].temperature, {run.corner: data[id(run)] for run in runs})
+
+
+def open_passives(temperature, folder="build/tables"):
+    """The passives at one temperature from existing files; a missing, unreadable or stale file raises TableError."""
+    library, digests = _library(), _Digests()
+    runs = [_passive_run(corner, temperature, folder, library, digests) for corner in CORNERS]
+    return Passives(runs[0].temperature, {run.corner: _load(run) for run in runs})

@@ -38,6 +38,11 @@ PLAIN_TOLERANCE = 1e-3
 # The kit's resistor also holds its parasitic poly capacitance and its voltage coefficient, which a plain
 # resistor of the same value leaves out. At ss_rc_low, 2.97 V, 125 C that moved the margin by 0.01 deg.
 REPLACEMENT_TOLERANCE = 0.05  # deg
+
+# The loop runs at one point, the one of least silicon margin. The own row phase_margin_silicon in
+# signoff/miller.toml holds the margin at all 28 points.
+LOOP_POINT = ("ss_rc_low", 2.97, 125.0)
+
 RC_LINE = re.compile(r"^Xrc (\S+) (\S+) \S+ sky130_fd_pr__res_xhigh_po W=(\S+) L=(\S+)$", re.MULTILINE)
 
 
@@ -184,6 +189,22 @@ def test_stored_file_without_coefficient(passives, tmp_path):
     assert "array body_tc1 missing" in _one_line(tables._load, run)
 
 
+def test_open_passives_reads_what_was_swept(passives):
+    swept = passives(125.0)
+    opened = tables.open_passives(125.0, passives.folder)
+
+    for corner in tables.CORNERS:
+        assert opened.xhigh_po(0.69, 3.9, corner) == swept.xhigh_po(0.69, 3.9, corner)
+        assert opened.xhigh_po_coefficients(corner) == swept.xhigh_po_coefficients(corner)
+
+
+def test_open_passives_never_sweeps(tmp_path):
+    text = _one_line(tables.open_passives, 125.0, tmp_path)
+
+    assert "table file missing" in text
+    assert list(tmp_path.iterdir()) == []
+
+
 # silicon against simulated
 
 def test_silicon_by_hand(passives):
@@ -308,26 +329,29 @@ def _loop_margin(job):
 
 
 def _margins(passives, folder, labels, wiring=0.0):
-    """The loop margin at all 28 points, with Rc as the kit's resistor or as a plain one of each value."""
+    """The loop margin at LOOP_POINT, with Rc as the kit's resistor or as a plain one of each value."""
     spec = design.load(DESIGN)
     bench_deck.kit_library()
     rc = sizing.load_sized(SIZED)["rc"]
     width, length = rc["width_um"], rc["length_um"]
 
+    name, vdd, temperature = LOOP_POINT
+    corners = [corner for corner in spec.corners if corner.name == name]
+    assert len(corners) == 1, f"{DESIGN}: no single corner {name}"
+    corner = corners[0]
+    assert corner.res == corner.cap, f"corner.{corner.name}: the bench moves res and cap together"
+    assert vdd in spec.supply and temperature in spec.temperature, f"{DESIGN}: {LOOP_POINT} is not a point of the design"
+
     points, resistances, jobs = {}, {}, []
-    for corner in spec.corners:
-        assert corner.res == corner.cap, f"corner.{corner.name}: the bench moves res and cap together"
-        for vdd in spec.supply:
-            for temperature in spec.temperature:
-                table = passives(temperature)
-                point = f"{corner.name} {vdd:g} V {temperature:g} C"
-                values = {"kit": None, "simulated": table.xhigh_po_simulated(width, length, corner.res),
-                          "silicon": table.xhigh_po(width, length, corner.res)}
-                points[point] = {label: values[label] for label in labels}
-                resistances[point] = (values["simulated"], values["silicon"])
-                for label in labels:
-                    jobs.append((folder / f"run{len(jobs)}", corner, vdd, temperature, values[label], wiring,
-                                 f"{point}, Rc {label}"))
+    table = passives(temperature)
+    point = f"{corner.name} {vdd:g} V {temperature:g} C"
+    values = {"kit": None, "simulated": table.xhigh_po_simulated(width, length, corner.res),
+              "silicon": table.xhigh_po(width, length, corner.res)}
+    points[point] = {label: values[label] for label in labels}
+    resistances[point] = (values["simulated"], values["silicon"])
+    for label in labels:
+        jobs.append((folder / f"run{len(jobs)}", corner, vdd, temperature, values[label], wiring,
+                     f"{point}, Rc {label}"))
 
     # two runs at a time, each in its own folder
     with ThreadPoolExecutor(max_workers=2) as pool:

@@ -42,6 +42,8 @@ Every finger in the netlists carries the drain and source junctions of the unit 
 
 Sign-off is the `signoff` command, which the project needs and does not ship. `make signoff` runs `signoff run signoff/miller.toml`, which checks DRC, LVS and extraction, simulates every row of the specification (`signoff/miller.limits.toml`, a copy of the locked file) on the extracted netlists and plants the faults listed in `signoff/miller.toml`. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
+Rc is a res_xhigh_po, and ngspice drops the temperature coefficients of its body in the kit's combined library. The specification's `phase_margin` row therefore simulates Rc as the library gives it, without the body's coefficient, and our own row `phase_margin_silicon` (in `signoff/miller.toml`, not in the locked limits) carries the coefficient and is held to the same limit at all 28 points.
+
 The testbenches are plain ngspice decks in `benches/`, one for each figure of the specification:
 
 | Bench | Figures | Set-up |
@@ -56,6 +58,7 @@ The testbenches are plain ngspice decks in `benches/`, one for each figure of th
 | `slew.sp` | sr_rise_vus, sr_fall_vus | unity-gain inverting at a common mode of VDD/2, 2 V output step, 20 % to 80 % |
 | `rejection.sp` | psrr_db, cmrr_db | open loop held at VDD/2 by a servo that is then replaced by a DC source, AC at 1 kHz |
 | `predict.py` | gain_err_db, gbw_err_pct, p2_err_pct, noise_err_pct | command bench: simulates the block at the corner and compares with `sized.json` |
+| `loop_silicon.py` | pm_deg, gain_db, ugf_mhz, rc_simulated_ohm, rc_silicon_ohm | command bench: replaces the one res_xhigh_po instance of the netlist (Rc) by two heads and a body as plain resistors with the kit's tc1, tc2 and tnom for the point's resistor corner, runs `loop.sp` and prints Rc as the kit simulates it and as the plain resistors give it. It fails unless exactly one instance was replaced and the plain value is within 0.1 % of the passive tables |
 
 `signoff sim signoff/miller.toml BENCH --schematic` runs one bench on its own while working.
 
