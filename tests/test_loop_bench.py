@@ -54,7 +54,7 @@ def _inductor_break():
                            "wrdata ac.txt v(out) v(inn)\n") + text[end:]
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: on the design of 2026-12-26 the inductor break reads 0.8 deg above the probe at tt")
+@pytest.mark.xfail(strict=False, reason="listed miss: on the default design the inductor break reads 1.1 deg above the probe at tt")
 def test_margin_against_inductor_break(built):
     # the bench runs inside the test, so that a missing tool fails it rather than its set-up
     output, figures = _plain(built)

@@ -403,6 +403,6 @@ def test_p2_against_hand_calculation(second_method):
     assert 1 / HAND_RATIO_LIMIT < ratio < HAND_RATIO_LIMIT, second_method
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: on the design of 2026-12-26 the cubic's p2 is 55 % above the held fit at tt")
+@pytest.mark.xfail(strict=False, reason="listed miss: on the default design the cubic's p2 is 95 % above the held fit at tt")
 def test_p2_with_ibias_held_against_hand_calculation(second_method):
     assert second_method["held"] == pytest.approx(second_method["hand"], rel=HELD_TOLERANCE), second_method

@@ -375,8 +375,8 @@ def test_margin_with_rc_coefficients(passives, tmp_path):
 
 
 def test_margin_with_wiring_on_n1(passives, tmp_path):
-    # the engine sizes with WIRING["N1"] beside the devices; the schematic has none of it
-    spec, margins = _margins(passives, tmp_path, ("simulated", "silicon"), wiring=sizing.WIRING["N1"])
+    # the engine sizes with ROUTES["N1"] beside the devices; the schematic has none of it
+    spec, margins = _margins(passives, tmp_path, ("simulated", "silicon"), wiring=sizing.ROUTES["N1"])
 
     for label in ("simulated", "silicon"):
         assert short_points({point: row[label] for point, row in margins.items()},

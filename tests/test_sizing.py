@@ -324,7 +324,7 @@ def test_miller_20pf_slew_edges_by_polarity(sized_20pf):
     assert figures["sr_rise_vus"] == pytest.approx(rise, rel=SLEW_TOLERANCE)
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: the sized 20 pF design's slew edges differ by 1.41, not 2")
+@pytest.mark.xfail(strict=False, reason="listed miss: the sized 20 pF design's slew edges differ by 1.53, not 2")
 def test_miller_20pf_slew_edges_differ_by_two(sized_20pf):
     figures = _typical(sized_20pf)
     assert figures["sr_fall_vus"] / figures["sr_rise_vus"] > 2

@@ -80,7 +80,6 @@ def _run(built, text=None):
 
 # rates against I/C at tt
 
-@pytest.mark.xfail(strict=False, reason="listed miss: on the design of 2026-12-26 the rising edge is 22 % under I_inv/(CL + Cc) at 5 pF")
 def test_both_edges_near_tail_current_over_cc(built, operating):
     tail, inverter, cc = operating
     load = built[1]["conditions"]["load_f"]
@@ -129,7 +128,7 @@ def test_heavy_load_moves_the_rising_edge_to_m5(built, operating):
 
 # edges the bench must refuse, each just past its limit and just inside it
 
-@pytest.mark.xfail(strict=False, reason="listed miss: on the design of 2026-12-26 OUT overshoots past 80 % of the step from a 79 % level")
+@pytest.mark.xfail(strict=False, reason="listed miss: on the default design OUT overshoots past 80 % of the step from a 79 % level")
 def test_step_short_of_80_percent_prints_zero(built):
     # OUT rises to VDD/2 + 0.58 V, 79 % of the step, and then falls from there, 0.42 V off its level
     figures = _run(built, _variant(PULSE_LINE, _pulse(1, 0.58)))

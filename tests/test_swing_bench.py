@@ -93,7 +93,7 @@ def plain(built):
     return figures
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: on the design of 2026-12-26 no start of X leads gmin stepping into the false solution")
+@pytest.mark.xfail(strict=False, reason="listed miss: on the default design gmin stepping does not reach the false solution of X from the test start")
 def test_false_start_is_solved_again(built, plain):
     # every target's first start lands in Rc's false solution, with OUT at a rail and a gain near zero
     process, vdd, temp = POINT
@@ -107,7 +107,7 @@ def test_false_start_is_solved_again(built, plain):
     assert figures["swing_high_v"] == pytest.approx(plain["swing_high_v"], abs=1e-4)
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: on the design of 2026-12-26 no start of X leads gmin stepping into the false solution")
+@pytest.mark.xfail(strict=False, reason="listed miss: on the default design gmin stepping does not reach the false solution of X from the test start")
 def test_unsolved_target_prints_no_window(built):
     # a start far out in the false solution defeats all three starts at the middle
     process, vdd, temp = POINT

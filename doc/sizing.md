@@ -52,11 +52,49 @@ The closed forms live in `agatesizer/equations.py`, each with its source by titl
 
 The slew edges are those of the nMOS-input circuit mirrored. In ours m5 sources I_inv, so the current into CL + Cc limits the rising edge.
 
-The phase margin is read from the follower loop at transistor detail, which adds the mirror's pole and zero, p3, the tail's and the bank's own poles, and the feed-forward through every Cgd to the two-pole model.
+The phase margin is read from the follower loop at transistor detail, which adds the mirror's pole and zero, p3, the tail's and the bank's own poles, the capacitance on X between Rc and Cc, and the feed-forward through every Cgd to the two-pole model.
 
-Cc and Rc are chosen together. Rc is sized where gm11 is lowest and the resistor is smallest (the hottest points at res low), as a multiple of 1/gm11 there, in eight steps from 1 up to the multiple that puts the zero on p2 ("Common source amplifier: Frequency response" in "Integrated Circuit Operational Amplifiers"). For each count of MIM units the engine takes the Rc step with the most margin, and it keeps the fewest units whose margin holds the floor (55° plus the 3° guard) at all 28 points. Fewer units give a higher crossover for the same gm1, so the bank can carry less current. The search for units starts at the Cc of the phase-margin quadratic, halves towards one unit, and evaluates the margin at the three worst points, then checks the rest; a point that falls short joins the search for another round.
+Cc and Rc are chosen together. Rc is sized where gm11 is lowest and the resistor is smallest (the hottest points at res low), as a multiple of 1/gm11 there, in eight steps from 1 up to the multiple that puts the zero on p2 ("Common source amplifier: Frequency response" in "Integrated Circuit Operational Amplifiers"). The worst margin over the points rises with Rc at the hot end and falls with it at the cold end, so it peaks sharply between two steps. The engine therefore cuts the interval around the best step by thirds, eight times, and keeps the best Rc it has seen. For each count of MIM units it takes that Rc, and it keeps the fewest units whose margin holds the floor (55° at the parasitic budget below) at all 28 points. Fewer units give a higher crossover for the same gm1, so the bank can carry less current. The search for units starts at the Cc of the phase-margin quadratic, halves towards one unit, and evaluates the margin at the three worst points, then checks the rest; a point that falls short joins the search for another round.
 
-Every Rc value the engine uses carries the kit's temperature coefficients, read from its model file. ngspice drops the coefficients of res_xhigh_po's body (see the weak points below), so sign-off sees Rc almost flat with temperature, while silicon loses about a fifth at 125 °C and gains about a sixth at −40 °C. The floor must hold with both values, and sized.json records `phase_margin` (silicon) and `phase_margin_simulated` (as ngspice simulates the kit's resistor) at every point. The single-point figures that the predict bench compares with simulation use the simulated value.
+## Rc in silicon
+
+The kit's two model libraries disagree on the temperature coefficient of the res_xhigh_po body. The combined library, which sign-off and our tables use, puts tc1 = −1.47e-3 − 5e-7·rs per kelvin (−2.32e-3 at res low) and tc2 = 2.7e-6 on the body's model, and ngspice drops both because the body's value is an expression of its own voltage. The library under `libs.tech/ngspice` puts tc1 = −1.47e-3 and tc2 = 2.7e-6 on the body instance, which ngspice applies. For a 0p69 body of l = 3.9 µm at tt, ngspice 45 gives the following (10 mV across the resistor, 2026-12-26). The last column is our tables' value with the combined library's coefficients applied to the body.
+
+| Temperature | Combined library, as simulated | libs.tech/ngspice library | Combined library's coefficients |
+|---|---|---|---|
+| −40 °C | 12.30 kΩ | 12.96 kΩ | 14.38 kΩ |
+| 27 °C | 12.30 kΩ | 11.71 kΩ | 12.24 kΩ |
+| 125 °C | 12.27 kΩ | 10.37 kΩ | 9.60 kΩ |
+
+So sign-off's Rc has no body coefficient at all, and the combined library's coefficient, the larger, bounds the other library at both ends of the range. We take it as Rc's silicon value. The engine holds the margin floor with both values, and sized.json records `phase_margin` (silicon) and `phase_margin_simulated` (as ngspice simulates the kit's resistor) at every point. The single-point figures that the predict bench compares with simulation use the simulated value. In sign-off, the specification's `phase_margin` row sees Rc as the kit simulates it, and our own row `phase_margin_silicon` runs the loop bench with Rc replaced by plain resistors that carry the combined library's coefficients (`benches/loop_silicon.py`).
+
+## Parasitic budget
+
+Until the top cell is drawn and back-annotated, the engine puts its own estimates of wiring and array capacitance to VSS on the nodes of the loop. The routes are fixed numbers, and the MIM array's plates scale with the candidate's unit count. The plates come from miller_cc's own extraction (`signoff extract`) at 11 unit counts from 2 to 40, as a line raised to lie on or above every one of them. Partial rows scatter OUT by 2.5 fF about the line, and `tests/test_parasitic_budget.py` extracts the drawn array again and holds it within 5 fF under the estimate.
+
+| Net | Route | Per MIM unit | MIM array | Default design (13 units) |
+|---|---|---|---|---|
+| N1 | 100 fF | | | 100 fF |
+| OUT | 120 fF | 1.335 fF | 6.9 fF | 144.3 fF |
+| D1 | 80 fF | | | 80 fF |
+| TAIL | 350 fF | | | 350 fF |
+| X | 10 fF | 0.313 fF | 0.52 fF | 14.6 fF |
+
+Magic also puts 1.9 fF a unit between OUT and X, which only adds to Cc, and we leave it out.
+
+At the cold end, ff_rc_high at 3.63 V and −40 °C, Rc's silicon value is largest, and the pole of Rc with the capacitance on N1 and X falls towards the crossover. There the margin is steep in that capacitance, so a guard in degrees says little about how much wiring the design can take. The floor is held instead with every estimate raised by half (`sizing.PARASITIC_BUDGET`), with Rc both as silicon and as simulated, and at all 28 points. The crossover is taken at the same budget. After back-annotation the budget becomes the extracted values raised by a fifth. Where the budget alone leaves a row unmet that the plain estimates meet, the engine sizes at the plain estimates, and `agatesizer size` says in one line that the design waits for back-annotation before sign-off. sized.json records the budget, the estimates and that flag under `parasitics`.
+
+The table gives the engine's worst margin with Rc at its silicon value, for the design of commit d34027f, which was sized at the plain estimates with a 3° guard, and for the design sized at the budget (both evaluated on 2026-12-26 with the engine of this change).
+
+| Estimates times | d34027f design | Design sized at the budget |
+|---|---|---|
+| 1 | 58.1° (ss_rc_low, 2.97 V, 125 °C) | 59.8° (ss_rc_low, 2.97 V, 125 °C) |
+| 1.2 | 55.5° (ff_rc_high, 3.63 V, −40 °C) | 59.0° (ss_rc_low, 2.97 V, 125 °C) |
+| 1.5 | 50.4° (ff_rc_high, 3.63 V, −40 °C) | 57.8° (ss_rc_low, 2.97 V, 125 °C) |
+| 2 | 43.4° (ff_rc_high, 3.63 V, −40 °C) | 51.5° (ff_rc_high, 3.63 V, −40 °C) |
+| 3 | 33.5° (ff_rc_high, 3.63 V, −40 °C) | 41.7° (ff_rc_high, 3.63 V, −40 °C) |
+
+A transistor-level loop of `tests/opamp_deck.py` at ff_rc_high, 3.63 V, −40 °C with Rc at its silicon value gave 44.6° for the d34027f design at twice the estimates and 58.6° for the new design at the budget (`pytest -s tests/test_parasitic_budget.py`, 2026-12-26).
 
 p2 is told from the other poles of the second stage by how it moves with the load. Each root at CL is matched to exactly one root at 1.2 CL, and the pole that falls fastest, at least as CL^−0.5, is p2. At small loads p2 can meet another pole and form a complex pair. The pair then counts as one pole, whose fall is that of the product of its two roots and whose magnitude is reported. p2 is only a reported figure, and no row or choice depends on it; where no pole follows the load, it is written as null. The margin with Rc shorted is also recorded at every point (`pm_rc_shorted_deg`), because the rc_short fault relies on it.
 
@@ -72,7 +110,7 @@ The search varies m_diff, m_inv, the pair's and the load's length and unit count
 |---|---|
 | dc_gain | 0.3 dB |
 | unity_gain_freq | 10 % of the limit |
-| phase_margin | 3° |
+| phase_margin | the limit itself at the parasitic budget; 3° is the unit it ranks in |
 | output_swing | 15 mV |
 | quiescent_current | 5 % of the limit |
 | offset_sigma | 10 % of the limit |
