@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and the plan was changed as each row says. A later reading of the plan found three more cases, building the bias bank found one, building the op-amp's benches found three, two probes of bad design files found seven, a second simulation before the top cell found five, a review of the sizing found six, and its reviewer nine more. Each row names the test or run that covers it. Where that part is not built yet, the row says so and ``signoff/pending`` holds its ``plan:`` row.
+The plan was reviewed before any design work by reviewers who had no part in it, and the plan was changed as each row says. A later reading of the plan found three more cases, building the bias bank found one, building the op-amp's benches found three, two probes of bad design files found seven, a second simulation before the top cell found five, a review of the sizing found six, its reviewer nine more, and a second simulation of the silicon margin six, with one more found while building the change. Each row names the test or run that covers it. Where that part is not built yet, the row says so and ``signoff/pending`` holds its ``plan:`` row.
 
 Review of the plan
 ------------------
@@ -345,7 +345,7 @@ A review of the sized default design of 2026-12-25, simulated on the schematic a
      - ngspice drops the tc1 and tc2 of res_xhigh_po's body, which the kit writes as an expression of its own voltage. Silicon Rc falls by about a fifth at 125 °C and rises by about a sixth at −40 °C, and sign-off cannot see it.
      - blocks a binding row
      - The passive tables read both models' coefficients from the kit's model file and print the heads and the parameters they name. The engine uses the silicon value for sizing and the simulated one where it is compared with ngspice, and the margin's floor must hold with both.
-     - ``tests/test_rc_temperature.py`` (the parser, a hand value, plain resistors in ngspice within 0.1 %, and the loop bench at all 28 points with Rc at its silicon value, worst 62.0°).
+     - ``tests/test_rc_temperature.py`` (the parser, a hand value, plain resistors in ngspice within 0.1 %, and the loop bench with Rc at its silicon value at ss_rc_low, 2.97 V, 125 °C). Since row P3 the own row ``phase_margin_silicon`` runs all 28 points in sign-off.
    * - L4
      - Loads of 1 and 2 pF were refused with "no pole falls with CL faster than CL^-0.5": p2 and the next pole form a complex pair, the nearest-root pairing matched both roots with the same root at 1.2 CL, and the error dropped every candidate although p2 was only a reported figure.
      - blocks a design
@@ -421,3 +421,53 @@ The change (the objective, the descent, Cc and Rc chosen together, Rc's temperat
      - minor
      - Left as it is. The specification's row is the supply current plus the Ibias input current, and the supply bench adds exactly those.
      - ``benches/supply.sp``.
+
+Phase margin in silicon
+-----------------------
+
+A second simulation of the design of commit d34027f, run before the top cell was drawn, found that its margin in silicon hangs on parasitics that nobody had measured, at a point that sign-off cannot see. The plan was changed before this work ("Sizing" and "Verification", findings 20, 21, 28 to 32 and 37 of the shared review), and the rows below say how each finding was met. P7 was found while building the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Rc's silicon value is largest at ff_rc_high, 3.63 V, −40 °C (16.7 kΩ), where its pole with N1 and X falls towards the crossover. The d34027f design kept 59.2° there at the engine's estimates, 50.4° at 1.5 times them and 43.4° at twice, and 55° was crossed at about 1.2 times. A 3° guard covered only that fifth.
+     - binding row fails in silicon, unseen by sign-off
+     - The margin's floor is the limit itself, held at every estimate times 1.5 (``sizing.PARASITIC_BUDGET``), with Rc as silicon and as simulated, at all 28 points. X and the MIM array's plates (per unit, from miller_cc's own extraction) are in the loop model. The new design keeps 57.8° at the budget, and 51.5° at twice the estimates.
+     - ``tests/test_parasitic_budget.py``: the d34027f fixture fails the floor at the budget at that point and gives 44.6° in ngspice at twice the estimates; the new design holds 58.6° in ngspice at the budget; the new design at twice the estimates fails at −40 °C. ``tests/test_equations.py`` holds the loop with X against an ngspice netlist and the pole polynomial against a nodal determinant.
+   * - P2
+     - At ss_rc_low, 2.97 V, 125 °C the d34027f design kept 62.0° with Rc's silicon value on the schematic (``signoff sim`` of the own row), and the engine 58.1° at its estimates.
+     - binding row thin
+     - As P1. The new design's worst point at the budget is this one, 57.8° in the engine, and sign-off's own row read 63.2° on the schematic.
+     - ``phase_margin_silicon`` at all 28 points in every sign-off run.
+   * - P3
+     - Sign-off drops a deck's own copies of models and cells, so a loop deck carrying its own res_xhigh_po would print the ngspice figure. The extracted resistor is renumbered with its width in the cell name.
+     - own row passes without changing Rc
+     - ``benches/loop_silicon.py`` replaces exactly one res_xhigh_po instance of the netlist that sign-off hands it (schematic or extracted form) by two heads and a body as plain resistors with the combined library's coefficients for the point's resistor corner, measures both values in ngspice and fails unless the plain value is within 0.1 % of the passive tables.
+     - ``tests/test_loop_silicon.py`` (no instance, two instances, a garbled line, the extracted form, a value just past 0.1 % either way, a missing variable, and the method against a fixed resistor at one point: 62.0054° both ways).
+   * - P4
+     - A flat budget of twice the estimates would cost the 5 pF design 15 % current and make a 50 pF load miss UGF and swing before any layout exists.
+     - blocks re-sizes
+     - The budget is 1.5 times the estimates. Where it alone leaves a row unmet that the plain estimates meet, the engine sizes at the plain estimates and ``agatesizer size`` says in one line that the design waits for back-annotation. The 5 pF design kept 79.2 µA, and every load from 0.5 to 55 pF met every row at the budget.
+     - ``tests/test_parasitic_budget.py`` (the fallback rule in six cases and the report line). The 50 pF case that should show the line is a listed miss, because it meets every row at the budget.
+   * - P5
+     - The tests ran the silicon-margin loop at all 28 points, which the own row now repeats in sign-off.
+     - blocks CI
+     - ``tests/test_rc_temperature.py`` keeps one point (ss_rc_low, 2.97 V, 125 °C).
+     - CI time on 2 cores in the closing note. The tests still run on one core, as before.
+   * - P6
+     - The kit's two libraries disagree on the body's coefficient, and res_high_po's sign and the reference's current formula were misstated in the plan.
+     - wrong prediction
+     - The two libraries were run in ngspice and compared with our tables (``doc/sizing.md``, "Rc in silicon"). The res_high_po facts belong to the constant-gm reference, which is not built.
+     - ``doc/sizing.md``.
+   * - P7
+     - Once the margin's floor moved to the limit, a candidate with one MIM unit fewer held 56.1° with Rc at 2.4/gm11, between two of the eight Rc steps. The worst margin peaks sharply in Rc, so the steps missed designs with fewer units.
+     - wrong prediction
+     - The interval around the best step is cut by thirds eight times.
+     - ``tests/test_sizing.py`` (one MIM unit fewer misses the floor with every Rc from 1 to 6 times 1/gm11).

@@ -261,3 +261,18 @@ def test_refusal_naming_a_design_key_passes():
 ])
 def test_refusal_without_a_key_on_one_line_or_from_p2_fails(message):
     assert refusal_problems(message) != []
+
+
+# the plain estimates, where the parasitic budget alone makes a row unreachable
+
+@pytest.mark.xfail(strict=False, reason="listed miss: at 1.5 times the estimates the 50 pF case meets every row, "
+                                        "so it is sized at the budget and prints no wait")
+def test_50pf_sizes_at_the_plain_estimates_and_says_so(size_design):
+    result = size_design("tests/cases/miller_50pf.toml")
+    if isinstance(result, Exception):
+        pytest.fail(f"tests/cases/miller_50pf.toml: {type(result).__name__}: {result}")
+    lines = [line for line in sizing.report(result) if "waits for back-annotation before sign-off" in line]
+
+    assert result["unmet"] == []
+    assert result["parasitics"]["waits_for_back_annotation"]
+    assert len(lines) == 1

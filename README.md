@@ -13,7 +13,7 @@ make        # installs the Python packages into .venv, sizes and builds designs/
 make test   # installs, sizes, builds and runs the tests
 ```
 
-`make size` alone runs `agatesizer size designs/miller.toml`, which prints the predicted figures at every point with the worst of each row marked, and names any row that the equations cannot meet with its best predicted figure. `DESIGN=designs/miller_20pf.toml make size` sizes another design into `build/miller_20pf/`. The first run sweeps the device tables into `build/tables/` (39 ngspice runs, about 35 s of CPU time), and later runs reuse them until the kit's model files change. `make benchmark` sweeps the tables again into a temporary folder and sizes the design from them on every core the process may use, then prints both times and their ratio and deletes the folder (run it under `taskset -c 0,1` to see what two cores take).
+`make size` alone runs `agatesizer size designs/miller.toml`, which prints the predicted figures at every point with the worst of each row marked, and names any row that the equations cannot meet with its best predicted figure. The phase margin and crossover are held with the engine's wiring estimates raised by half, the parasitic budget of `doc/sizing.md`, until the top cell is back-annotated. Where that budget alone leaves a row unmet that the plain estimates meet, the design is sized at the plain estimates and `make size` prints one line saying that it waits for back-annotation before sign-off. `DESIGN=designs/miller_20pf.toml make size` sizes another design into `build/miller_20pf/`. The first run sweeps the device tables into `build/tables/` (39 ngspice runs, about 35 s of CPU time), and later runs reuse them until the kit's model files change. `make benchmark` sweeps the tables again into a temporary folder and sizes the design from them on every core the process may use, then prints both times and their ratio and deletes the folder (run it under `taskset -c 0,1` to see what two cores take).
 
 A design file is checked before anything is swept or drawn. A missing key, a value in the wrong unit or outside what the block can take stops the tool with exit status 2 and one line that names the key, and nothing is written. `agatesizer/limits.py` gives every count and range with its reason, and `agatesizer build` also refuses a `sized.json` that was sized from another design file, one that differs in name, load, supply, temperatures, Ibias, targets or corners.
 

@@ -86,10 +86,18 @@ Once the IBIAS node is held, the fit finds the hand model's own root within 2.1 
 
 Against the earlier run on netlists without junctions, the simulated p2 is 1.3 to 1.6 % lower at every corner, the crossover about 0.01 MHz lower, and the gain and noise are unchanged to the digits shown. A corner's three ngspice runs take about 2 s of one core, and the noise bench about 1 s. The input_noise stretch row read 15.07, 18.28 and 12.79 nV/rtHz at tt, ss and ff against its 40 nV/rtHz limit.
 
-The sign-off run of the design of 2026-12-26 (`signoff run signoff/miller.toml` on 2026-12-26, schematic netlists with junctions) gave the figures below at the same three corners, from its `predict.json` files. The engine's figures carry its wiring estimates, which the schematic lacks.
+The sign-off run of the design of commit d34027f (`signoff run signoff/miller.toml` on 2026-12-26, schematic netlists with junctions) gave the figures below at the same three corners, from its `predict.json` files. The engine's figures carry its wiring estimates, which the schematic lacks.
 
 | Corner | gain dB sim / pred | ugf MHz sim / pred | p2 MHz sim / pred | vn nV/rtHz sim / pred | gain_err_db | gbw_err_pct | p2_err_pct | noise_err_pct |
 |---|---|---|---|---|---|---|---|---|
 | tt, 3.3 V, 27 °C | 70.33 / 70.32 | 9.58 / 9.89 | 31.5 / 31.9 | 27.00 / 26.66 | 0.002 | 3.1 | 1.1 | 1.3 |
 | ss, 2.97 V, 125 °C | 68.59 / 68.61 | 7.00 / 7.16 | 20.4 / 25.4 | 32.31 / 31.85 | 0.020 | 2.2 | 19.4 | 1.4 |
 | ff, 3.63 V, −40 °C | 71.27 / 71.24 | 12.85 / 13.35 | 40.2 / 41.1 | 23.46 / 22.86 | 0.032 | 3.7 | 2.3 | 2.6 |
+
+The design sized at the parasitic budget (m_diff 1, m_inv 3, pair 6 units of 40/1.5 µm, Cc 13 units, Rc 0.69/3.56 µm) gave the figures below in a local `make signoff` of 2026-12-26 on its schematic netlists. The predictions are taken at the plain wiring estimates, not at the budget. At ss the fit found p2 at 18.9 MHz (d ln|p|/d ln CL of −1.27) beside a pole at 15.8 MHz that hardly moves with the load (−0.29), most likely the mirror's. The engine's p2 leaves the first stage out and reads 24 % high there, against the 30 % limit.
+
+| Corner | gain dB sim / pred | ugf MHz sim / pred | p2 MHz sim / pred | vn nV/rtHz sim / pred | gain_err_db | gbw_err_pct | p2_err_pct | noise_err_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt, 3.3 V, 27 °C | 70.19 / 70.19 | 8.48 / 8.70 | 29.4 / 31.4 | 25.98 / 25.85 | 0.001 | 2.6 | 6.6 | 0.5 |
+| ss, 2.97 V, 125 °C | 68.39 / 68.41 | 6.13 / 6.25 | 18.9 / 25.0 | 31.26 / 31.07 | 0.021 | 1.8 | 24.3 | 0.6 |
+| ff, 3.63 V, −40 °C | 71.21 / 71.18 | 11.46 / 11.84 | 38.3 / 40.6 | 22.46 / 22.04 | 0.031 | 3.2 | 5.8 | 1.9 |

@@ -84,7 +84,7 @@ Magic also puts 1.9 fF a unit between OUT and X, which only adds to Cc, and we l
 
 At the cold end, ff_rc_high at 3.63 V and −40 °C, Rc's silicon value is largest, and the pole of Rc with the capacitance on N1 and X falls towards the crossover. There the margin is steep in that capacitance, so a guard in degrees says little about how much wiring the design can take. The floor is held instead with every estimate raised by half (`sizing.PARASITIC_BUDGET`), with Rc both as silicon and as simulated, and at all 28 points. The crossover is taken at the same budget. After back-annotation the budget becomes the extracted values raised by a fifth. Where the budget alone leaves a row unmet that the plain estimates meet, the engine sizes at the plain estimates, and `agatesizer size` says in one line that the design waits for back-annotation before sign-off. sized.json records the budget, the estimates and that flag under `parasitics`.
 
-The table gives the engine's worst margin with Rc at its silicon value, for the design of commit d34027f, which was sized at the plain estimates with a 3° guard, and for the design sized at the budget (both evaluated on 2026-12-26 with the engine of this change).
+The table gives the engine's worst margin with Rc at its silicon value, for the design of commit d34027f, which was sized at the plain estimates with a 3° guard, and for the design sized at the budget (both evaluated on 2026-12-26 with the engine of commit 3fc76bf).
 
 | Estimates times | d34027f design | Design sized at the budget |
 |---|---|---|
@@ -127,75 +127,78 @@ Unit counts of groups that share an array are even, so that each group's centroi
 
 ## The default design
 
-`make size` on 2026-12-26 at commit 0d0dbb3 (tables of format 6) chose the following from 340 candidates.
+`make size` on 2026-12-26 with the sizing code of commit 3fc76bf (tables of format 6) chose the following from 389 candidates.
 
 | Group | Device | Units | W/L |
 |---|---|---|---|
-| m1, m2 | pfet_g5v0d10v5 | 4 each | 160/1.5 µm |
+| m1, m2 | pfet_g5v0d10v5 | 6 each | 240/1.5 µm |
 | m3, m4 | nfet_g5v0d10v5 | 2 each | 80/2 µm |
 | m6 | nfet_g5v0d10v5 | 2 | 80/0.5 µm |
 | m8 | pfet_g5v0d10v5 | 2 | 80/0.5 µm |
 | m7 | pfet_g5v0d10v5 | 2 (m_diff = 1) | 80/0.5 µm |
 | m5 | pfet_g5v0d10v5 | 6 (m_inv = 3) | 240/0.5 µm |
-| Cc | cap_mim_m3_1 | 11 units of 8 µm | 1.46 pF |
-| Rc | res_xhigh_po | 1 | 0.69/3.9 µm, 12.2 kΩ at 27 °C |
+| Cc | cap_mim_m3_1 | 13 units of 8 µm | 1.73 pF |
+| Rc | res_xhigh_po | 1 | 0.69/3.56 µm, 11.2 kΩ at 27 °C |
 
-I_diff is 10 µA and I_inv 30 µA. Rc is 4.2/gm11 at ss_rc_low, 2.97 V, 125 °C, where it is sized, and its zero sits near p2, which lies between 15 and 38 MHz over the 28 points.
+I_diff is 10 µA and I_inv 30 µA. Rc is 3.9/gm11 at ss_rc_low, 2.97 V, 125 °C, where it is sized, and p2 lies between 15 and 38 MHz over the 28 points.
 
-The predicted worst case of each row over the 28 points, from the same run, with the wiring estimates of `sizing.WIRING` (100 fF on N1, 120 fF on OUT, 80 fF on D1 and 350 fF on TAIL):
+The predicted worst case of each row over the 28 points, from the same run. Crossover and margin are taken at the parasitic budget, and the margin with the plain estimates is given beside it.
 
 | Row | Limit | Worst predicted | At |
 |---|---|---|---|
-| dc_gain | ≥ 66 dB | 66.68 dB | sf, 3.63 V, 125 °C |
-| unity_gain_freq | ≥ 5 MHz | 6.25 MHz | ss, 2.97 V, 125 °C |
-| phase_margin, silicon Rc | ≥ 55° | 58.1° | ss_rc_low, 2.97 V, 125 °C |
-| phase_margin, simulated Rc | ≥ 55° | 62.5° | ss_rc_low, 2.97 V, 125 °C |
+| dc_gain | ≥ 66 dB | 66.70 dB | sf, 3.63 V, 125 °C |
+| unity_gain_freq | ≥ 5 MHz | 5.51 MHz | ss, 2.97 V, 125 °C |
+| phase_margin, silicon Rc, budget | ≥ 55° | 57.8° | ss_rc_low, 2.97 V, 125 °C |
+| phase_margin, simulated Rc, budget | ≥ 55° | 62.1° | ss_rc_low, 2.97 V, 125 °C |
+| phase_margin, silicon Rc, plain estimates | | 59.8° | ss_rc_low, 2.97 V, 125 °C |
 | output_swing | ≥ 2.6 Vpp | 2.615 Vpp | ss, 2.97 V, 125 °C |
-| quiescent_current | ≤ 200 µA | 79.1 µA | ff, 3.63 V, 125 °C |
-| offset_systematic | within ±1 mV | 0.51 mV | sf, 3.63 V, 125 °C |
-| offset_sigma | ≤ 2 mV | 1.47 mV | ff, 3.63 V, −40 °C |
+| quiescent_current | ≤ 200 µA | 79.2 µA | ff, 3.63 V, 125 °C |
+| offset_systematic | within ±1 mV | 0.52 mV | sf, 3.63 V, 125 °C |
+| offset_sigma | ≤ 2 mV | 1.31 mV | ff, 3.63 V, −40 °C |
 
-The worst-case figure of merit GBW·CL/Iq is 6.25 MHz × 5 pF / 79.1 µA = 395 MHz·pF/mA, against 163 for the design of 2026-12-25 (m_diff 4, m_inv 7, Cc 5.31 pF, 176.3 µA). The swing sits on its floor and the margin close to it, which is what a search for the least current leaves. With Rc shorted the margin falls to between 35.5° and 53.4° at every point (`pm_rc_shorted_deg`), so the rc_short fault still fails the row.
+Against the design of commit d34027f, which was sized at the plain estimates with a 3° guard on the margin, the search kept the same bank and current and moved to a wider pair (6 units against 4), two more MIM units (1.73 pF against 1.46 pF) and a shorter Rc (11.2 kΩ against 12.2 kΩ), whose cold-end pole lies further above the crossover. The crossover floor (5.5 MHz) now binds instead of the margin.
 
-The sign-off run of the same build (`signoff run signoff/miller.toml` on 2026-12-26, schematic netlists with junctions and without wiring) met every row. Its worst points were gain 66.71 dB, crossover 6.74 MHz, margin 66.6°, swing 2.621 Vpp, 79.1 µA, systematic offset 0.51 mV and random offset 1.30 mV, and every stretch row held (noise 32.3 nV/√Hz, rising slew 4.20 V/µs, HD3 −94.9 dBc, PSRR 85.0 dB and CMRR 72.9 dB at ss).
-
-The margin that sign-off measures is the one without Rc's temperature coefficient. `tests/test_rc_temperature.py` runs the loop bench at all 28 points with Rc replaced by a plain resistor of its silicon value and holds every margin to 55°, and runs it again with the 100 fF of N1's wiring estimate added to the schematic. Both figures at the worst point are in the table below (`pytest -s tests/test_rc_temperature.py -k margin_with` on 2026-12-26).
-
-| Run | Worst margin | At |
+| | d34027f design | Sized at the budget |
 |---|---|---|
-| kit's resistor (sign-off's figure) | 66.6° | ss_rc_low, 2.97 V, 125 °C |
-| silicon Rc | 62.0° | ss_rc_low, 2.97 V, 125 °C |
-| silicon Rc, 100 fF more on N1 | 59.9° | ss_rc_low, 2.97 V, 125 °C |
+| Quiescent current, worst point | 79.1 µA | 79.2 µA |
+| Crossover, worst point (plain estimates) | 6.26 MHz | 5.51 MHz |
+| Figure of merit GBW·CL/Iq | 396 MHz·pF/mA | 348 MHz·pF/mA |
+| Margin at the budget, silicon Rc | 50.4° (ff_rc_high, 3.63 V, −40 °C) | 57.8° (ss_rc_low, 2.97 V, 125 °C) |
+| Margin at the budget, simulated Rc | 59.8° (ss_rc_low, 2.97 V, 125 °C) | 62.1° (ss_rc_low, 2.97 V, 125 °C) |
 
-The engine, with all four wiring estimates, predicted 58.1° with silicon Rc and 62.5° with the simulated one.
+The engine's figures in this table come from evaluating both designs with the engine of commit 3fc76bf. With Rc shorted the margin falls to between 37.2° and 54.8° at every point (`pm_rc_shorted_deg`, plain estimates), so the rc_short fault still fails the row.
 
-The mirror's pole is low in this design, because the load is two units at L = 2 µm carrying 5 µA each. It lies between 0.71 and 1.8 times the crossover over the 28 points (`mirror_over_ugf` in sized.json), and near p2. The margin model includes its pole and zero. The predict bench's fit can find p2 and the mirror's pole as one complex pair, whose magnitude lies between the two, so predicted_p2 read 19.4 % at ss, against its 30 % limit.
+The local sign-off run of the same build (`make signoff` on 2026-12-26, schematic netlists with junctions and without wiring) met every row. Its worst points were gain 66.72 dB, crossover 5.97 MHz, margin 67.8° with the kit's Rc and 63.2° with Rc's silicon value (`phase_margin_silicon`, both at ss_rc_low, 2.97 V, 125 °C), swing 2.621 Vpp, 79.2 µA, systematic offset 0.52 mV and random offset 1.18 mV. Every stretch row held (noise 31.3 nV/√Hz, rising slew 3.98 V/µs, HD3 −94.4 dBc, PSRR 85.5 dB and CMRR 73.0 dB at ss).
 
-`doc/engine_vs_ngspice.md` holds the engine's gain, unity-gain frequency, phase margin, swing and systematic offset against a transistor-level ngspice run of the same sized schematic at all 28 points, written by `doc/engine_vs_ngspice.py`. That run carries every finger's junctions and the engine's wiring estimates, with Cc and Rc as ideal elements at the engine's silicon values, so it checks the engine's model on the circuit the engine sized. In the run of 2026-12-26 the largest differences were 0.05 dB in gain, 2.8 % in crossover, 0.5° in margin, 8 mV in swing and 3 µV in systematic offset.
+The mirror's pole is low in this design, because the load is two units at L = 2 µm carrying 5 µA each. It lies between 0.75 and 1.9 times the crossover over the 28 points (`mirror_over_ugf` in sized.json), and near p2. The margin model includes its pole and zero. The predict bench's fit placed p2 at 18.9 MHz at ss beside a pole at 15.8 MHz, and predicted_p2 read 24.3 % there, against its 30 % limit (`doc/predict.md`).
+
+`doc/engine_vs_ngspice.md` holds the engine's gain, unity-gain frequency, phase margin, swing and systematic offset against a transistor-level ngspice run of the same sized schematic at all 28 points, written by `doc/engine_vs_ngspice.py`. That run carries every finger's junctions and the engine's wiring estimates times the parasitic budget, with Cc and Rc as ideal elements at the engine's silicon values, so it checks the engine's model on the circuit the engine sized. In the run of 2026-12-26 the largest differences were 0.055 dB in gain, 2.0 % in crossover, 0.67° in margin, 8 mV in swing and 4 µV in systematic offset.
 
 ## The 20 pF design
 
-`designs/miller_20pf.toml` is the default design with CL = 20 pF. The tests size it (`tests/test_sizing.py` and `tests/test_load_cases.py`). With the sizing code of commit 0d0dbb3 on 2026-12-26 it met every row: m_diff 2, m_inv 7, Cc 22 units (2.92 pF), Rc 6.0 kΩ at 27 °C (5.0/gm11 where it is sized), 153.9 µA at its worst point, a crossover of 5.71 MHz and a margin of 58.7°. Before the search looked for the least current it had left four rows unmet (2026-12-25), with 4.51 MHz and 207 µA among them. At tt its p2 is 13.6 MHz against a crossover of 9.1 MHz.
+`designs/miller_20pf.toml` is the default design with CL = 20 pF. The tests size it (`tests/test_sizing.py` and `tests/test_load_cases.py`). Sized at the parasitic budget with the code of commit 3fc76bf on 2026-12-26, it met every row: m_diff 2, m_inv 7, Cc 20 units (2.66 pF), Rc 6.8 kΩ at 27 °C (5.6/gm11 where it is sized), 153.9 µA at its worst point, a crossover of 6.28 MHz and a margin of 56.3° at the budget. Before the search looked for the least current it had left four rows unmet (2026-12-25), with 4.51 MHz and 207 µA among them. At tt its p2 is 13.8 MHz against a crossover of 10.3 MHz.
 
-Its slew edges differ by 1.41 (5.78 V/µs falling against 4.11 V/µs rising at tt), not by the factor of 2 the plan expected. The two hand values I_diff/Cc and I_inv/(CL + Cc) are the engine's own, so they lie as far apart, and a swapped mapping fails the test. `tests/test_equations.py` checks both edges against a transient simulation of a two-stage netlist where they differ by more.
+Its slew edges differ by 1.53 (6.35 V/µs falling against 4.15 V/µs rising at tt), not by the factor of 2 the plan expected. The two hand values I_diff/Cc and I_inv/(CL + Cc) are the engine's own, so they lie as far apart, and a swapped mapping fails the test. `tests/test_equations.py` checks both edges against a transient simulation of a two-stage netlist where they differ by more.
 
 ## Other loads
 
-The default design's targets, supply, temperatures, Ibias and corners were also sized at CL = 0.5, 1, 2 and 50 pF (`tests/cases/miller_0p5pf.toml` and its siblings). `tests/test_load_cases.py` sizes these four and the 20 pF design, and fails on a crash, on an unmet row without its report line, on a refusal that does not start with a design key and on any row that changes when p2 is taken away. The table comes from `agatesizer.sizing.size` with four workers on 2026-12-26, with the sizing code of commit 0d0dbb3 and the tables of format 6.
+The default design's targets, supply, temperatures, Ibias and corners were also sized at CL = 0.5, 1, 2 and 50 pF (`tests/cases/miller_0p5pf.toml` and its siblings). `tests/test_load_cases.py` sizes these four and the 20 pF design, and fails on a crash, on an unmet row without its report line, on a refusal that does not start with a design key and on any row that changes when p2 is taken away. The table comes from `agatesizer.sizing.size` with three workers on 2026-12-26, with the sizing code of commit 3fc76bf and the tables of format 6. Crossover and margin are at the parasitic budget.
 
 | CL | m_diff, m_inv | Cc | Rc at 27 °C | Quiescent current | DC gain | Unity-gain frequency | Phase margin | Swing |
 |---|---|---|---|---|---|---|---|---|
-| 0.5 pF | 1, 2 | 10 units, 1.33 pF | 7.4 kΩ | 63.4 µA | 66.34 dB | 6.62 MHz | 59.1° | 2.629 Vpp |
-| 1 pF | 1, 2 | 9 units, 1.20 pF | 9.5 kΩ | 63.3 µA | 66.30 dB | 7.24 MHz | 59.2° | 2.629 Vpp |
-| 2 pF | 1, 2 | 11 units, 1.46 pF | 11.6 kΩ | 63.4 µA | 66.34 dB | 6.42 MHz | 58.5° | 2.629 Vpp |
-| 5 pF | 1, 3 | 11 units, 1.46 pF | 12.2 kΩ | 79.1 µA | 66.68 dB | 6.25 MHz | 58.1° | 2.615 Vpp |
-| 20 pF | 2, 7 | 22 units, 2.92 pF | 6.0 kΩ | 153.9 µA | 66.51 dB | 5.71 MHz | 58.7° | 2.623 Vpp |
-| 50 pF | 3, 9 | 32 units, 4.25 pF | 7.2 kΩ | 196.7 µA | 66.65 dB | 5.28 MHz | 58.6° | 2.614 Vpp |
+| 0.5 pF | 1, 2 | 10 units, 1.33 pF | 7.9 kΩ | 63.3 µA | 66.32 dB | 5.91 MHz | 55.6° | 2.629 Vpp |
+| 1 pF | 1, 2 | 11 units, 1.46 pF | 9.1 kΩ | 63.3 µA | 66.32 dB | 5.54 MHz | 56.6° | 2.629 Vpp |
+| 2 pF | 1, 2 | 11 units, 1.46 pF | 11.4 kΩ | 63.4 µA | 66.34 dB | 6.38 MHz | 55.5° | 2.629 Vpp |
+| 5 pF | 1, 3 | 13 units, 1.73 pF | 11.2 kΩ | 79.2 µA | 66.70 dB | 5.51 MHz | 57.8° | 2.615 Vpp |
+| 20 pF | 2, 7 | 20 units, 2.66 pF | 6.8 kΩ | 153.9 µA | 66.51 dB | 6.28 MHz | 56.3° | 2.623 Vpp |
+| 50 pF | 3, 9 | 30 units, 3.99 pF | 7.2 kΩ | 196.7 µA | 66.65 dB | 5.42 MHz | 55.7° | 2.614 Vpp |
 
-Each figure is the worst over the 28 points, with Rc at its silicon value, and no load was refused. Below 5 pF the bank stays at m_diff = 1 and m_inv = 2, and Cc stays near 1.3 pF, several times the smallest loads. The 50 pF design meets every limit but not every floor: its crossover is 5.28 MHz against the 5.5 MHz floor, and its 196.7 µA lies above the 190 µA floor, so it is the candidate with the smallest shortfall and has little margin left. Its rising edge (2.25 V/µs at tt) is close to the 2 V/µs stretch row.
+Each figure is the worst over the 28 points, with Rc at its silicon value, and no load was refused. Every load met every row at the budget, so none fell back to the plain estimates, and the currents are those the loads had at the plain estimates with a 3° guard. The 50 pF design meets every limit but not every floor: its crossover is 5.42 MHz against the 5.5 MHz floor, and its 196.7 µA lies above the 190 µA floor, so it is the candidate with the smallest shortfall and has little margin left. Its rising edge (2.26 V/µs at tt) is close to the 2 V/µs stretch row. A 55 pF load, tried once outside the tests, also met every row at the budget (5.18 MHz, 55.6°, 196.7 µA).
 
 ## Weak points
 
 - The pfet's gds near threshold at VDS below 0.15 V bends between the 50 mV VDS points. At VGS = 1.0125 V and VDS = 0.125 V the table's gds was 2.3 % high for a 20 µm device, and 3.6 % against a 40 µm one, because the kit's pfet is not exactly proportional to width (about 1 % in ID from 20 to 40 µm). No device of the op-amp runs there.
-- The kit writes res_xhigh_po's body resistance as an expression of its own voltage, and ngspice then leaves out the body's temperature coefficients and keeps only those of the two heads. The passive runs therefore also print one head per width and the kit parameters that the coefficients name, and the tables keep both models' tc1, tc2 and tnom as read from `models_resistors.spice`. `xhigh_po` gives the silicon value, with the body's coefficients applied, and `xhigh_po_simulated` gives what ngspice and sign-off see. For 5.73/2.7 µm at res low that is 667.5 Ω against 829.7 Ω at 125 °C, and 964.8 Ω against 836.5 Ω at −40 °C. With Rc replaced by a plain resistor of its silicon value, the loop bench gave 57.87° at ss_rc_low, 2.97 V, 125 °C, against 59.80° with the kit's resistor (`tests/test_rc_temperature.py`).
+- The kit writes res_xhigh_po's body resistance as an expression of its own voltage, and ngspice then leaves out the body's temperature coefficients and keeps only those of the two heads (see "Rc in silicon"). The passive runs therefore also print one head per width and the kit parameters that the coefficients name, and the tables keep both models' tc1, tc2 and tnom as read from `models_resistors.spice`. `xhigh_po` gives the silicon value, with the body's coefficients applied, and `xhigh_po_simulated` gives what ngspice and sign-off see. For 5.73/2.7 µm at res low that is 667.5 Ω against 829.7 Ω at 125 °C, and 964.8 Ω against 836.5 Ω at −40 °C. On the default design's schematic, sign-off's loop read 67.8° with the kit's resistor and 63.2° with its silicon value at ss_rc_low, 2.97 V, 125 °C.
+- The wiring estimates are ours until the top cell is drawn and extracted. The budget covers half as much capacitance again on every net at once. A net that comes out more than that above its estimate, N1 above all, can still take the cold-end margin under 55°, and only the extraction of the top cell will show it.
+- The worst margin over the points is taken to rise and then fall with Rc, with one peak, when the engine refines Rc between its steps. A margin with two peaks in one step would leave the refinement on the lower one.
 - ngspice's pole-zero analysis fails on the kit's MOSFETs (rbodymod = 1), so the poles come from the equations and the margin from the loop model, never from `pz`.

@@ -12,3 +12,4 @@ pytest summary as `x` without failing CI, and is listed here with the figure tha
 | `tests/test_slew_bench.py::test_step_short_of_80_percent_prints_zero` | a rising step to 79 % of 2 V must print 0; on the default design the inverting bench overshoots that level and crosses 80 % | sr_rise_vus 4.087 V/us against 0; `pytest --runxfail` on 2026-12-26, design sized at the parasitic budget |
 | `tests/test_swing_bench.py::test_false_start_is_solved_again` | a start of Rc's far end X at -30 V must put the first start of every target in the false solution; on the default design gmin stepping finds the right solution from that start | no restart printed; `pytest --runxfail` on 2026-12-26, design sized at the parasitic budget (starts of -100 to -10000 V were tried on the design of d34027f only) |
 | `tests/test_swing_bench.py::test_unsolved_target_prints_no_window` | a start of X at -1e6 V must defeat all three starts; on the default design the first start solves | no restart printed; `pytest --runxfail` on 2026-12-26, design sized at the parasitic budget |
+| `tests/test_load_cases.py::test_50pf_sizes_at_the_plain_estimates_and_says_so` | the 50 pF case must fall back to the plain estimates and print that it waits for back-annotation, as a review run at twice the estimates found it missing UGF and swing; at the budget of 1.5 times it meets every row, so it is sized at the budget and prints no such line | 5.42 MHz, 55.7 deg, 2.614 Vpp and 196.7 uA at the budget; `agatesizer.sizing.size` on 2026-12-26 with the code of commit 3fc76bf |
