@@ -42,7 +42,7 @@ signoff: build conditions
 # worst value and margin of every row of the last sign-off run; RUN names that run
 RUN ?= the last local sign-off run
 results: $(VENV)/installed
-	$(PY) -m agatesizer.results signoff/miller.limits.toml build/signoff/miller/spec/values.csv \
+	$(PY) -m agatesizer.results signoff/miller.toml build/signoff/miller/spec/values.csv \
 		doc/schematic_results.md --run "$(RUN)"
 
 # pattern, area and wiring of every drawn cell, with a picture of each

@@ -16,19 +16,35 @@ class ResultsError(Exception):
     """A specification or values file that cannot be read; the message names the file and key."""
 
 
-def load_specification(path):
-    """Rows of a limits file: name to its about, unit, min, max and stretch flag, in the file's order."""
+INCLUDES_LIMIT = 4  # files that include one another, as a sign-off configuration includes its limits
+
+
+def _table(path):
     try:
         with open(path, "rb") as handle:
-            table = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as error:
         raise ResultsError(f"{path}: cannot be read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise ResultsError(f"{path}: not a TOML file ({error})") from None
-    rows = table.get("spec")
-    if not isinstance(rows, list) or not rows:
-        raise ResultsError(f"{path}: spec: no rows")
+
+
+def load_specification(path, depth=0):
+    """Rows of a limits file, or of a sign-off configuration with the limits file it includes first: name to
+    its about, unit, min, max and stretch flag, in the files' order. Included paths are taken from the
+    project's root, as sign-off takes them."""
+    table = _table(path)
     specification = {}
+    if "include" in table:
+        include = table["include"]
+        if not isinstance(include, str) or not include:
+            raise ResultsError(f"{path}: include: expected a file name, got {include!r}")
+        if depth + 1 >= INCLUDES_LIMIT:
+            raise ResultsError(f"{path}: include: more than {INCLUDES_LIMIT} files deep")
+        specification = load_specification(include, depth + 1)
+    rows = table.get("spec", [] if specification else None)
+    if not isinstance(rows, list) or not (rows or specification):
+        raise ResultsError(f"{path}: spec: no rows")
     for index, row in enumerate(rows):
         where = f"{path}: spec[{index}]"
         if not isinstance(row, dict) or not isinstance(row.get("name"), str):

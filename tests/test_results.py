@@ -116,3 +116,38 @@ def test_garbled_specification_is_refused(tmp_path, text, message):
 
     with pytest.raises(results.ResultsError, match=message):
         results.load_specification(path)
+
+
+# a configuration with its own rows beside the limits it includes
+
+CONFIG = "tests/cases/results_config.toml"
+
+
+def test_configuration_adds_its_rows_after_the_included_ones():
+    specification = results.load_specification(CONFIG)
+    included = results.load_specification(LIMITS)
+
+    assert list(specification) == [*included, "margin_silicon"]
+    assert specification["margin_silicon"]["min"] == 55.0 and specification["margin_silicon"]["unit"] == "deg"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("include = 'tests/cases/no_such_limits.toml'\n", "cannot be read"),
+    ("include = 3\n", "include: expected a file name"),
+    ("include = 'tests/cases/results_limits.toml'\n[[spec]]\nname = 'gain'\nmin = 60\n", "gain twice"),
+    ("include = 'tests/cases/results_limits.toml'\nspec = 3\n", "no rows"),
+])
+def test_garbled_configuration_is_refused(tmp_path, text, message):
+    path = tmp_path / "config.toml"
+    path.write_text(text)
+
+    with pytest.raises(results.ResultsError, match=message):
+        results.load_specification(path)
+
+
+def test_configuration_that_includes_itself_is_refused(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text(f"include = '{path}'\n")
+
+    with pytest.raises(results.ResultsError, match="files deep"):
+        results.load_specification(path)
