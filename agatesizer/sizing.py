@@ -1366,8 +1366,11 @@ def report(sized):
         width = group["units"] * 2 * group["finger_width_um"]
         lines.append(f"  {name} {group['device']} {group['units']} units, W/L {width:g}/{group['length_um']:g} um")
     cc, rc = sized["cc"], sized["rc"]
-    lines.append(f"  cc {cc['units']} MIM units of {cc['unit_side_um']:g} um, {cc['nominal_f'] * 1e12:.2f} pF nominal")
-    lines.append(f"  rc res_xhigh_po {rc['width_um']:g}/{rc['length_um']:g} um, {rc['nominal_ohm']:.0f} ohm nominal")
+    # a design with no point at 27 C has no nominal passives to show
+    cc_nominal = "no nominal value" if cc["nominal_f"] is None else f"{cc['nominal_f'] * 1e12:.2f} pF nominal"
+    rc_nominal = "no nominal value" if rc["nominal_ohm"] is None else f"{rc['nominal_ohm']:.0f} ohm nominal"
+    lines.append(f"  cc {cc['units']} MIM units of {cc['unit_side_um']:g} um, {cc_nominal}")
+    lines.append(f"  rc res_xhigh_po {rc['width_um']:g}/{rc['length_um']:g} um, {rc_nominal}")
 
     columns = ("dc_gain", "unity_gain_freq", "phase_margin", "output_swing", "quiescent_current", "offset_systematic")
     worst = {row: (sized["rows"][row]["at"], sized["rows"][row]["worst"]) for row in columns}

@@ -454,8 +454,8 @@ A second simulation of the design of commit d34027f, run before the top cell was
    * - P4
      - A flat budget of twice the estimates would cost the 5 pF design 15 % current and make a 50 pF load miss UGF and swing before any layout exists.
      - blocks re-sizes
-     - The budget is 1.5 times the estimates. Where it alone leaves a row unmet that the plain estimates meet, the engine sizes at the plain estimates and ``agatesizer size`` says in one line that the design waits for back-annotation. The 5 pF design kept 79.2 µA, and every load from 0.5 to 55 pF met every row at the budget.
-     - ``tests/test_parasitic_budget.py`` (the fallback rule in six cases and the report line). The 50 pF case that should show the line is a listed miss, because it meets every row at the budget.
+     - The budget is 1.5 times the estimates. Where it alone leaves a row unmet that the plain estimates meet, the engine sizes at the plain estimates and ``agatesizer size`` says in one line that the design waits for back-annotation. The 5 pF design kept 79.2 µA, every load from 0.5 to 55 pF met every row at the budget, and 57 pF falls back (4.92 MHz and 2.597 Vpp at the budget, every row met at the plain estimates).
+     - ``tests/test_parasitic_budget.py`` (the fallback rule in six cases and the report line) and ``tests/test_load_cases.py`` (the 57 pF case sizes at the plain estimates and prints the line). The 50 pF case that the plan expected to show the line is a listed miss, because it meets every row at the budget.
    * - P5
      - The tests ran the silicon-margin loop at all 28 points, which the own row now repeats in sign-off.
      - blocks CI

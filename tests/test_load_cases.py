@@ -1,4 +1,4 @@
-# The default design's targets sized at loads from 0.5 to 50 pF
+# The default design's targets sized at loads from 0.5 to 57 pF
 
 import math
 import re
@@ -17,6 +17,7 @@ CASES = [
     "tests/cases/miller_2pf.toml",
     "designs/miller_20pf.toml",
     "tests/cases/miller_50pf.toml",
+    "tests/cases/miller_57pf.toml",
 ]
 
 # a refusal names a key of the design file first
@@ -274,5 +275,18 @@ def test_50pf_sizes_at_the_plain_estimates_and_says_so(size_design):
     lines = [line for line in sizing.report(result) if "waits for back-annotation before sign-off" in line]
 
     assert result["unmet"] == []
+    assert result["parasitics"]["waits_for_back_annotation"]
+    assert len(lines) == 1
+
+
+def test_57pf_sizes_at_the_plain_estimates_and_says_so(size_design):
+    # at the budget the search's best missed the crossover (4.92 MHz) and the swing (2.597 Vpp)
+    result = size_design("tests/cases/miller_57pf.toml")
+    if isinstance(result, Exception):
+        pytest.fail(f"tests/cases/miller_57pf.toml: {type(result).__name__}: {result}")
+    lines = [line for line in sizing.report(result) if "waits for back-annotation before sign-off" in line]
+
+    assert result["unmet"] == []
+    assert result["parasitics"]["budget"] == 1.0
     assert result["parasitics"]["waits_for_back_annotation"]
     assert len(lines) == 1

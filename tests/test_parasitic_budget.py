@@ -229,3 +229,14 @@ def test_sized_record_keeps_the_estimates():
     sized = _read(SIZED)
     estimates = sized["parasitics"]["estimates_f"]
     assert estimates == pytest.approx(sizing.wiring(sized["cc"]["units"]), rel=1e-12)
+
+
+def test_report_of_a_design_without_nominal_passives():
+    # a design with no point at 27 C records no nominal Cc or Rc, and its report must still print
+    sized = _read(OLD_DESIGN)
+    sized["cc"]["nominal_f"] = None
+    sized["rc"]["nominal_ohm"] = None
+    lines = sizing.report(sized)
+
+    assert [line for line in lines if line.startswith("  cc ")] == ["  cc 11 MIM units of 8 um, no nominal value"]
+    assert [line for line in lines if line.startswith("  rc ")] == ["  rc res_xhigh_po 0.69/3.9 um, no nominal value"]

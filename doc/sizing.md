@@ -182,7 +182,7 @@ Its slew edges differ by 1.53 (6.35 V/µs falling against 4.15 V/µs rising at t
 
 ## Other loads
 
-The default design's targets, supply, temperatures, Ibias and corners were also sized at CL = 0.5, 1, 2 and 50 pF (`tests/cases/miller_0p5pf.toml` and its siblings). `tests/test_load_cases.py` sizes these four and the 20 pF design, and fails on a crash, on an unmet row without its report line, on a refusal that does not start with a design key and on any row that changes when p2 is taken away. The table comes from `agatesizer.sizing.size` with three workers on 2026-12-26, with the sizing code of commit 3fc76bf and the tables of format 6. Crossover and margin are at the parasitic budget.
+The default design's targets, supply, temperatures, Ibias and corners were also sized at CL = 0.5, 1, 2, 50 and 57 pF (`tests/cases/miller_0p5pf.toml` and its siblings). `tests/test_load_cases.py` sizes these five and the 20 pF design, and fails on a crash, on an unmet row without its report line, on a refusal that does not start with a design key and on any row that changes when p2 is taken away. The table comes from `agatesizer.sizing.size` with three workers on 2026-12-26, with the sizing code of commit 3fc76bf and the tables of format 6. Crossover and margin are at the parasitic budget.
 
 | CL | m_diff, m_inv | Cc | Rc at 27 °C | Quiescent current | DC gain | Unity-gain frequency | Phase margin | Swing |
 |---|---|---|---|---|---|---|---|---|
@@ -192,8 +192,11 @@ The default design's targets, supply, temperatures, Ibias and corners were also 
 | 5 pF | 1, 3 | 13 units, 1.73 pF | 11.2 kΩ | 79.2 µA | 66.70 dB | 5.51 MHz | 57.8° | 2.615 Vpp |
 | 20 pF | 2, 7 | 20 units, 2.66 pF | 6.8 kΩ | 153.9 µA | 66.51 dB | 6.28 MHz | 56.3° | 2.623 Vpp |
 | 50 pF | 3, 9 | 30 units, 3.99 pF | 7.2 kΩ | 196.7 µA | 66.65 dB | 5.42 MHz | 55.7° | 2.614 Vpp |
+| 57 pF, plain estimates | 3, 9 | 30 units, 3.99 pF | 7.9 kΩ | 196.7 µA | 66.65 dB | 5.27 MHz | 55.8° | 2.614 Vpp |
 
-Each figure is the worst over the 28 points, with Rc at its silicon value, and no load was refused. Every load met every row at the budget, so none fell back to the plain estimates, and the currents are those the loads had at the plain estimates with a 3° guard. The 50 pF design meets every limit but not every floor: its crossover is 5.42 MHz against the 5.5 MHz floor, and its 196.7 µA lies above the 190 µA floor, so it is the candidate with the smallest shortfall and has little margin left. Its rising edge (2.26 V/µs at tt) is close to the 2 V/µs stretch row. A 55 pF load, tried once outside the tests, also met every row at the budget (5.18 MHz, 55.6°, 196.7 µA).
+Each figure is the worst over the 28 points, with Rc at its silicon value, and no load was refused. Every load up to 50 pF met every row at the budget, and the currents are those the loads had at the plain estimates with a 3° guard. The 50 pF design meets every limit but not every floor: its crossover is 5.42 MHz against the 5.5 MHz floor, and its 196.7 µA lies above the 190 µA floor, so it is the candidate with the smallest shortfall and has little margin left. Its rising edge (2.26 V/µs at tt) is close to the 2 V/µs stretch row.
+
+At 57 pF (`tests/cases/miller_57pf.toml`) the budget alone makes two rows unreachable. The best candidate at the budget missed the crossover (4.92 MHz) and the swing (2.597 Vpp) at 197.2 µA, while the plain estimates meet every row, so the design is sized at the plain estimates and `agatesizer size` prints that it waits for back-annotation before sign-off. Outside the tests, 55 pF met every row at the budget (5.18 MHz, 55.6°, 196.7 µA), 58 pF fell back as 57 pF does, and 60 pF missed the crossover and swing either way (4.92 MHz and 2.597 Vpp at the budget).
 
 ## Weak points
 
