@@ -475,6 +475,9 @@ class Candidate:
                     low = scored[max(index - 1, 0)][1].rc_times_gm11
                     high = scored[min(index + 1, len(scored) - 1)][1].rc_times_gm11
                     for _ in range(RC_REFINEMENTS):
+                        # one step alone leaves nothing to refine
+                        if high <= low:
+                            break
                         third = (high - low) / 3
                         inner = [setting(units, low + third), setting(units, high - third)]
                         if None in inner:

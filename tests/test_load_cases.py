@@ -266,27 +266,25 @@ def test_refusal_without_a_key_on_one_line_or_from_p2_fails(message):
 
 # the plain estimates, where the parasitic budget alone makes a row unreachable
 
-@pytest.mark.xfail(strict=False, reason="listed miss: at 1.5 times the estimates the 50 pF case meets every row, "
-                                        "so it is sized at the budget and prints no wait")
-def test_50pf_sizes_at_the_plain_estimates_and_says_so(size_design):
-    result = size_design("tests/cases/miller_50pf.toml")
+def _sized_at_the_plain_estimates(size_design, path):
+    """The sized design and its report lines that say it waits for back-annotation."""
+    result = size_design(path)
     if isinstance(result, Exception):
-        pytest.fail(f"tests/cases/miller_50pf.toml: {type(result).__name__}: {result}")
-    lines = [line for line in sizing.report(result) if "waits for back-annotation before sign-off" in line]
-
-    assert result["unmet"] == []
-    assert result["parasitics"]["waits_for_back_annotation"]
-    assert len(lines) == 1
-
-
-def test_57pf_sizes_at_the_plain_estimates_and_says_so(size_design):
-    # at the budget the search's best missed the crossover (4.92 MHz) and the swing (2.597 Vpp)
-    result = size_design("tests/cases/miller_57pf.toml")
-    if isinstance(result, Exception):
-        pytest.fail(f"tests/cases/miller_57pf.toml: {type(result).__name__}: {result}")
+        pytest.fail(f"{path}: {type(result).__name__}: {result}")
     lines = [line for line in sizing.report(result) if "waits for back-annotation before sign-off" in line]
 
     assert result["unmet"] == []
     assert result["parasitics"]["budget"] == 1.0
     assert result["parasitics"]["waits_for_back_annotation"]
     assert len(lines) == 1
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: at 1.5 times the estimates the 50 pF case meets every row, "
+                                        "so it is sized at the budget and prints no wait")
+def test_50pf_sizes_at_the_plain_estimates_and_says_so(size_design):
+    _sized_at_the_plain_estimates(size_design, "tests/cases/miller_50pf.toml")
+
+
+def test_57pf_sizes_at_the_plain_estimates_and_says_so(size_design):
+    # at the budget the search's best missed the crossover (4.92 MHz) and the swing (2.597 Vpp)
+    _sized_at_the_plain_estimates(size_design, "tests/cases/miller_57pf.toml")
