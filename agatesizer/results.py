@@ -138,6 +138,11 @@ def render(summary, run, values_path):
         "Each row's worst point is the one with the least margin to the specification's limit. The margin is "
         "in the row's unit and positive where the row is met. Stretch rows gate nothing and are marked.",
         "",
+        "Every row of the op-amp is taken with both inputs at VDD/2, and the figures hold only there; the mirror "
+        "rows take the bias bank alone. The input common-mode range is not a row. In a unity-gain follower at "
+        "−40 °C the crossover falls below 5 MHz at sf with the input in the upper half of the output swing, and at "
+        "3.63 V the margin falls below 55° at ff with the input in its lower part.",
+        "",
         "| Row | Limit | Worst | Margin | Unit | Where | Points | Netlist |",
         "|---|---|---|---|---|---|---|---|",
     ]

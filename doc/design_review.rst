@@ -471,3 +471,21 @@ A second simulation of the design of commit d34027f, run before the top cell was
      - wrong prediction
      - The interval around the best step is cut by thirds eight times.
      - ``tests/test_sizing.py`` (one MIM unit fewer misses the floor with every Rc from 1 to 6 times 1/gm11).
+
+Documents
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Documents omitted that rows hold only at VDD/2, the HD3 and slew resistors, and that joined extracted cells miss predicted_p2; the array page showed an older build.
+     - misleading documents
+     - Stated once each; page regenerated.
+     - ``tests/test_results.py``.

@@ -61,6 +61,7 @@ def test_rendered_table_names_the_run():
                           "the test run", "values.csv")
 
     assert "of the test run" in text
+    assert "taken with both inputs at VDD/2" in text
     assert "| gain | ≥ 66 | 67.1 | 1.1 | dB | ff temp=125 vdd=2.97 | 3 | schematic |" in text
     assert "| noise (stretch) | ≤ 40 | not measured |" in text
 

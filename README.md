@@ -44,7 +44,7 @@ Sign-off is the `signoff` command, which the project needs and does not ship. `m
 
 Rc is a res_xhigh_po, and ngspice drops the temperature coefficients of its body in the kit's combined library. The specification's `phase_margin` row therefore simulates Rc as the library gives it, without the body's coefficient, and our own row `phase_margin_silicon` (in `signoff/miller.toml`, not in the locked limits) carries the coefficient and is held to the same limit at all 28 points.
 
-The testbenches are plain ngspice decks in `benches/`, one for each figure of the specification:
+The testbenches are plain ngspice decks in `benches/`, one for each figure of the specification. Every row of the op-amp is taken with both inputs at VDD/2 (the inverting benches hold INP there and the loop holds INN near it); the mirror rows take the bias bank alone. The input common-mode range is not a row. In a unity-gain follower at −40 °C the crossover falls below 5 MHz at sf with the input in the upper half of the output swing, and at 3.63 V the margin falls below 55° at ff with the input in its lower part.
 
 | Bench | Figures | Set-up |
 |---|---|---|
@@ -54,8 +54,8 @@ The testbenches are plain ngspice decks in `benches/`, one for each figure of th
 | `offset.sp` | vos_mv | differential input that puts OUT at VDD/2, found by a servo; the same deck serves the σ row (40 samples) and the systematic row |
 | `mirror.sp` | idiff_err_pct, iinv_err_pct | the bank alone, both outputs held at the m8 diode's voltage |
 | `noise.sp` | vn_nv | follower, input-referred density at 100 kHz |
-| `distortion.sp` | hd3_dbc | unity-gain inverting, 2 Vpp at 10 kHz; `distortion.py` takes the FFT of two settled periods |
-| `slew.sp` | sr_rise_vus, sr_fall_vus | unity-gain inverting at a common mode of VDD/2, 2 V output step, 20 % to 80 % |
+| `distortion.sp` | hd3_dbc | unity-gain inverting with 300 kΩ input and feedback resistors, 2 Vpp at 10 kHz; `distortion.py` takes the FFT of two settled periods. OUT sources no more than I_inv, so lower resistances raise the distortion sharply |
+| `slew.sp` | sr_rise_vus, sr_fall_vus | unity-gain inverting with 100 kΩ input and feedback resistors at a common mode of VDD/2, 2 V output step, 20 % to 80 %. OUT sources no more than I_inv, so lower resistances take more of it from CL and Cc on the rising edge |
 | `rejection.sp` | psrr_db, cmrr_db | open loop held at VDD/2 by a servo that is then replaced by a DC source, AC at 1 kHz |
 | `predict.py` | gain_err_db, gbw_err_pct, p2_err_pct, noise_err_pct | command bench: simulates the block at the corner and compares with `sized.json` |
 | `loop_silicon.py` | pm_deg, gain_db, ugf_mhz, rc_simulated_ohm, rc_silicon_ohm | command bench: replaces the one res_xhigh_po instance of the netlist (Rc) by two heads and a body as plain resistors with the kit's tc1, tc2 and tnom for the point's resistor corner, runs `loop.sp` and prints Rc as the kit simulates it and as the plain resistors give it. It fails unless exactly one instance was replaced and the plain value is within 0.1 % of the passive tables |

@@ -4,16 +4,16 @@
 
 Each cell of the op-amp's core and the bias bank is drawn on its own, with its own ring, from `build/miller/sized.json`. The grids below are read from `build/miller/placement.json` and show every unit site with the top row first: a group's name, `d` for a dummy, `.` for an empty site. Tap rows lie between the rows of a multi-row array and are not shown in the grid.
 
-Area and wiring capacitance are signoff's figures from the CI run of e0f7da3 on a clean clone (2026-12-26, signoff 1.6c).
+Area and wiring capacitance are signoff's figures from the CI run of a2f73fc on a clean clone on 2 cores (2026-12-26, signoff 1.6c).
 
 | Cell | Area (µm²) | Wiring (fF) |
 |---|---|---|
 | bias_bank | 675.8 | 153.0 |
-| miller_pair | 2717.8 | 349.0 |
+| miller_pair | 3391.5 | 448.6 |
 | miller_load | 2031.9 | 46.7 |
 | miller_driver | 209.7 | 16.3 |
-| miller_cc | 1110.1 | 45.5 |
-| miller_rc | 24.4 | 1.4 |
+| miller_cc | 1368.1 | 53.7 |
+| miller_rc | 23.6 | 1.4 |
 
 ## bias_bank
 
@@ -27,13 +27,13 @@ d  m5 m5 m7 m8 m5 m5 m8 m7 m5 m5 d
 
 ## miller_pair
 
-pfet_g5v0d10v5, 4 rows of 6 units at a 3.58 µm pitch, 3 tap rows, n+ ring on TAIL. Groups: m1 4 units (gate INN, drain D1), m2 4 units (gate INP, drain N1).
+pfet_g5v0d10v5, 4 rows of 8 units at a 3.58 µm pitch, 3 tap rows, n+ ring on TAIL. Groups: m1 6 units (gate INN, drain D1), m2 6 units (gate INP, drain N1).
 
 ```
-d  d  d  d  d  d
-d  m1 m2 m1 m2 d
-d  m2 m1 m2 m1 d
-d  d  d  d  d  d
+d  d  d  d  d  d  d  d
+d  m2 m1 m2 m1 m2 m1 d
+d  m1 m2 m1 m2 m1 m2 d
+d  d  d  d  d  d  d  d
 ```
 
 ![miller_pair](core_arrays/miller_pair.png)
@@ -63,18 +63,18 @@ d  m6 m6 d
 
 ## miller_cc
 
-11 MIM units of 8 µm in 3 rows, p+ ring on VSS.
+13 MIM units of 8 µm in 3 rows, p+ ring on VSS.
 
 ```
-C   C   C   C
-  C   C   C
-C   C   C   C
+C C C C C
+  C C C
+C C C C C
 ```
 
 ![miller_cc](core_arrays/miller_cc.png)
 
 ## miller_rc
 
-res_xhigh_po 0.69 µm wide and 3.9 µm long between N1 and X, p+ ring on VSS.
+res_xhigh_po 0.69 µm wide and 3.56 µm long between N1 and X, p+ ring on VSS.
 
 ![miller_rc](core_arrays/miller_rc.png)
