@@ -487,5 +487,5 @@ Documents
    * - D1
      - Documents omitted that rows hold only at VDD/2, the HD3 and slew resistors, and that joined extracted cells miss predicted_p2; the array page showed an older build.
      - misleading documents
-     - Stated once each; page regenerated.
+     - Stated where readers look; page regenerated.
      - ``tests/test_results.py``.

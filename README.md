@@ -44,7 +44,7 @@ Sign-off is the `signoff` command, which the project needs and does not ship. `m
 
 Rc is a res_xhigh_po, and ngspice drops the temperature coefficients of its body in the kit's combined library. The specification's `phase_margin` row therefore simulates Rc as the library gives it, without the body's coefficient, and our own row `phase_margin_silicon` (in `signoff/miller.toml`, not in the locked limits) carries the coefficient and is held to the same limit at all 28 points.
 
-The testbenches are plain ngspice decks in `benches/`, one for each figure of the specification. Every row of the op-amp is taken with both inputs at VDD/2 (the inverting benches hold INP there and the loop holds INN near it); the mirror rows take the bias bank alone. The input common-mode range is not a row. In a unity-gain follower at −40 °C the crossover falls below 5 MHz at sf with the input in the upper half of the output swing, and at 3.63 V the margin falls below 55° at ff with the input in its lower part.
+The testbenches are plain ngspice decks in `benches/`, one for each figure of the specification. Every row of the op-amp is taken with both inputs at VDD/2 (the inverting benches hold INP there, and their feedback holds INN near it); the mirror rows take the bias bank alone. The input common-mode range is not a row. In a unity-gain follower at −40 °C the crossover falls below 5 MHz at sf with the input in the upper half of the output swing, and at 3.63 V the margin falls below 55° at ff with the input in its lower part.
 
 | Bench | Figures | Set-up |
 |---|---|---|
