@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and the plan was changed as each row says. A later reading of the plan found three more cases, building the bias bank found one, building the op-amp's benches found three, two probes of bad design files found seven, a second simulation before the top cell found five, a review of the sizing found six, its reviewer nine more, and a second simulation of the silicon margin six, with one more found while building the change. Each row names the test or run that covers it. Where that part is not built yet, the row says so and ``signoff/pending`` holds its ``plan:`` row.
+The plan was reviewed before any design work by reviewers who had no part in it, and the plan was changed as each row says. A later reading of the plan found three more cases, building the bias bank found one, building the op-amp's benches found three, two probes of bad design files found seven, a second simulation before the top cell found five, a review of the sizing found six, its reviewer nine more, and a second simulation of the silicon margin six, with one more found while building the change. A run of the kit's full KLayout deck on the drawn cells found one that sign-off's DRC had not reported. Each row names the test or run that covers it. Where that part is not built yet, the row says so and ``signoff/pending`` holds its ``plan:`` row.
 
 Review of the plan
 ------------------
@@ -489,3 +489,21 @@ Documents
      - misleading documents
      - Stated where readers look; page regenerated.
      - ``tests/test_results.py``.
+
+Thick-oxide marker
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The thick-oxide marker (hvi) of the four MOS cells lay on the outer ring's implant edge, 0.125 µm beyond the tap, short of the 0.18 µm that the kit's hvdifftap.22 asks of its enclosure of diffusion and tap; four edges in each cell, which sign-off's DRC did not report.
+     - breaks a kit rule
+     - In a cell of MOS arrays the marker and the cell's boundary lie 0.18 µm beyond the outermost tap.
+     - ``tests/test_thick_oxide.py``: the value read from the kit's sky130A.lydrc, the enclosure measured on every MOS cell drawn from a fixture design, cases at and just short of the value, and the planted fault ``tests/faults/hvi_on_implant.patch`` (the marker back on the implant edge), caught at 0.125 µm on four edges of each cell.

@@ -89,7 +89,9 @@ def draw(block_cell):
         outer = tap_ring.draw(cell, layers, (x0 - gap, y0 - gap, x1 + gap, y1 + gap), "p")
         labels[block_cell.substrate] = ("met1", ((outer[0] + outer[2]) // 2, outer[1] + tap_ring.WIDTH // 2))
         x0, y0, x1, y1 = outer
-    edge = RULES["psd.5a"]
+    # the boundary takes in the outermost ring's implant, and in a cell of MOS arrays the thick-oxide
+    # marker drawn on it, which must enclose every diffusion and tap by hvdifftap.22
+    edge = max(RULES["psd.5a"], RULES["hvdifftap.22"]) if block_cell.arrays else RULES["psd.5a"]
     boundary = (x0 - edge, y0 - edge, x1 + edge, y1 + edge)
     if block_cell.arrays:
         cell.shapes(layers["hvi"]).insert(db.Box(*boundary))

@@ -1,7 +1,7 @@
 """SKY130 layer map and the rule values our cells are drawn to, in nm.
 
-Names follow the kit's rule names as the KLayout deck (sky130A_mr.drc) and the
-Magic tech file (sky130A.tech) spell them.
+Names follow the kit's rule names as the KLayout decks (sky130A_mr.drc, and
+sky130A.lydrc for hvdifftap.22) and the Magic tech file (sky130A.tech) spell them.
 """
 
 LAYERS = {
@@ -100,6 +100,7 @@ RULES = {
     # implants and wells
     "psd.5a": 125,        # psdm enclosure of diffusion
     "nsd.5a": 125,
+    "hvdifftap.22": 180,  # hvi enclosure of diffusion or tap
     # latch-up
     "LU.2": 15000,        # n-diffusion to the nearest p-tap
     "LU.3": 15000,        # p-diffusion to the nearest n-tap

@@ -24,7 +24,7 @@ A unit is two 20 µm fingers around a shared drain. The plan's first cut had 125
 
 The 10 units sit in one row in a common-centroid order, with a dummy unit at each end. Units abut on their sources, so the row is one diffusion strip. Each group's units are placed in pairs mirrored about the centre of the row, which puts every group's centroid exactly on it. Pairs are handed out from the centre outwards in proportion to the group sizes, which spreads m8 and m7 through m5 instead of clustering them.
 
-Every gate is on IBIAS, so one met2 track above the row collects the gate contacts. The drains run down on met1 to one met2 track per net (IBIAS, ITAIL, IINV), and a met3 trunk at the left end joins the IBIAS gate and drain tracks, which closes the diode. The sources go up to a met1 strap that joins the n+ ring to VDD. A dummy's gate, drain and source are all tied to that strap. A p+ ring to VSS surrounds the n-well, spaced from the n+ ring by the 0.76 µm of difftap.20, and the whole cell is under the thick-oxide marker.
+Every gate is on IBIAS, so one met2 track above the row collects the gate contacts. The drains run down on met1 to one met2 track per net (IBIAS, ITAIL, IINV), and a met3 trunk at the left end joins the IBIAS gate and drain tracks, which closes the diode. The sources go up to a met1 strap that joins the n+ ring to VDD. A dummy's gate, drain and source are all tied to that strap. A p+ ring to VSS surrounds the n-well, spaced from the n+ ring by the 0.76 µm of difftap.20, and the whole cell is under the thick-oxide marker, which encloses every diffusion and tap by the 0.18 µm of hvdifftap.22.
 
 `build/miller/placement.json` records each unit's row, column and centre, the dummies and the ring outline.
 
