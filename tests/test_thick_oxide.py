@@ -111,7 +111,7 @@ def test_missing_or_garbled_gds_fails(tmp_path, content):
     if content is not None:
         gds.write_bytes(content)
 
-    with pytest.raises(Exception):
+    with pytest.raises(RuntimeError, match="Layout.read"):
         shortfalls(gds, 180)
 
 

@@ -32,16 +32,17 @@ Every gate is on IBIAS, so one met2 track above the row collects the gate contac
 
 The mirror bench holds ITAIL and IINV at the m8 diode's voltage, so the error it reports is the ratio accuracy of the drawn bank, not the channel-length modulation of the op-amp's operating point. The bank is extracted with wire resistance, so the source strap and the tracks are included.
 
-The figures below come from the sign-off run of .ci/run on a clean clone of commit e0f7da3 (signoff 1.6c, 2026-12-26).
+The figures below come from the run of .ci/run on a clean clone of commit 5b58ecc on 2 cores (signoff 1.6c, 2026-12-26): the sign-off stage, and for hvdifftap.22 the test stage.
 
 | Item | Result |
 |---|---|
-| DRC (KLayout deck and Magic's full rules) | no violation |
+| DRC (sign-off's KLayout deck and Magic's full rules) | no violation |
+| hvdifftap.22, thick-oxide marker round every diffusion and tap (`tests/test_thick_oxide.py`) | no edge short of 0.18 µm |
 | LVS | 20 devices and 5 ports match |
-| Area | 675.8 µm² |
+| Area | 681.5 µm² |
 | Wiring capacitance | 153.0 fF |
-| mirror_diff, 28 points | 0.013 to 0.019 %, worst at ff, −40 °C, 2.97 V (limit ±2 %) |
-| mirror_inv, 28 points | 0.036 to 0.056 %, worst at fs, −40 °C, 2.97 V (limit ±2 %) |
+| mirror_diff, 28 points | 0.013 to 0.019 %, worst at ff, −40 °C, 2.97 and 3.63 V (limit ±2 %) |
+| mirror_inv, 28 points | 0.036 to 0.056 %, worst at fs, −40 °C, 2.97 and 3.63 V (limit ±2 %) |
 | minv_finger fault | caught by mirror_inv at −16.6 % |
 
 The 28 points are every process corner of the specification at 2.97 and 3.63 V and at −40 and 125 °C, so the bank's crossings of slow, fast, cold, hot and low supply are already among them.

@@ -4,14 +4,14 @@
 
 Each cell of the op-amp's core and the bias bank is drawn on its own, with its own ring, from `build/miller/sized.json`. The grids below are read from `build/miller/placement.json` and show every unit site with the top row first: a group's name, `d` for a dummy, `.` for an empty site. Tap rows lie between the rows of a multi-row array and are not shown in the grid.
 
-Area and wiring capacitance are signoff's figures from the CI run of a2f73fc on a clean clone on 2 cores (2026-12-26, signoff 1.6c).
+Area and wiring capacitance are signoff's figures from the CI run of 5b58ecc on a clean clone on 2 cores (2026-12-26, signoff 1.6c).
 
 | Cell | Area (µm²) | Wiring (fF) |
 |---|---|---|
-| bias_bank | 675.8 | 153.0 |
-| miller_pair | 3391.5 | 448.6 |
-| miller_load | 2031.9 | 46.7 |
-| miller_driver | 209.7 | 16.3 |
+| bias_bank | 681.5 | 153.0 |
+| miller_pair | 3405.8 | 448.6 |
+| miller_load | 2044.3 | 46.7 |
+| miller_driver | 213.3 | 16.3 |
 | miller_cc | 1368.1 | 53.7 |
 | miller_rc | 23.6 | 1.4 |
 
