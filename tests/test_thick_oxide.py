@@ -1,6 +1,6 @@
 """The thick-oxide marker (hvi) of every MOS cell encloses each diffusion and tap by hvdifftap.22.
 
-Sign-off's DRC passed cells that missed this rule, so this measurement on the drawn GDS stands in for it. It asks
+Sign-off's DRC does not report this rule, so this measurement on the drawn GDS stands in for it. It asks
 what the kit's sky130A.lydrc deck asks, hvi.enclosing(difftap, 0.18) with euclidian metrics, and reads the
 value from that deck.
 """
@@ -130,7 +130,7 @@ def test_marker_encloses_every_diffusion_and_tap(built, name):
 
 
 def test_planted_marker_on_the_implant_edge_is_caught(tmp_path):
-    """tests/faults/hvi_on_implant.patch draws the marker 0.125 um past the outer ring, as before the fix."""
+    """tests/faults/hvi_on_implant.patch draws the marker 0.125 um past the outer ring."""
     copy = tmp_path / "copy"
     shutil.copytree("agatesizer", copy / "agatesizer")
     subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i", str(FAULT.resolve())], check=True)

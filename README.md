@@ -42,7 +42,7 @@ Every finger in the netlists carries the drain and source junctions of the unit 
 
 Sign-off is the `signoff` command, which the project needs and does not ship. `make signoff` runs `signoff run signoff/miller.toml`, which checks DRC, LVS and extraction, simulates every row of the specification (`signoff/miller.limits.toml`, a copy of the locked file) on the extracted netlists and plants the faults listed in `signoff/miller.toml`. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-The DRC that sign-off runs did not report the kit's hvdifftap.22 (the thick-oxide marker's 0.18 µm enclosure of every diffusion and tap, in the kit's sky130A.lydrc deck) on cells that broke it. `tests/test_thick_oxide.py` stands in for it: it reads the value from that deck and measures the enclosure on every MOS cell drawn from a fixture design.
+The DRC that sign-off runs does not report the kit's hvdifftap.22 (the thick-oxide marker's 0.18 µm enclosure of every diffusion and tap, in the kit's sky130A.lydrc deck), so `tests/test_thick_oxide.py` stands in for it: it reads the value from that deck and measures the enclosure on every MOS cell drawn from a fixture design.
 
 Rc is a res_xhigh_po, and ngspice drops the temperature coefficients of its body in the kit's combined library. The specification's `phase_margin` row therefore simulates Rc as the library gives it, without the body's coefficient, and our own row `phase_margin_silicon` (in `signoff/miller.toml`, not in the locked limits) carries the coefficient and is held to the same limit at all 28 points.
 
